@@ -1,10 +1,11 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/felstim.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl gmid figures test signoff pulse clean
+.PHONY: all rtl logic gmid figures test signoff pulse clean
 
-all: rtl gmid
+all: rtl logic gmid
 
 # RTL
 rtl: build/rtl/stim_ctrl.vvp
@@ -12,6 +13,19 @@ rtl: build/rtl/stim_ctrl.vvp
 build/rtl/stim_ctrl.vvp: rtl/stim_ctrl.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
+
+# GATE NETLIST
+# The whole-circuit benches run the synthesised sequencer as XSPICE gates.
+logic: build/logic/stim_ctrl.spice
+
+build/logic/stim_ctrl.json: rtl/stim_ctrl.sv
+	mkdir -p build/logic
+	yosys -q -p "read_slang $<; synth -flatten -top stim_ctrl; \
+	  dfflegalize -cell \$$_DFF_PN0_ 01 -cell \$$_DFF_PN1_ 01; \
+	  abc -g AND,NAND,OR,NOR,XOR,XNOR; opt_clean; write_json $@"
+
+build/logic/stim_ctrl.spice: build/logic/stim_ctrl.json scripts/gate_netlist.py
+	$(PYTHON) scripts/gate_netlist.py $< $@
 
 # SIZING TABLES
 gmid: build/gmid/nfet_g5v0d10v5_l1.csv
@@ -25,12 +39,12 @@ figures: gmid
 # CHECKS
 test: all
 	$(PYTHON) -m pytest -q tests
-	$(SIGNOFF) run $(CONFIG)
+	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
 
-pulse: rtl
+pulse: logic
 	$(SIGNOFF) sim $(CONFIG) pulse --corner tt
 
 clean:

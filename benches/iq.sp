@@ -36,13 +36,13 @@ Raccess e_access e_double 1k
 Rfaradaic e_double e_ret 10k
 Cdouble e_double e_ret 100n
 
-* XSPICE cuts trtol to 1 whenever A devices are present. The A devices here
-* carry slow logic only, so the analog default of 7 is restored.
+* XSPICE lowers trtol to 1 whenever A devices are present. Every A device
+* here backs up with a rejected step, so the analog default of 7 is restored.
 .option xtrtol=7
 .control
 set num_threads=1
 save i(vdd) i(vsense)
-tran 20n 126u 0 50n
+tran 20n 126u 0 200n
 meas tran supply_sink avg i(vdd) from=70u to=84u
 meas tran contact_sink avg i(vsense) from=70u to=84u
 meas tran supply_source avg i(vdd) from=110u to=124u

@@ -39,13 +39,13 @@ Raccess e_access e_double 1k
 Rfaradaic e_double e_ret 10k
 Cdouble e_double e_ret 100n
 
-* XSPICE cuts trtol to 1 whenever A devices are present. The A devices here
-* carry slow logic only, so the analog default of 7 is restored.
-.option xtrtol=7
+* XSPICE lowers trtol to 1 whenever A devices are present. Every A device
+* here backs up with a rejected step, so the analog default of 7 is restored.
+.option xtrtol=7 method=gear
 .control
 set num_threads=1
 save v(e_stim) v(e_ret) v(vdd) i(vsense)
-tran 20n 510u 0 50n
+tran 20n 510u 0 200n
 
 * ORDER 1, cathodic then anodic
 meas tran i_cat1 avg i(vsense) from=67u to=154u

@@ -1,11 +1,15 @@
-* stim_ctrl in Icarus through d_cosim, its outputs through sky130_fd_sc_hd buffers on VDDL
+* stim_ctrl as its synthesised gates, its outputs through sky130_fd_sc_hd buffers on VDDL
+* The gates run in the XSPICE event simulator, which backs up with every
+* rejected analog step. Icarus through d_cosim cannot go back in time, and
+* ngspice advances it before the step is accepted.
+.include ../build/logic/stim_ctrl.spice
+
 .subckt sequencer rst_n c4 c3 c2 c1 c0 sample phase enable
 + b4 b3 b2 b1 b0 trk trkb phi1 phi2 pre_n en_snk en_src sa sc srh srl da dc vddl
 * One threshold, so that a pin never reads unknown: x to 1 would count as a
 * second rising edge in the RTL.
 .model to_logic adc_bridge(in_low={0.5*vddl} in_high={0.5*vddl})
 .model to_analog dac_bridge(out_low=0 out_high={vddl} t_rise=2n t_fall=2n)
-.model stim_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/stim_ctrl.vvp"]
 * CLOCK
 * The 10 MHz clock reaches only the sequencer model, so it is made in the
 * event domain. An analog clock edge would only add 40 breakpoints a us.
@@ -15,8 +19,8 @@ Aclock clock_control d_clk clock_10mhz
 
 Ain [rst_n c4 c3 c2 c1 c0 sample phase enable]
 + [d_rst d_c4 d_c3 d_c2 d_c1 d_c0 d_sample d_phase d_enable] to_logic
-Actrl [d_clk d_rst d_c4 d_c3 d_c2 d_c1 d_c0 d_sample d_phase d_enable]
-+ [d_b4 d_b3 d_b2 d_b1 d_b0 d_trk d_phi1 d_phi2 d_pre_n d_en_snk d_en_src d_sa d_sc d_srh d_srl d_da d_dc]
+Xctrl d_clk d_rst d_c0 d_c1 d_c2 d_c3 d_c4 d_sample d_phase d_enable
++ d_b0 d_b1 d_b2 d_b3 d_b4 d_trk d_phi1 d_phi2 d_pre_n d_en_snk d_en_src d_sa d_sc d_srh d_srl d_da d_dc
 + stim_ctrl
 Aout [d_b4 d_b3 d_b2 d_b1 d_b0 d_trk d_phi1 d_phi2 d_pre_n d_en_snk d_en_src d_sa d_sc d_srh d_srl d_da d_dc]
 + [l_b4 l_b3 l_b2 l_b1 l_b0 l_trk l_phi1 l_phi2 l_pre_n l_en_snk l_en_src l_sa l_sc l_srh l_srl l_da l_dc]

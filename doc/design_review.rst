@@ -1,0 +1,110 @@
+Design review
+=============
+
+The plan was reviewed twice by reviewers who had no part in it, working concrete cases by hand from the requirements, the plan and the kit's model files.
+The first review gave nine findings, which the plan already answers.
+The second gave six cases on the operation of the sequencer and the loops.
+Each row names the test or run that covers it today, or says plainly that nothing covers it yet.
+Runs are `signoff sim signoff/felstim.toml BENCH` on the schematic, and rows are those of signoff/felstim.toml.
+The sequencer testbench runs the RTL in Icarus (row logic_bench) and again on the synthesised gates that the whole-circuit benches use (row logic_gates).
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - Anodic start after a full-scale cathodic phase: the source loop winds up against a return still at VDD, E_RET floats and is driven 0.6 V above VDD, and the wound-up loop then delivers up to 4 mA.
+     - high
+     - Each loop regulates into its dump switch for 5 us, and the current is steered onto E_STIM and the return set on one clock edge, with gate-delay non-overlap in the 5 V domain.
+     - pulse bench, both phase orders, rows contact_low and contact_high (0.3 V beyond a rail) at every corner. At tt the worst is 0.061 V above VDD. The peak contact current is printed and not yet held to a limit.
+   * - 2
+     - Power-up with VDDL absent: the shifters start in random states, so both returns or both flying-capacitor phases can close.
+     - high
+     - supply_guard holds every shifter in its safe state while VDDL is below about 1.2 V, and the 5 V domain repeats the interlocks.
+     - powerup bench, VDDL 100 us after VDD, rows powerup_contact (1 uA) and powerup_supply (1 mA). At tt the contact peak is 0.076 uA and the VDD peak 0.018 mA.
+   * - 3
+     - Flying hold from reset at code 31 with CF equal to CH and eight short cycles leaves several percent of error.
+     - high
+     - CF at least 3 CH, 16 counted cycles, phi1 of 2 us, DAC unit of 5 to 10 kohm, top plate on the VHP side, CH preset at reset.
+     - hold bench, row hold_from_reset (0.3 mV), 0.18 mV at tt. The mismatch row an_cat_mismatch also carries it.
+   * - 4
+     - Enabling a loop moves the held voltage by 8 to 11 mV through the charge of the large input devices.
+     - high
+     - A disabled amplifier keeps its tail, switches its inverting input from FB to INP and clamps its output.
+     - settle bench at codes 1, 8 and 31, rows held_step_sink and held_step_source (1.55 mV, the hold share of the full-scale budget). At tt the steps are 0.25 and 0.17 mV.
+   * - 5
+     - Sense resistors sharing VDD and VSS with the output current: one via in the path is 1.6% of full scale.
+     - medium
+     - Kelvin ports VDDS and VSSS on driver_core, references tied to them, separate rails for the output current.
+     - Not covered yet. The layout script that prints the shared resistance of each sense path comes with the drawn core.
+   * - 6
+     - A SAMPLE raised during a cathodic phase is served in the interphase gap, so the anodic phase runs at the new code.
+     - medium
+     - SAMPLE is served only while the pulse is closed.
+     - Sequencer testbench, case "SAMPLE inside an open pulse": no flying-capacitor cycle and no code change until the closing phase has ended. Row logic_bench.
+   * - 7
+     - ENABLE edges asynchronous to a 2 MHz clock move each phase by up to 0.5 us.
+     - medium
+     - 10 MHz clock, widths and dead times as counts.
+     - pulse bench with ENABLE edges 37 ns and 61 ns off the clock grid, row function (2.5%), 0.22% at tt.
+   * - 8
+     - A whole-circuit linearity record of 32 codes and 10 samples needs far more than CI's 30 minutes.
+     - medium
+     - Linearity and mismatch run on the DAC, both holds, the core and the bridge with bench controls. The model gives the full record.
+     - The wall time that .ci/run prints. The model is not built yet.
+   * - 9
+     - Sense resistors of 1800 um2 give a 1.2% ratio at 3 sigma, which leaves the mismatch row no margin.
+     - medium
+     - At least 3600 um2 each. RSN and RSP have 3846 um2 in four segments.
+     - Row an_cat_mismatch, 30 samples.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - After a reset the source hold is preset but the sink hold still carries the last code, so a pulse without a new sample is one-sided.
+     - high
+     - Reset clears the sample's valid flag, and the sequencer refuses an opening phase, and the closing phase after it, until a sample sequence has completed.
+     - Sequencer testbench, cases "before the first sample" and "pulse after reset without a new sample": no phase reaches the contact. Row logic_bench. The sink hold itself gets no preset, because no phase can use it before the next sample.
+   * - 2
+     - An ENABLE that rises less than 6 us after the last fall waits, but its fall does not, so the phase is shortened by the wait (5.6% of charge for a 5 us wait).
+     - high
+     - The wait is counted and added to the phase end, so the phase keeps the width of its ENABLE.
+     - Sequencer testbench, gaps of 0.5, 1 and 5 us: both phases within one clock of the 90 us ENABLE. Row logic_bench.
+   * - 3
+     - At code 1 the loop starts from a gate clamped at VSS and cannot reach threshold within 5 us.
+     - medium
+     - The disabled output is clamped on a replica of the output device carrying 1 uA, just below threshold.
+     - settle bench at codes 1, 8 and 31, rows settling_sink and settling_source on the slowest code. At tt the slowest is 2.9 us.
+   * - 4
+     - Phases longer than about 105 us leave more on the electrode capacitor than the 1 kohm drop, so the contact is driven beyond the rail when the return switches.
+     - medium
+     - The sequencer ends any phase after 100 us on the contact, the product of the 1 kohm and 100 nF of the electrode model.
+     - Sequencer testbench, case "150 us ENABLE": both phases cut to 100 us. The contact voltages of a pulse at that width are not simulated yet, since the pulse bench runs 90 us phases.
+   * - 5
+     - An ENABLE during the 51 us sample sequence has no defined result.
+     - medium
+     - The sequencer refuses an opening phase while a sample sequence runs or waits, and drops the closing phase of a refused pulse, so no half pulse is delivered.
+     - Sequencer testbench, case "ENABLE 10 us after SAMPLE": neither phase reaches the contact and the sample sequence runs its 16 cycles. Row logic_bench.
+   * - 6
+     - A pulse long after its sample runs on a held voltage that has drifted, differently on each side.
+     - medium
+     - The sequencer refuses an opening phase more than 1 ms after the end of the last sample. The droop rows show 0.10 mV and 0.006 mV in that time at 85 C.
+     - Sequencer testbench, pulses 0.5 ms and 1.1 ms after the sample: the first is served and the second refused. Row logic_bench. The droop bench covers the drift itself.

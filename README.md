@@ -1,0 +1,100 @@
+# FelStimDriver
+
+FelStimDriver is the biphasic current driver of one contact pair in a segmented-lead deep brain stimulator, in SKY130 with the 5 V devices (g5v0d10v5).
+It delivers up to 1.5 mA in 5-bit steps of about 48 uA.
+Each polarity is a voltage-to-current converter: an amplifier forces a held DAC voltage across a sense resistor of about 207 ohm in the source of the output device.
+The loop keeps the current regulated while the output device enters triode near the rail, so the current holds within a fraction of a percent from 0.7 V to VDD-0.7 V, where a cascode mirror would lose its output impedance.
+
+```
+ VREF ─► dac_r2r ─┬─► sh_sink ──── VHN ─► ┌──────────── driver_core ─────────────┐
+ 320 mV    ▲      │                       │ amp_sink ──► MN ── RSN ── VSSS/VSS   ├─► SNK ─┐
+           │      └─► sh_flying ── VHP ─► │ amp_source ► MP ── RSP ── VDDS/VDD   ├─► SRC ─┤
+           │            ▲ PHI1/PHI2       └──────────────▲───────────────────────┘        │
+ CODE SAMPLE PHASE      │                                │ loop enables          hbridge ├─► E_STIM
+ ENABLE CLK RST_N ─► stim_ctrl ─► level_shift x11 ───────┴──────────────────────►        ├─► E_RET
+ 1.8 V               (RTL)        ▲ reset      IBIAS ─► bias ─► amplifier tails           │ dumps
+                     supply_guard ┘ (VDDL good)
+```
+
+A 5-bit R-2R ladder in res_high_po gives 10 mV steps from the 320 mV reference.
+The sink hold keeps this voltage on a MIM capacitor referred to VSS, and the flying-capacitor hold carries it up to VDD in 16 counted cycles.
+Each loop first regulates into a dump switch for 5 us and is then steered onto E_STIM on one clock edge, so no loop ever runs without a current path.
+The sequencer `stim_ctrl` turns the 1.8 V pins into the sample and phase sequences.
+In the whole-circuit benches it runs as its synthesised gates in the XSPICE event simulator, for the reason given in the design failures note on the sequencer in analog runs.
+
+## Results
+
+Every figure below is from `signoff sim signoff/felstim.toml BENCH --corner tt` on the schematic (transistors, kit models, estimated wire loads), 5 V and 27 C unless the row says otherwise.
+Rows that are not met yet, and parts that are not built yet, are listed in signoff/pending.
+
+| Figure | Limit | Result | Run |
+|---|---|---|---|
+| Full-scale error of each phase | 2% | 0.49% worst of four | pulse, schematic, tt |
+| Charge imbalance of a biphasic pulse | 2.5% | 0.22% worst of two orders | pulse, schematic, tt |
+| Current at the end of a 90 us phase, 4.5 V | 2% | 0.003% | pulse, schematic, tt, 4.5 V |
+| Contact voltage beyond the rails | 0.3 V | 0.061 V | pulse, schematic, tt |
+| Compliance, sink and source | 2% | 0.0002% and 0.001% | compliance, schematic, tt |
+| Output impedance, sink and source | 5 Mohm | 2775 and 492 Mohm | zout, schematic, tt |
+| Phase margin, sink and source | 50 deg | 77 and 81 deg | loop, schematic, tt |
+| Settling to 1%, sink and source | 5 us | 2.9 and 2.2 us | settle, schematic, tt |
+| Held-voltage step at loop enable | 1.55 mV | 0.25 mV | settle, schematic, tt |
+| Flying hold against sink hold from reset, code 31 | 0.3 mV | 0.18 mV | hold, schematic, tt |
+| VDD current less the output current | 300 uA | 110 uA | iq, schematic, tt |
+| Droop over 1 ms at 85 C, sink and source (stretch) | 5 mV | 0.10 and 0.006 mV | droop, schematic, tt at 85 C |
+| Contact current at power-up, VDDL 100 us late | 1 uA | 0.076 uA | powerup, schematic, tt |
+
+## Pins and timing
+
+| Pin | Level | Function |
+|---|---|---|
+| VDD, VSS | 4.5 to 5.5 V | driver supply |
+| VDDL | 1.62 to 1.98 V | logic supply |
+| VREF | 320 mV | DAC reference, 10 mV a code |
+| IBIAS | 10 uA into the pin | bias of the amplifier tails |
+| CLK, RST_N | 1.8 V | 10 MHz sequencer clock, active-low reset |
+| CODE[4:0] | 1.8 V | amplitude, latched at the start of a sample sequence |
+| SAMPLE | 1.8 V | a rising edge requests a sample sequence of 16 flying-capacitor cycles that ends about 52 us later, served only while no pulse is open |
+| PHASE | 1.8 V | polarity taken at the rising ENABLE: 0 cathodic (sink), 1 anodic (source) |
+| ENABLE | 1.8 V | its width is the width of the phase on the contact, after a latency of 5 us |
+| E_STIM, E_RET | 0 to VDD | the contact pair |
+
+A phase of one polarity opens a pulse and a phase of the other polarity closes it.
+The sequencer applies these rules to keep each pulse balanced and its contacts within the rails:
+
+- A phase stays on the contact for at most 100 us, the time constant of the 1 kohm access resistance with the 100 nF electrode capacitance, so a longer ENABLE is cut there.
+- An opening phase needs a sample sequence that has finished after the last reset, and no later than 1 ms before its ENABLE. Otherwise it is refused together with the closing phase that follows it.
+- An opening ENABLE that rises while a sample sequence runs or waits is refused in the same way.
+- An ENABLE that rises less than 6 us after the last fall waits for the other loop to stop, and its phase still keeps the width of the ENABLE.
+- PHASE changes while ENABLE is high are ignored.
+
+## Set-up and use
+
+The project needs the machine's EDA tools on PATH (ngspice 45, Yosys with read_slang, Icarus Verilog), the sky130A kit under PDK_ROOT, and `signoff`, the sign-off command of this workplace.
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off, and `SIGNOFF OPEN` means that every failure stands in signoff/pending.
+
+Run the full-scale biphasic pulse at tt and print its figures:
+
+```
+python3 -m pip install -r requirements.txt && make pulse
+```
+
+Run the tests and the whole sign-off of every configuration in signoff/:
+
+```
+python3 -m pip install -r requirements.txt && make test
+```
+
+`.ci/run` installs the same packages and calls `make test`.
+`make figures` redraws doc/images/gmid.png from the gm/ID tables that `make gmid` generates.
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| spice/ | one block a file, hand-written subcircuits, and the analog top `felstim` |
+| rtl/ | `stim_ctrl`, the sequencer |
+| benches/ | ngspice decks, one a figure group |
+| scripts/ | gm/ID tables, the INL and DNL endpoint fit, the gate-netlist writer |
+| signoff/ | the locked limits, the configuration with the project's own rows, and the pending list |
+| doc/ | design review table, design failures, images |
+| tests/ | pytest tests of the scripts, with their inputs in tests/cases/ |
