@@ -70,7 +70,7 @@ cgrst grst 0 100f
 .control
 set num_threads=1
 save v(src1) v(stim1) v(ret1) v(snk1) v(src2) v(stim2) v(ret2) v(snk2) v(half) v(halfl) v(lsin) v(lsout) v(vdd) v(vddlr) v(grst)
-tran 0.02n 200n
+tran 0.02n 200n 0 0.1n
 let vh = v(half)[0]
 let vhl = v(halfl)[0]
 let rsa = (v(src1) - v(stim1)) / 1.5m

@@ -57,27 +57,31 @@ Rdc0 0 dc0 1k
 Rdcb0 high dcb0 1k
 
 * CONTACT
-Vcontact contact 0 2.5
+* A ramp from 0.7 V to VDD-0.7 V over 360 ms, slow enough that the figures
+* agree with a DC sweep within about 1 ppm of full scale. A DC sweep needs
+* gmin stepping at every point under ngbehavior=hsa and takes ten times as
+* long.
+.param low=0.7 high={vdd-0.7}
+Vcontact contact 0 PWL(0 {low} 20u {low} 360020u {high})
 Vsensen contact estimn 0
 Vsensep contact estimp 0
 
-* Tight reltol, since the sweep compares currents to a few ppm.
+* Tight reltol, since the ramp compares currents to a few ppm.
 .option reltol=1e-5
 .control
 set num_threads=1
-save v(vdd) i(vsensen) i(vsensep)
-op
-let supply = v(vdd)
-let low = 0.7
-let high = supply-0.7
-let step = (high-low)/36
-dc vcontact $&low $&high $&step
+save v(contact) i(vsensen) i(vsensep)
+tran 100u 360020u 0 2m
 let isink = i(vsensen)
 let isource = -i(vsensep)
-let sinkmid = isink[18]
-let sourcemid = isource[18]
-let sink = 100*vecmax(abs(isink-sinkmid))/sinkmid
-let source = 100*vecmax(abs(isource-sourcemid))/sourcemid
+meas tran sinkmid find isink at=180020u
+meas tran sourcemid find isource at=180020u
+meas tran sinklow min isink from=20u to=360020u
+meas tran sinkhigh max isink from=20u to=360020u
+meas tran sourcelow min isource from=20u to=360020u
+meas tran sourcehigh max isource from=20u to=360020u
+let sink = 100*max(sinkhigh-sinkmid, sinkmid-sinklow)/sinkmid
+let source = 100*max(sourcehigh-sourcemid, sourcemid-sourcelow)/sourcemid
 echo "sink_pct = $&sink"
 echo "source_pct = $&source"
 .endc

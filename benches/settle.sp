@@ -95,7 +95,7 @@ foreach code $codes
   alter vheldn dc = $&vheld
   let vheld = $supply - 0.01 * $code
   alter vheldp dc = $&vheld
-  tran 2n 10u 0 10n
+  tran 2n 10u 0 50n
   let isink = -i(vprobe)
   let isource = -i(vprobep)
 

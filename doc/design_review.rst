@@ -97,7 +97,7 @@ Second review
      - Phases longer than about 105 us leave more on the electrode capacitor than the 1 kohm drop, so the contact is driven beyond the rail when the return switches.
      - medium
      - The sequencer ends any phase after 100 us on the contact, the product of the 1 kohm and 100 nF of the electrode model.
-     - Sequencer testbench, case "150 us ENABLE": both phases cut to 100 us. The contact voltages of a pulse at that width are not simulated yet, since the pulse bench runs 90 us phases.
+     - Sequencer testbench, case "150 us ENABLE": both phases cut to 100 us. The long_phase bench runs a full-scale pulse of two 100 us phases on the core and bridge, rows long_phase_low, long_phase_high and long_phase_end. At tt the contacts stay within 0.073 V of the rails.
    * - 5
      - An ENABLE during the 51 us sample sequence has no defined result.
      - medium

@@ -30,14 +30,25 @@ The XSPICE event queue is rolled back with every rejected analog step, so the ru
 The netlist is the synthesised form of the same RTL, so a mismatch against the RTL would be a synthesis fault, not a simulator artefact.
 The pulse bench now runs without any ngspice error at tt, at 5 V and 4.5 V.
 
-Pulse bench CPU time
---------------------
+Bench CPU time
+--------------
 
 With the logic as XSPICE devices, ngspice lowers the transient tolerance trtol from 7 to 1, and each of the 70 or so switching edges of a pulse took about 170 time points.
 A 30 us slice of the pulse bench took 63 s of analysis.
 Every A device in the benches now backs up with the analog step, so the pulse and iq benches restore trtol 7 and allow a 200 ns step between edges.
-The whole pulse bench then takes about 150 s of CPU at tt, which is still above its 60 s budget.
-About 20 s of each run is the set-up of the kit models and 6 s the expansion of the 800 gate instances.
+The whole pulse bench then takes about 140 s of CPU at tt (two runs side by side, 4.6 minutes of CPU in all), which is still above its 60 s budget.
+About 15 s of every run is the set-up of the kit models, and the pulse and iq benches add 6 s for the expansion of the 800 gate instances.
+
+The compliance bench swept the contact voltage with a DC sweep.
+Under the sign-off's ngbehavior=hsa every point of the sweep fell back to gmin stepping, 27,000 iterations in all against 2,800 without it, and the bench took 2 minutes.
+It now ramps the contact over 360 ms in a transient, which agrees with the DC sweep within about 1 ppm of full scale and takes 7 s.
+
+The bridge bench let ngspice take its print step of 20 ps as the largest step over 200 ns, and the settle bench was held to 10 ns steps.
+With 0.1 ns and 50 ns as the largest steps, the shifter delay moves by 0.006 ns, the settling times by less than 0.05 us and the held-voltage steps by less than 0.03 mV, and the two benches now take 29 s and 20 s at tt, where they took 152 s and 68 s in a timing run of six benches side by side.
+
+The linearity bench takes about 520 s of CPU a sample against its 120 s budget, scaled from a 50 us slice of sample 1 that took 32 s of analysis, and 14 minutes a sample with eight samples side by side in the sign-off run.
+Its 32 windows of 25 us hold 24 switching edges each, and Gear integration over those edges needs about 1,100 time points a window.
+Trapezoidal integration, a looser reltol or KLU each save a quarter of that at most, so the bench itself has to be restructured to meet its budget.
 
 Contact overshoot from trapezoidal ringing
 ------------------------------------------
@@ -46,3 +57,21 @@ With trtol 7 and trapezoidal integration the pulse bench at tt reported E_RET at
 The value sat on a single time point at the switching edge, where E_STIM also read 5.12 V, and it was absent at 4.5 V and in the earlier run with trtol 1.
 This is the ringing of the trapezoidal rule on the switched electrode node, not a circuit fault.
 The pulse bench now uses Gear integration, as the settle, hold, droop, linearity and mismatch benches already did, and the highest contact voltage is 0.061 V above VDD.
+
+Lowest codes under mismatch
+---------------------------
+
+In the linearity bench with mismatch at tt (10 samples of the full sign-off run), three samples gave an endpoint |INL| and |DNL| of 0.63, 0.90 and 0.93 LSB, each at code 0 or 1 of one side.
+In sample 1 the sink gave no current at code 0, 18 uA at code 1 and 84 uA at code 2, against steps of 48 uA.
+A negative offset of a few mV between the held voltage and the sense node takes most of the 10 mV of code 1, and the one-sided converter cannot go below zero, so the endpoint fit carries the whole error.
+Code 2 alone points to about 2.5 mV of offset, which does not explain all of code 1, so the settling of the loop at the lowest current within the 5 us window of the bench is a second suspect.
+A 50 us slice of sample 1 with the same seed gave 4.8 uA at code 0 and 52 uA at code 1 on the sink, where the full 800 us record gave 0 and 18 uA, so the lowest codes also depend on the time steps of the run.
+That has to be understood before any fix can be judged.
+This is not fixed yet. The four linearity rows stand in signoff/pending with these figures.
+
+Anodic-to-cathodic mismatch
+---------------------------
+
+The mismatch bench at code 31 gave a mean less 3 sigma of -3.51% and a mean plus 3 sigma of +3.70% over 30 samples, against 2.5% (full sign-off run, tt).
+That is about three times the spread that the plan budgets from the sense-resistor ratio, the two amplifier offsets and the holds.
+The share of each term has not been measured yet, so no fix has been tried. The row stands in signoff/pending.

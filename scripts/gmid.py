@@ -7,6 +7,7 @@ import os
 import subprocess
 import sys
 import tempfile
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -48,9 +49,42 @@ wrdata {out}_b.txt idrain
 """
 
 
+class SweepError(ValueError):
+    pass
+
+
 def read_sweep(path):
-    data = np.loadtxt(path, skiprows=1)
+    """Read a two-column wrdata file (VGS, drain current) with its header line."""
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise SweepError(f"{path}: {error}") from None
+    if data.shape[0] < 3 or data.shape[1] < 2:
+        raise SweepError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns")
+    if not np.all(np.isfinite(data[:, :2])):
+        raise SweepError(f"{path}: value is not finite")
     return np.abs(data[:, 0]), data[:, 1]
+
+
+def gm_id_rows(vgs, current, current_up, width, delta_vds):
+    """Table rows of gm/ID, ID/W and gm/gds from two sweeps delta_vds apart."""
+    if not (len(vgs) == len(current) == len(current_up)):
+        raise SweepError("the sweeps have different lengths")
+    if np.any(np.diff(vgs) <= 0):
+        raise SweepError("VGS is not rising")
+    gm = np.gradient(current, vgs)
+    gds = (current_up - current) / delta_vds
+    valid = current > 1e-12
+    rows = []
+    for v, i, g, o in zip(vgs[valid], current[valid], gm[valid], gds[valid]):
+        rows.append({
+            "vgs": round(v, 4),
+            "id_a": i,
+            "gm_id": g / i,
+            "id_w_a_per_um": i / width,
+            "gm_gds": g / o if o > 0 else float("nan"),
+        })
+    return rows
 
 
 def table(device, length, corner, temp, workdir):
@@ -62,21 +96,12 @@ def table(device, length, corner, temp, workdir):
     run = subprocess.run(["ngspice", "-b", str(deck_path)], capture_output=True, text=True)
     if run.returncode != 0 or not Path(f"{stem}_a.txt").exists():
         sys.exit(f"gmid: ngspice failed for {device} L={length}\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
-    vgs, current = read_sweep(f"{stem}_a.txt")
-    _, current_up = read_sweep(f"{stem}_b.txt")
-    gm = np.gradient(current, vgs)
-    gds = (current_up - current) / DELTA_VDS
-    valid = current > 1e-12
-    rows = []
-    for v, i, g, o in zip(vgs[valid], current[valid], gm[valid], gds[valid]):
-        rows.append({
-            "vgs": round(v, 4),
-            "id_a": i,
-            "gm_id": g / i,
-            "id_w_a_per_um": i / WIDTH,
-            "gm_gds": g / o if o > 0 else float("nan"),
-        })
-    return rows
+    try:
+        vgs, current = read_sweep(f"{stem}_a.txt")
+        _, current_up = read_sweep(f"{stem}_b.txt")
+        return gm_id_rows(vgs, current, current_up, WIDTH, DELTA_VDS)
+    except SweepError as error:
+        sys.exit(f"gmid: {device} L={length}: {error}")
 
 
 def main():
@@ -88,19 +113,20 @@ def main():
 
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    with tempfile.TemporaryDirectory() as workdir:
-        for device, spec in DEVICES.items():
-            for length in spec["lengths"]:
-                rows = table(device, length, args.corner, args.temp, workdir)
-                if not rows:
-                    sys.exit(f"gmid: empty sweep for {device} L={length}")
-                path = out / f"{device}_l{length:g}.csv"
-                with path.open("w", newline="") as handle:
-                    writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
-                    writer.writeheader()
-                    writer.writerows(rows)
-                print(f"wrote {path}")
-
+    jobs = [(device, length) for device, spec in DEVICES.items() for length in spec["lengths"]]
+    with tempfile.TemporaryDirectory() as workdir, ThreadPoolExecutor(os.cpu_count()) as pool:
+        sweeps = [pool.submit(table, device, length, args.corner, args.temp, workdir)
+                  for device, length in jobs]
+        for (device, length), sweep in zip(jobs, sweeps):
+            rows = sweep.result()
+            if not rows:
+                sys.exit(f"gmid: empty sweep for {device} L={length}")
+            path = out / f"{device}_l{length:g}.csv"
+            with path.open("w", newline="") as handle:
+                writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
+                writer.writeheader()
+                writer.writerows(rows)
+            print(f"wrote {path}")
 
 if __name__ == "__main__":
     main()
