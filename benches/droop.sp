@@ -39,10 +39,19 @@ XDAC vref vin b0 b1 b2 b3 b4 vddl 0 dac_r2r
 XSN vin vhn trk trkb vddl 0 sh_sink
 XSF vin vhp phi1 phi1b phi2 phi2b pre preb vdd 0 vdd 0 sh_flying
 
-* LOADS
-* 1 pF for each amplifier input until the amplifiers are placed here
-CLN vhn 0 1p
-CLP vhp vdd 1p
+* NEXT STAGE, BOTH LOOPS IDLE
+* The holds see the amplifier inputs of the core with both loops disabled, as
+* between pulses, and the core sees the bridge with every switch open.
+Ibias vdd ibias 10u
+Xbias ibias ibn ibp vdd 0 bias
+Vhigh high 0 {vdd}
+Roff 0 off 1k
+Ron high offb 1k
+Xcore vhn vhp snk src off offb off offb ibn ibp vdd 0 vdd 0 snsn snsn snsp snsp driver_core
+Xbridge src snk e_stim e_ret off offb off offb off offb off offb off offb off offb vdd 0 hbridge
+Raccess e_stim e_double 1k
+Rfaradaic e_double e_ret 10k
+Cdouble e_double e_ret 100n
 
 * Gear with a tight charge tolerance, as in the hold bench. The default gmin
 * of 1 pS across every junction leaks more than the devices do at 27 C, so
@@ -52,7 +61,7 @@ CLP vhp vdd 1p
 .control
 set num_threads=1
 save v(vdd) v(vhp) v(vhn)
-tran 10n 1061.3u 0 1u
+tran 10n 1061.3u 0 5u
 
 * first time point at or after 61.3 us
 let before = time lt 61.3u

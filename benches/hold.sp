@@ -39,9 +39,19 @@ XDAC vref vin b0 b1 b2 b3 b4 vddl 0 dac_r2r
 XSN vin vhn trk trkb vddl 0 sh_sink
 XSF vin vhp phi1 phi1b phi2 phi2b pre preb vdd 0 vdd 0 sh_flying
 
-* amplifier inputs
-CLN vhn 0 1p
-CLP vhp vdd 1p
+* NEXT STAGE, BOTH LOOPS IDLE
+* The holds see the amplifier inputs of the core with both loops disabled, as
+* between pulses, and the core sees the bridge with every switch open.
+Ibias vdd ibias 10u
+Xbias ibias ibn ibp vdd 0 bias
+Vhigh high 0 {vdd}
+Roff 0 off 1k
+Ron high offb 1k
+Xcore vhn vhp snk src off offb off offb ibn ibp vdd 0 vdd 0 snsn snsn snsp snsp driver_core
+Xbridge src snk e_stim e_ret off offb off offb off offb off offb off offb off offb vdd 0 hbridge
+Raccess e_stim e_double 1k
+Rfaradaic e_double e_ret 10k
+Cdouble e_double e_ret 100n
 
 * Gear with a tight charge tolerance: trapezoidal integration rings on the
 * switched capacitors, and the default chgtol of 10 fC hides the injection.
@@ -50,7 +60,7 @@ CLP vhp vdd 1p
 .control
 set num_threads=1
 save v(vdd) v(vhp) v(vhn)
-tran 2n 61.3u 0 20n
+tran 2n 61.3u 0 100n
 let last = length(time) - 1
 let hold_error_mv = ((v(vdd)[last] - v(vhp)[last]) - v(vhn)[last]) * 1000
 let vhn_mv = v(vhn)[last] * 1000

@@ -15,7 +15,7 @@ Ibias vdd ibias 10u
 Vrst rst_source 0 PWL(0 0 2u 0 2.005u {vddl})
 Vcode code_source 0 {vddl}
 Vsample sample_source 0 PWL(0 0 3.03u 0 3.035u {vddl} 4.03u {vddl} 4.035u 0)
-Vphase phase_source 0 PWL(0 0 165u 0 165.005u {vddl} 280u {vddl} 280.005u 0 400u 0 400.005u {vddl})
+Vphase phase_source 0 PWL(0 0 165u 0 165.005u {vddl} 400u {vddl} 400.005u 0)
 Venable enable_source 0 PWL(0 0
 + 60.037u 0 60.042u {vddl} 150.037u {vddl} 150.042u 0
 + 170.037u 0 170.042u {vddl} 260.037u {vddl} 260.042u 0
@@ -44,7 +44,7 @@ Cdouble e_double e_ret 100n
 .option xtrtol=7 method=gear
 .control
 set num_threads=1
-save v(e_stim) v(e_ret) v(vdd) i(vsense)
+save v(e_stim) v(e_ret) v(vdd) v(vddl) i(vsense) v(phi1)
 tran 20n 510u 0 200n
 
 * ORDER 1, cathodic then anodic
@@ -77,6 +77,24 @@ meas tran imin2 min i(vsense) from=290u to=510u
 
 meas tran supply find v(vdd) at=1u
 
+* SEQUENCE AT THE CONTACT
+* Each phase is timed at half of full scale against its 90 us ENABLE.
+meas tran cat1_on when i(vsense)=-0.75m fall=1 from=60u to=150u
+meas tran cat1_off when i(vsense)=-0.75m rise=1 from=150u to=170u
+meas tran an1_on when i(vsense)=0.75m rise=1 from=170u to=260u
+meas tran an1_off when i(vsense)=0.75m fall=1 from=260u to=290u
+meas tran an2_on when i(vsense)=0.75m rise=1 from=300u to=390u
+meas tran an2_off when i(vsense)=0.75m fall=1 from=390u to=410u
+meas tran cat2_on when i(vsense)=-0.75m fall=1 from=410u to=500u
+meas tran cat2_off when i(vsense)=-0.75m rise=1 from=500u to=510u
+compose width values cat1_off-cat1_on an1_off-an1_on an2_off-an2_on cat2_off-cat2_on
+let width_error = (width - 90u)*1e9
+meas tran logic_supply find v(vddl) at=1u
+let phi1_high = v(phi1) gt 0.5*logic_supply
+let points = length(phi1_high)
+let phi1_rising = (phi1_high[1,points-1] - phi1_high[0,points-2]) gt 0.5
+let phi1_pulses = mean(phi1_rising)*(points-1)
+
 * FIGURES
 let full_scale = 1.5m
 compose phase_mean values i_cat1 i_an1 i_an2 i_cat2
@@ -107,6 +125,13 @@ while index < 4
   echo "fs_error_pct = $&value"
   let value = end_error[index]
   echo "end_error_pct = $&value"
+  let index = index + 1
+end
+echo "phi1_pulses = $&phi1_pulses"
+let index = 0
+while index < 4
+  let value = width_error[index]
+  echo "phase_width_error_ns = $&value"
   let index = index + 1
 end
 let index = 0

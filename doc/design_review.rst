@@ -24,7 +24,7 @@ First review
      - Anodic start after a full-scale cathodic phase: the source loop winds up against a return still at VDD, E_RET floats and is driven 0.6 V above VDD, and the wound-up loop then delivers up to 4 mA.
      - high
      - Each loop regulates into its dump switch for 5 us, and the current is steered onto E_STIM and the return set on one clock edge, with gate-delay non-overlap in the 5 V domain.
-     - pulse bench, both phase orders, rows contact_low and contact_high (0.3 V beyond a rail) at every corner. At tt the worst is 0.061 V above VDD. The peak contact current is printed and not yet held to a limit.
+     - pulse bench, both phase orders, rows contact_low and contact_high (0.3 V beyond a rail) at every corner. At tt the worst is 0.22 V above VDD, at the end of the closing cathodic phase of the anodic-first pulse. The peak contact current is printed and not yet held to a limit.
    * - 2
      - Power-up with VDDL absent: the shifters start in random states, so both returns or both flying-capacitor phases can close.
      - high
@@ -34,7 +34,7 @@ First review
      - Flying hold from reset at code 31 with CF equal to CH and eight short cycles leaves several percent of error.
      - high
      - CF at least 3 CH, 16 counted cycles, phi1 of 2 us, DAC unit of 5 to 10 kohm, top plate on the VHP side, CH preset at reset.
-     - hold bench, row hold_from_reset (0.3 mV), 0.18 mV at tt. The mismatch row an_cat_mismatch also carries it.
+     - hold bench with the core's inputs as the load, row hold_from_reset (0.3 mV), 0.15 mV at tt. The mismatch row an_cat_mismatch also carries it.
    * - 4
      - Enabling a loop moves the held voltage by 8 to 11 mV through the charge of the large input devices.
      - high

@@ -50,13 +50,30 @@ The linearity bench takes about 520 s of CPU a sample against its 120 s budget, 
 Its 32 windows of 25 us hold 24 switching edges each, and Gear integration over those edges needs about 1,100 time points a window.
 Trapezoidal integration, a looser reltol or KLU each save a quarter of that at most, so the bench itself has to be restructured to meet its budget.
 
+Hold loads in the hold and droop benches
+----------------------------------------
+
+The hold and droop benches first loaded each hold with an ideal 1 pF capacitor in place of the amplifier input.
+That left out the leakage and the switch charge of the real input, with its feedback select switches, at 85 C.
+Both benches now load the holds with the driver core, both loops disabled as between pulses, and the bridge with every switch open.
+The sink droop over 1 ms at 85 C rose from 0.10 mV to 0.50 mV (droop, tt), which is the leakage of the amplifier's input select switches, and the flying hold error from reset moved from 0.18 mV to 0.15 mV (hold, tt).
+Both are still well inside their limits.
+
+Pulse bench phase orders
+------------------------
+
+The pulse bench is meant to run a cathodic-first and an anodic-first pulse, but its PHASE source was low again at the third ENABLE, so both pulses were cathodic first and the anodic-first order was never simulated.
+The new check of each phase width at the contact showed it, because the second pulse had no anodic current where the measure looked for one.
+PHASE now stays high through the third ENABLE.
+In the anodic-first order E_STIM rises to 0.22 V above VDD at the end of the closing cathodic phase (pulse, tt), against 0.06 V in the cathodic-first order, which is within the 0.3 V of the review row but leaves less margin.
+
 Contact overshoot from trapezoidal ringing
 ------------------------------------------
 
 With trtol 7 and trapezoidal integration the pulse bench at tt reported E_RET at 5.51 V, 0.51 V above VDD, at the anodic steer of the second phase order.
 The value sat on a single time point at the switching edge, where E_STIM also read 5.12 V, and it was absent at 4.5 V and in the earlier run with trtol 1.
 This is the ringing of the trapezoidal rule on the switched electrode node, not a circuit fault.
-The pulse bench now uses Gear integration, as the settle, hold, droop, linearity and mismatch benches already did, and the highest contact voltage is 0.061 V above VDD.
+The pulse bench now uses Gear integration, as the settle, hold, droop, linearity and mismatch benches already did, and the highest contact voltage in the cathodic-first order is 0.061 V above VDD.
 
 Lowest codes under mismatch
 ---------------------------
