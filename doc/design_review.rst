@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice by reviewers who had no part in it, working concrete cases by hand from the requirements, the plan and the kit's model files.
+Two reviews of the plan, by reviewers with no part in it, worked concrete cases by hand from the requirements, the plan and the kit's model files.
 The first review gave nine findings, which the plan already answers.
 The second gave six cases on the operation of the sequencer and the loops.
 Each row names the test or run that covers it today, or says plainly that nothing covers it yet.
@@ -24,7 +24,7 @@ First review
      - Anodic start after a full-scale cathodic phase: the source loop winds up against a return still at VDD, E_RET floats and is driven 0.6 V above VDD, and the wound-up loop then delivers up to 4 mA.
      - high
      - Each loop regulates into its dump switch for 5 us, and the current is steered onto E_STIM and the return set on one clock edge, with gate-delay non-overlap in the 5 V domain.
-     - pulse bench, both phase orders, rows contact_low and contact_high (0.3 V beyond a rail) at every corner. At tt the worst is 0.22 V above VDD, at the end of the closing cathodic phase of the anodic-first pulse. The peak contact current is printed and not yet held to a limit.
+     - pulse bench, both phase orders, rows contact_low and contact_high (0.3 V beyond a rail) at every corner. At tt the worst is 0.135 V above VDD, at the start of the closing cathodic phase of the anodic-first pulse, after the turn-off of the SC PMOS was slowed (see the design failures). The peak contact current is printed and not yet held to a limit.
    * - 2
      - Power-up with VDDL absent: the shifters start in random states, so both returns or both flying-capacitor phases can close.
      - high

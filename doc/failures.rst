@@ -65,7 +65,17 @@ Pulse bench phase orders
 The pulse bench is meant to run a cathodic-first and an anodic-first pulse, but its PHASE source was low again at the third ENABLE, so both pulses were cathodic first and the anodic-first order was never simulated.
 The new check of each phase width at the contact showed it, because the second pulse had no anodic current where the measure looked for one.
 PHASE now stays high through the third ENABLE.
-In the anodic-first order E_STIM rises to 0.22 V above VDD at the end of the closing cathodic phase (pulse, tt), against 0.06 V in the cathodic-first order, which is within the 0.3 V of the review row but leaves less margin.
+
+Contact kicked above VDD at the end of a closing cathodic phase
+----------------------------------------------------------------
+
+With both phase orders simulated, E_STIM rose 0.22 V above VDD at tt and 0.34 V at ff_hot at the end of the closing cathodic phase of the anodic-first pulse, beyond the 0.3 V of the review row (pulse, and the whole sign-off run of .ci/run).
+At that edge the electrode capacitor is nearly discharged, so E_STIM returns to VDD once SC opens.
+E_STIM sits near VDD there, where only the 200 um PMOS of the SC transmission gate conducts, and its gate driver turned it off in about 1 ns.
+Its channel charge, about 1 pC, landed on the few hundred fF of E_STIM faster than the 1 kohm access resistance could take it away.
+The PMOS of SC now turns off over about 20 ns through a 2 um, L 2 pull-up, so the charge drains through the access resistance as it is released.
+The highest contact voltage is now 0.135 V above VDD at tt and 0.14 V at ff_hot (pulse), at the start of that closing phase, and the charge imbalance at tt fell from 0.20% to 0.05%.
+Turn-on of SC and every other switch edge are unchanged, and the switch resistances, settling and 100 us pulse rows still hold at ff_hot.
 
 Contact overshoot from trapezoidal ringing
 ------------------------------------------

@@ -1,9 +1,10 @@
 # FelStimDriver
 
-FelStimDriver is the biphasic current driver of one contact pair in a segmented-lead deep brain stimulator, in SKY130 with the 5 V devices (g5v0d10v5).
+FelStimDriver is the biphasic current driver of one contact pair of a deep brain stimulator with segmented electrodes, in SKY130 with the 5 V devices (g5v0d10v5).
 It delivers up to 1.5 mA in 5-bit steps of about 48 uA.
 Each polarity is a voltage-to-current converter: an amplifier forces a held DAC voltage across a sense resistor of about 207 ohm in the source of the output device.
 The loop keeps the current regulated while the output device enters triode near the rail, so the current holds within a fraction of a percent from 0.7 V to VDD-0.7 V, where a cascode mirror would lose its output impedance.
+The converter and the shared R-2R DAC with held inputs follow the high-compliance driver of V. Valente, A. Demosthenous and R. Bayford, "Output Stage of a Current-Steering Multipolar and Multisite Deep Brain Stimulator" (IEEE, 2013), Section II.
 
 ```
  VREF ─► dac_r2r ─┬─► sh_sink ──── VHN ─► ┌──────────── driver_core ─────────────┐
@@ -31,12 +32,12 @@ Rows that are not met yet, and parts that are not built yet, are listed in signo
 
 | Figure | Limit | tt | Worst of three corners | Bench |
 |---|---|---|---|---|
-| Full-scale error of each phase | 2% | 0.49% | tt only | pulse |
+| Full-scale error of each phase | 2% | 0.29% | tt only | pulse |
 | Phase width at the contact against ENABLE | 100 ns | 10 ns | see CI | pulse |
 | PHI1 pulses in a sample sequence | 16 | 16 | see CI | pulse |
-| Charge imbalance of a biphasic pulse | 2.5% | 0.20% | see CI | pulse |
+| Charge imbalance of a biphasic pulse | 2.5% | 0.05% | see CI | pulse |
 | Current at the end of a 90 us phase, 4.5 V | 2% | 0.004% | see CI | pulse |
-| Contact voltage beyond the rails, both phase orders | 0.3 V | 0.22 V | see CI | pulse |
+| Contact voltage beyond the rails, both phase orders | 0.3 V | 0.14 V | see CI | pulse |
 | Contact voltage beyond the rails, 100 us phases | 0.3 V | 0.073 V | not run yet | long_phase |
 | Compliance, sink and source | 2% | 0.0002%, 0.001% | 0.0004%, 0.002%, ff_hot | compliance |
 | Output impedance, sink and source | 5 Mohm | 2775, 492 Mohm | 1201 Mohm ss_cold, 168 Mohm ff_hot | zout |
