@@ -28,29 +28,30 @@ In the whole-circuit benches it runs as its synthesised gates in the XSPICE even
 All figures are on the schematic: transistors with the kit's models and estimated wire loads.
 The tt column comes from `signoff sim signoff/felstim.toml BENCH --corner tt` at 5 V and 27 C.
 The worst column comes from the whole `signoff run signoff/felstim.toml` that .ci/run makes, over tt, ss_cold (4.5 V, -20 C) and ff_hot (5.5 V, 85 C), and names the corner.
+The linearity and mismatch rows come from the mismatch samples of that run at tt.
 Rows that are not met yet, and parts that are not built yet, are listed in signoff/pending.
 
 | Figure | Limit | tt | Worst of three corners | Bench |
 |---|---|---|---|---|
 | Full-scale error of each phase | 2% | 0.29% | tt only | pulse |
-| Phase width at the contact against ENABLE | 100 ns | 10 ns | see CI | pulse |
-| PHI1 pulses in a sample sequence | 16 | 16 | see CI | pulse |
-| Charge imbalance of a biphasic pulse | 2.5% | 0.05% | see CI | pulse |
-| Current at the end of a 90 us phase, 4.5 V | 2% | 0.004% | see CI | pulse |
-| Contact voltage beyond the rails, both phase orders | 0.3 V | 0.14 V | see CI | pulse |
-| Contact voltage beyond the rails, 100 us phases | 0.3 V | 0.073 V | not run yet | long_phase |
-| Compliance, sink and source | 2% | 0.0002%, 0.001% | 0.0004%, 0.002%, ff_hot | compliance |
+| Phase width at the contact against ENABLE | 100 ns | 10 ns | 12 ns, ss_cold | pulse |
+| PHI1 pulses in a sample sequence | 16 | 16 | 16 at every corner | pulse |
+| Charge imbalance of a biphasic pulse | 2.5% | 0.05% | 0.31%, ff_hot | pulse |
+| Current at the end of a 90 us phase, 4.5 V | 2% | 0.004% | 0.008%, ff_hot | pulse |
+| Contact voltage beyond the rails, both phase orders | 0.3 V | 0.14 V | 0.14 V, ff_hot | pulse |
+| Contact voltage beyond the rails, 100 us phases | 0.3 V | 0.073 V | 0.074 V, ss_cold | long_phase |
+| Compliance, sink and source | 2% | 0.0002%, 0.001% | 0.0004% ss_cold, 0.003% ff_hot | compliance |
 | Output impedance, sink and source | 5 Mohm | 2775, 492 Mohm | 1201 Mohm ss_cold, 168 Mohm ff_hot | zout |
 | Phase margin, sink and source | 50 deg | 77, 81 deg | 75, 80 deg, ff_hot | loop |
 | Settling to 1%, sink and source, codes 1, 8 and 31 | 5 us | 2.9, 2.2 us | 3.5, 2.6 us, ff_hot | settle |
-| Held-voltage step at loop enable | 1.55 mV | 0.25 mV | 0.37 mV, ff_hot | settle |
-| Flying hold against sink hold from reset, code 31 | 0.3 mV | 0.15 mV | 0.22 mV, ff_hot | hold |
+| Held-voltage step at loop enable | 1.55 mV | 0.25 mV | 0.41 mV, ff_hot | settle |
+| Flying hold against sink hold from reset, code 31 | 0.3 mV | 0.15 mV | 0.19 mV, ff_hot | hold |
 | VDD current less the output current | 300 uA | 110 uA | tt only | iq |
-| Droop over 1 ms at 85 C, sink and source (stretch) | 5 mV | 0.50, 0.014 mV | 0.11, 0.014 mV, ff_hot | droop |
-| Contact current at power-up, VDDL 100 us late | 1 uA | 0.076 uA | 0.16 uA, ss_cold | powerup |
+| Droop over 1 ms at 85 C, sink and source (stretch) | 5 mV | 0.50, 0.014 mV | 1.02, 0.032 mV, ff_hot | droop |
+| Contact current at power-up, VDDL 100 us late | 1 uA | 0.076 uA | 0.096 uA, ss_cold | powerup |
 | Bridge switch on-resistance, worst of SA, SC, SRH, SRL | 60 ohm | 34 ohm | 36 ohm, ff_hot | bridge |
 | Sequencer testbench, failed checks of 154 | 0 | 0 on the RTL and 0 on the gates | no corner | logic, gates |
-| Current INL and DNL, 10 mismatch samples | 0.5 LSB | 0.93 LSB worst sample | tt only | linearity |
+| Current INL and DNL, 10 mismatch samples | 0.5 LSB | 0.93 LSB worst sample, 3 of 10 above 0.5 | tt only | linearity |
 | Anodic-to-cathodic mismatch, 30 samples, 3 sigma | 2.5% | 3.70% | tt only | mismatch |
 
 ## Pins and timing
