@@ -73,7 +73,7 @@ With both phase orders simulated, E_STIM rose 0.22 V above VDD at tt and 0.34 V 
 At that edge the electrode capacitor is nearly discharged, so E_STIM returns to VDD once SC opens.
 E_STIM sits near VDD there, where only the 200 um PMOS of the SC transmission gate conducts, and its gate driver turned it off in about 1 ns.
 Its channel charge, about 1 pC, landed on the few hundred fF of E_STIM faster than the 1 kohm access resistance could take it away.
-The PMOS of SC now turns off over about 20 ns through a 2 um, L 2 pull-up, so the charge drains through the access resistance as it is released.
+The PMOS of SC now turns off through a 2 um, L 2 pull-up, in an estimated 20 to 30 ns, so the charge drains through the access resistance as it is released.
 The highest contact voltage is now 0.135 V above VDD at tt and 0.14 V at ff_hot (pulse), at the start of that closing phase, and the charge imbalance at tt fell from 0.20% to 0.05%.
 Turn-on of SC and every other switch edge are unchanged, and the switch resistances, settling and 100 us pulse rows still hold at ff_hot.
 

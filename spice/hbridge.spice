@@ -107,10 +107,11 @@ xsa2 gan gapn offa VDD VSS hb_nor2
 * SC gate drive and off sense
 xgc oncn gcn VDD VSS hb_inv wn=4 wp=8
 xgcp1 oncn gcpm VDD VSS hb_inv wn=1 wp=2
-* The PMOS of SC turns off over about 20 ns. Its channel charge then drains
+* The PMOS of SC turns off slowly, in an estimated 20 to 30 ns. Its charge drains
 * through the 1 kohm access resistance and does not kick E_STIM above VDD at
 * the end of a closing cathodic phase, when E_STIM returns to VDD.
-* 2 um at L 2 gives about 150 uA (ID/W 73 uA/um at VGS 5, gm/ID tables).
+* 2 um at L 2 gives about 150 uA (ID/W 73 uA/um at VGS 5, gm/ID tables)
+* into roughly 0.5 to 1 pF of switch gate.
 xgcp2n gcp gcpm VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xgcp2p gcp gcpm VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsc1 gcp gcpn VDD VSS hb_inv
