@@ -3,16 +3,16 @@ SIGNOFF ?= signoff
 CONFIG := signoff/felstim.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl logic gmid figures test signoff pulse clean
+.PHONY: all rtl logic gates gmid figures test signoff pulse clean
 
-all: rtl logic gmid
+all: rtl logic gates gmid
 
-# RTL
-rtl: build/rtl/stim_ctrl.vvp
+# RTL AND ITS TESTBENCH
+rtl: build/rtl/stim_ctrl_tb.vvp
 
-build/rtl/stim_ctrl.vvp: rtl/stim_ctrl.sv
+build/rtl/stim_ctrl_tb.vvp: rtl/stim_ctrl.sv benches/stim_ctrl_tb.sv
 	mkdir -p build/rtl
-	iverilog -g2012 -Wall -o $@ $<
+	iverilog -g2012 -Wall -o $@ $^
 
 # GATE NETLIST
 # The whole-circuit benches run the synthesised sequencer as XSPICE gates.
@@ -26,6 +26,13 @@ build/logic/stim_ctrl.json: rtl/stim_ctrl.sv
 
 build/logic/stim_ctrl.spice: build/logic/stim_ctrl.json scripts/gate_netlist.py
 	$(PYTHON) scripts/gate_netlist.py $< $@
+
+# The same testbench on the synthesised gates
+gates: build/logic/stim_ctrl_gates_tb.vvp
+
+build/logic/stim_ctrl_gates_tb.vvp: build/logic/stim_ctrl.json benches/stim_ctrl_tb.sv
+	yosys -q -p "read_json $<; write_verilog -noattr build/logic/stim_ctrl_gates.v"
+	iverilog -g2012 -o $@ build/logic/stim_ctrl_gates.v benches/stim_ctrl_tb.sv
 
 # SIZING TABLES
 gmid: build/gmid/nfet_g5v0d10v5_l1.csv
