@@ -7,7 +7,7 @@ The runs named are single-bench runs of `signoff sim signoff/felstim.toml BENCH 
 Sink output device bypassing its sense resistor
 -----------------------------------------------
 
-With the body of MN on VSS, the sink current at a contact voltage of 4.3 V rose by 0.9% against mid-swing (compliance bench, tt).
+With the body of MN on VSS, the sink current at a contact voltage of 4.3 V rose by 0.9% against mid-swing, on the schematic of the first cut. The figure is the one recorded beside MN in the driver core, and the run that made it was not kept.
 Impact ionisation at the high drain voltage sends a body current that leaves through VSS and never crosses RSN, so the loop cannot see it.
 MN now sits in an isolated p-well tied to its source node, and MP's n-well is tied to its own source, so both body currents return through the sense resistors.
 
