@@ -3,9 +3,9 @@ SIGNOFF ?= signoff
 CONFIG := signoff/felstim.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl logic gates gmid figures test signoff pulse clean
+.PHONY: all rtl logic gates gmid layout figures test signoff pulse crossings clean
 
-all: rtl logic gates gmid
+all: rtl logic gates gmid layout
 
 # RTL AND ITS TESTBENCH
 rtl: build/rtl/stim_ctrl_tb.vvp
@@ -34,6 +34,13 @@ build/logic/stim_ctrl_gates_tb.vvp: build/logic/stim_ctrl.json benches/stim_ctrl
 	yosys -q -p "read_json $<; write_verilog -noattr build/logic/stim_ctrl_gates.v"
 	iverilog -g2012 -o $@ build/logic/stim_ctrl_gates.v benches/stim_ctrl_tb.sv
 
+# DRAWN CORE
+layout: build/layout/driver_core.gds
+
+build/layout/driver_core.gds: layout/driver_core.py
+	mkdir -p build/layout
+	$(PYTHON) layout/driver_core.py $@
+
 # SIZING TABLES
 gmid: build/gmid/nfet_g5v0d10v5_l1.csv
 
@@ -50,6 +57,10 @@ test: all
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
+
+# Each block's shortest bench at the crossings of the operating ranges, outside CI
+crossings: logic
+	$(SIGNOFF) run -j 3 crossings/felstim_crossings.toml
 
 pulse: logic
 	$(SIGNOFF) sim $(CONFIG) pulse --corner tt

@@ -1,7 +1,10 @@
 * Sink and source current against code, DAC, holds, core and bridge, 32 codes
-* Each code gets a window of 25 us: the bits change, four flying-capacitor
-* cycles carry the one-LSB step onto the holds (residue 0.2^4 of an LSB), then
-* the sink loop and the source loop each regulate onto the contact for 5 us.
+* The code counts up twice in windows of 7.5 us. In the first pass the sink
+* loop stays on the contact and the sink hold tracks each code. In the second
+* the source loop stays on the contact and three flying-capacitor cycles carry
+* each code onto the source hold, which leaves it about 0.01 LSB behind the
+* DAC. The loops are enabled once, so the step that an enable puts on a held
+* voltage is left to the settle bench.
 
 * SUPPLIES AND REFERENCES
 VDD vdd 0 {vdd}
@@ -14,36 +17,32 @@ Vcontact contact 0 {vdd/2}
 
 * CODE COUNTER
 * Bit i toggles every 2^i windows.
-Vb0 b0_source 0 PULSE(0 {vddl} 25u 10n 10n 24.99u 50u)
-Vb1 b1_source 0 PULSE(0 {vddl} 50u 10n 10n 49.99u 100u)
-Vb2 b2_source 0 PULSE(0 {vddl} 100u 10n 10n 99.99u 200u)
-Vb3 b3_source 0 PULSE(0 {vddl} 200u 10n 10n 199.99u 400u)
-Vb4 b4_source 0 PULSE(0 {vddl} 400u 10n 10n 399.99u 800u)
+Vb0 b0_source 0 PULSE(0 {vddl} 7.5u 10n 10n 7.49u 15u)
+Vb1 b1_source 0 PULSE(0 {vddl} 15u 10n 10n 14.99u 30u)
+Vb2 b2_source 0 PULSE(0 {vddl} 30u 10n 10n 29.99u 60u)
+Vb3 b3_source 0 PULSE(0 {vddl} 60u 10n 10n 59.99u 120u)
+Vb4 b4_source 0 PULSE(0 {vddl} 120u 10n 10n 119.99u 240u)
 
-* SAMPLE TIMING, REPEATED EVERY WINDOW
-Vtrk trk_source 0 PULSE(0 {vddl} 0.1u 10n 10n 13.79u 25u)
-Vtrkb trkb_source 0 PULSE({vddl} 0 0.1u 10n 10n 13.79u 25u)
-Vphi1 phi1_source 0 PWL(0 0 0.3u 0 0.31u {vdd} 2.3u {vdd} 2.31u 0 3.5u 0 3.51u {vdd}
-+ 5.5u {vdd} 5.51u 0 6.7u 0 6.71u {vdd} 8.7u {vdd} 8.71u 0 9.9u 0 9.91u {vdd}
-+ 11.9u {vdd} 11.91u 0 25u 0) r=0
-Vphi1b phi1b_source 0 PWL(0 {vdd} 0.3u {vdd} 0.31u 0 2.3u 0 2.31u {vdd} 3.5u {vdd} 3.51u 0
-+ 5.5u 0 5.51u {vdd} 6.7u {vdd} 6.71u 0 8.7u 0 8.71u {vdd} 9.9u {vdd} 9.91u 0
-+ 11.9u 0 11.91u {vdd} 25u {vdd}) r=0
-Vphi2 phi2_source 0 PWL(0 0 2.4u 0 2.41u {vdd} 3.4u {vdd} 3.41u 0 5.6u 0 5.61u {vdd}
-+ 6.6u {vdd} 6.61u 0 8.8u 0 8.81u {vdd} 9.8u {vdd} 9.81u 0 12u 0 12.01u {vdd}
-+ 13u {vdd} 13.01u 0 25u 0) r=0
-Vphi2b phi2b_source 0 PWL(0 {vdd} 2.4u {vdd} 2.41u 0 3.4u 0 3.41u {vdd} 5.6u {vdd} 5.61u 0
-+ 6.6u 0 6.61u {vdd} 8.8u {vdd} 8.81u 0 9.8u 0 9.81u {vdd} 12u {vdd} 12.01u 0
-+ 13u 0 13.01u {vdd} 25u {vdd}) r=0
+* SINK PASS, 0 TO 240 US
+* The sink hold tracks from 0.1 us to 1.5 us of each window.
+Vtrk trk_source 0 PULSE(0 {vddl} 0.1u 10n 10n 1.39u 7.5u 32)
+Vtrkb trkb_source 0 PULSE({vddl} 0 0.1u 10n 10n 1.39u 7.5u 32)
+Vsink sink_source 0 PWL(0 0 50n 0 60n {vdd} 240u {vdd} 240.01u 0)
+Vsinkb sinkb_source 0 PWL(0 {vdd} 50n {vdd} 60n 0 240u 0 240.01u {vdd})
 Vpre pre_source 0 PWL(0 {vdd} 0.1u {vdd} 0.11u 0)
 Vpreb preb_source 0 PWL(0 0 0.1u 0 0.11u {vdd})
 
-* LOOPS, REPEATED EVERY WINDOW
-* Sink on the contact from 14.2 us to 19.2 us, source from 19.7 us to 24.7 us.
-Vsink sink_source 0 PULSE(0 {vdd} 14.2u 10n 10n 4.99u 25u)
-Vsinkb sinkb_source 0 PULSE({vdd} 0 14.2u 10n 10n 4.99u 25u)
-Vsrc src_source 0 PULSE(0 {vdd} 19.7u 10n 10n 4.99u 25u)
-Vsrcb srcb_source 0 PULSE({vdd} 0 19.7u 10n 10n 4.99u 25u)
+* SOURCE PASS, 240 TO 480 US
+Vsrc src_source 0 PWL(0 0 240.1u 0 240.11u {vdd})
+Vsrcb srcb_source 0 PWL(0 {vdd} 240.1u {vdd} 240.11u 0)
+Vphi1 phi1_source 0 PWL(0 0 0.1u 0 0.11u {vdd} 1.3u {vdd} 1.31u 0 2u 0 2.01u {vdd}
++ 3.2u {vdd} 3.21u 0 3.9u 0 3.91u {vdd} 5.1u {vdd} 5.11u 0 7.5u 0) td=240u r=0
+Vphi1b phi1b_source 0 PWL(0 {vdd} 0.1u {vdd} 0.11u 0 1.3u 0 1.31u {vdd} 2u {vdd} 2.01u 0
++ 3.2u 0 3.21u {vdd} 3.9u {vdd} 3.91u 0 5.1u 0 5.11u {vdd} 7.5u {vdd}) td=240u r=0
+Vphi2 phi2_source 0 PWL(0 0 1.4u 0 1.41u {vdd} 1.9u {vdd} 1.91u 0 3.3u 0 3.31u {vdd}
++ 3.8u {vdd} 3.81u 0 5.2u 0 5.21u {vdd} 5.7u {vdd} 5.71u 0 7.5u 0) td=240u r=0
+Vphi2b phi2b_source 0 PWL(0 {vdd} 1.4u {vdd} 1.41u 0 1.9u 0 1.91u {vdd} 3.3u {vdd} 3.31u 0
++ 3.8u 0 3.81u {vdd} 5.2u {vdd} 5.21u 0 5.7u 0 5.71u {vdd} 7.5u {vdd}) td=240u r=0
 
 * SOURCE IMPEDANCES
 Rb0 b0_source b0 1k
@@ -84,15 +83,14 @@ Rreturn e_ret contact 1meg
 .control
 set num_threads=1
 save i(vprobe)
-tran 10n 800u 0 100n
+tran 10n 480u 0 200n
 echo "code sink_a source_a" > linearity.txt
 let code = 0
 while code < 32
-  let start = code*25u
-  let sink_from = start + 18.2u
-  let sink_to = start + 19.2u
-  let source_from = start + 23.7u
-  let source_to = start + 24.7u
+  let sink_from = code*7.5u + 6.6u
+  let sink_to = sink_from + 0.8u
+  let source_from = sink_from + 240u
+  let source_to = source_from + 0.8u
   meas tran sink_current avg i(vprobe) from=$&sink_from to=$&sink_to
   meas tran source_current avg i(vprobe) from=$&source_from to=$&source_to
   let sink_value = sink_current

@@ -60,6 +60,12 @@ xpull OUT IB src2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 m=8 ad=2.9 as=2.9 pd
 xcc x1 mid sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 xrz mid OUT VSS sky130_fd_pr__res_high_po w=1.41 l=20
 
+* FIRST-STAGE PRESET
+* While disabled, x1 is tied to the mirror gate, which is its level in
+* regulation. Left free, the input offset drove it towards a rail, and at
+* code 1 the loop then took more than 5 us to recover.
+xpreset x1 ENB d2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
 * OUTPUT CLAMP
 * The disabled output sits on a replica of the output device carrying
 * 1 uA, just below threshold, so a loop enabled at code 1 starts close to

@@ -32,7 +32,6 @@ xampn VHN FBN gn snk_en snk_enb IBN VDD VSS amp_sink
 * impact-ionization current at high drain voltage returns through RSN and is
 * regulated. With the body at VSS it bypassed RSN and added 0.9% at 4.3 V.
 xmn SNK gn SNSN SNSN sky130_fd_pr__nfet_g5v0d10v5 w=200 l=1 nf=10 ad=58 as=58 pd=405.8 ps=405.8
-cgn gn VSS 20f
 
 * RSN, 206.7 ohm in four equal segments, 3846 um2
 xrsn1 SNSN rsnm sky130_fd_pr__res_generic_po w=15 l=64.1
@@ -46,7 +45,6 @@ xampp VHP FBP gp src_en src_enb IBP VDD VSS amp_source
 * The n-well of MP is tied to SNSP, so its body current also passes
 * through RSP.
 xmp SRC gp SNSP SNSP sky130_fd_pr__pfet_g5v0d10v5 w=300 l=1 nf=20 ad=87 as=87 pd=611.6 ps=611.6
-cgp gp VSS 20f
 
 * RSP, matched to RSN
 xrsp1 VDDS rspm sky130_fd_pr__res_generic_po w=15 l=64.1
