@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/felstim.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl logic gates gmid layout figures test signoff pulse crossings clean
+.PHONY: all rtl logic gates gmid layout figures test signoff pulse crossings mismatch-split clean
 
 all: rtl logic gates gmid layout
 
@@ -61,6 +61,10 @@ signoff: all
 # Each block's shortest bench at the crossings of the operating ranges, outside CI
 crossings: logic
 	$(SIGNOFF) run -j 3 crossings/felstim_crossings.toml
+
+# Split of the anodic-to-cathodic mismatch over 30 samples, outside CI
+mismatch-split: layout
+	$(SIGNOFF) sim analysis/felstim_analysis.toml mismatch_split --corner tt --samples 30 -j 4
 
 pulse: logic
 	$(SIGNOFF) sim $(CONFIG) pulse --corner tt

@@ -45,7 +45,7 @@ Crossings
 The first two crossings are fixed by the specification.
 VDDL is taken at its minimum wherever VDD is at its minimum, because the level shifters and the DAC and sink hold switches then have their weakest drive.
 
-For the last two crossings we chose the temperature from a run of the four benches at both ends of the range (`signoff sim crossings/felstim.toml hold zout long_phase powerup --corner ss_passives_low,ff_passives_high --at temp=-20,85 -j 3`, with its own output folder).
+For the last two crossings we chose the temperature from a run of the four benches at both ends of the range (`signoff sim crossings/felstim_crossings.toml hold zout long_phase powerup --corner ss_passives_low,ff_passives_high --at temp=-20,85 -j 3`, with its own output folder).
 
 * ss_passives_low is taken at 85 C and 4.5 V.
   The low sense resistor raises the full-scale current to 1.62 mA, and at 85 C and the lowest supply the slow output devices and switches have the least headroom for it.
@@ -95,7 +95,7 @@ The rows function_typical and quiescent name the typical corner only, so they do
 Results
 -------
 
-The run was `signoff run -j 3 crossings/felstim.toml` from the project's root on 2026-12-22 (started 21:19 UTC), on the schematics of commit ed47851, with results in build/signoff/felstim_crossings.
+The run was `signoff run -j 3 crossings/felstim_crossings.toml` from the project's root on 2026-12-22 (started 21:19 UTC), on the schematics of commit ed47851, with results in build/signoff/felstim_crossings.
 It took 150 s of wall time and 427 s of CPU on 3 cores.
 long_phase_end is judged at 4.5 V at every crossing, as its row asks.
 

@@ -89,16 +89,89 @@ Lowest codes under mismatch
 ---------------------------
 
 In the linearity bench with mismatch at tt (10 samples of the full sign-off run), three samples gave an endpoint |INL| and |DNL| of 0.63, 0.90 and 0.93 LSB, each at code 0 or 1 of one side.
-In sample 1 the sink gave no current at code 0, 18 uA at code 1 and 84 uA at code 2, against steps of 48 uA.
-A negative offset of a few mV between the held voltage and the sense node takes most of the 10 mV of code 1, and the one-sided converter cannot go below zero, so the endpoint fit carries the whole error.
-Code 2 alone points to about 2.5 mV of offset, which does not explain all of code 1, so the settling of the loop at the lowest current within the 5 us window of the bench is a second suspect.
-A 50 us slice of sample 1 with the same seed gave 4.8 uA at code 0 and 52 uA at code 1 on the sink, where the full 800 us record gave 0 and 18 uA, so the lowest codes also depend on the time steps of the run.
-That has to be understood before any fix can be judged.
-This is not fixed yet. The four linearity rows stand in signoff/pending with these figures.
+In sample 4 the sink gave no current at code 0 and 4.5 uA at code 1, where codes 2 and 3 point to about 32 uA.
+The waveform of that sample shows the cause.
+While a loop is disabled its inputs are joined, so the first stage amplifies only the input offset, and its output x1 sat at 1.56 V against 1.10 V in regulation.
+At enable the second stage then pulled the gate of MN from its clamp level of 0.60 V down to 0.19 V, and with 9 mV of error at code 1 the loop integrated back at gm1 times the error over Cc, about 0.15 V/us, so MN was still nearly off after 5 us.
+Both amplifiers now tie x1 to the gate of the mirror load while disabled (xpreset), which is the level of x1 in regulation, since the driver of the second stage has the current density of the load.
+The same sample then starts from the clamp level and settles at code 1 to 36.5 uA within 3.3 us of the enable.
+
+An earlier note suspected the time steps, because a 50 us slice of a sample gave other low-code currents than the full record.
+That slice was run with plain ngspice, without the start-up file that signoff writes (ngbehavior=hsa), and so drew a different mismatch sample.
+A rerun with that file gives the same currents as the sign-off run.
 
 Anodic-to-cathodic mismatch
 ---------------------------
 
 The mismatch bench at code 31 gave a mean less 3 sigma of -3.51% and a mean plus 3 sigma of +3.70% over 30 samples, against 2.5% (full sign-off run, tt).
-That is about three times the spread that the plan budgets from the sense-resistor ratio, the two amplifier offsets and the holds.
-The share of each term has not been measured yet, so no fix has been tried. The row stands in signoff/pending.
+A copy of the mismatch bench that also prints the held voltages, the sense voltages and the resistances, run over the same 30 samples at tt, split the spread as below (1 sigma).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - First cut
+     - With xpreset
+     - Larger pairs and loads
+   * - Sink amplifier offset
+     - 1.51 mV
+     - 1.51 mV
+     - 0.90 mV
+   * - Source amplifier offset
+     - 1.84 mV
+     - 2.10 mV
+     - 1.04 mV
+   * - Sink held voltage at enable
+     - 0.35 mV
+     - 0.039 mV
+     - 0.044 mV
+   * - Source held voltage at enable
+     - 1.09 mV
+     - 0.053 mV
+     - 0.100 mV
+   * - RSP against RSN
+     - 0.29%
+     - 0.27%
+     - 0.29%
+   * - Anodic against cathodic current
+     - 1.20%
+     - 0.84%
+     - 0.51%
+
+The held-voltage errors followed the amplifier offsets (correlation 0.99 and 0.94).
+With x1 driven towards a rail by the offset while disabled, its swing at enable reached the held node through the gate-drain capacitance of the input device, which is larger on the 6 pF flying hold.
+The preset above removed that term, and the spread fell to -2.54% and +2.48% at 3 sigma, still without margin.
+The amplifier offsets are about twice the 0.83 mV (1 sigma) that the plan allows each amplifier, and the kit's model explains them: 12 mV um for the 5 V PMOS, and 8.2 mV um for the 5 V NMOS, whose model adds a second threshold term of the same size in some of its size bins, so the small mirror loads (100 um2) gave as much offset as the input pairs.
+The input pairs and the mirror loads were enlarged at the same W/L, so their operating points did not move (sink: pair 56/14 with four fingers, load 20/20; source: pair 40/20 with four fingers, load 40/10).
+The same 30 samples then gave -1.52% and +1.53% at 3 sigma, with the amplifier offsets at 0.90 and 1.04 mV.
+The diagnostic copy of the bench (build/dev/mmdiag.sp, not kept in the project) was run as `signoff sim CONFIG mmdiag --corner tt --samples 30 --schematic` from a configuration that includes signoff/felstim.toml.
+
+Phase margin of the larger input pairs
+--------------------------------------
+
+With the larger input pairs the phase margin at tt fell from 77 to 62 degrees on the sink and from 81 to 54 degrees on the source (loop).
+On the source, most of it came from the FB select switch, a PMOS of W 0.5 and L 1 with about 15 kohm on, in series with the 1.5 pF gate of the new input device, a pole near 7 MHz against a crossover of 1.75 MHz.
+The FB switches are now W 1 (sink) and W 2 (source), and the margins at tt are 63 and 66 degrees, with settling and the held-voltage steps unchanged (settle).
+The wider switches leak more from the held node while the loop is disabled, which the droop rows judge.
+
+Linearity bench time
+--------------------
+
+The linearity bench took about 520 s of CPU a sample against the plan's 120 s.
+It stepped the code every 25 us and enabled and disabled both loops in each window, and each of the 15 switching edges of a window cost about 60 time points, because the non-overlap and enable delays inside the blocks switch for tens of ns after each control edge.
+The bench now counts through the codes twice, once with the sink loop held on and once with the source loop held on, so the loops switch once in the run and each window has only the edges of the DAC bits, TRK and three flying-capacitor cycles.
+A truncation-error tolerance of 20 in place of 7 removes another 40% of the time points. It moved the sink current at codes 0 and 1 by up to 0.9 uA (0.02 LSB) and at every other code by less than 0.01 uA at tt.
+The source codes moved by up to 1.9 uA (0.04 LSB) between the two tolerances, which is the size of the numerical noise of the flying hold in this record.
+LIN_RESULT
+
+Drawn core
+----------
+
+The first drawings of the core failed their checks as follows, each fixed in the layout script.
+
+* Overlapping via stacks drew the same cut twice, which made cuts that were not rectangles (thousands of KLayout errors). The stacks now sit on one grid for the whole cell and repeated cuts are skipped.
+* Fingers 15 to 20 um wide were more than 15 um from their only tap strip (Magic's latch-up rules). Each row now has a second tap strip on the gate side, joined at the row ends.
+* The metal3 gate stubs of the NMOS row stopped short of their via2, so the gates were open and the vias not enclosed. Each stub now runs past its via at both ends.
+* Vertical metal4 runs crossed horizontal metal4 runs and shorted gp to FBN. The vertical legs moved to metal3.
+* A metal2 connector 0.1 um from a capacitor terminal shorted the first-stage output of the sink amplifier to VSS. The capacitors moved above the connector rows.
+* A 0.05 um gap between the series bar and the head strap of RSN left its middle node open. The bar now overlaps the strap.

@@ -293,7 +293,7 @@ def strips_sink_p():
     return [
         (10, [2] * 4, ["n_tail", "VDD", "IBN", "VDD", "n_tail"], ["IBN"] * 4),   # bias and tail, interleaved
         (10, [10], ["VDD", "n_clamp"], ["IBN"]),
-        (20, [10] * 4, ["n_x1", "n_tail", "n_d2", "n_tail", "n_x1"], ["VHN", "n_gfb", "n_gfb", "VHN"]),  # ABBA
+        (14, [14] * 8, ["n_x1", "n_tail", "n_d2", "n_tail"] * 2 + ["n_x1"], ["VHN", "n_gfb", "n_gfb", "VHN"] * 2),  # ABBAABBA
         (1, [4], ["VDD", "n_endn"], ["snk_en"]),
         (2, [0.5], ["VDD", "n_end"], ["n_endn"]),
         (2, [0.5, 0.5], ["VDD", "n_selfbn", "VDD"], ["snk_en", "n_end"]),
@@ -310,8 +310,9 @@ def strips_sink_p():
 
 def strips_source_p():
     return [
-        (10, [5] * 4, ["p_d2", "VDD", "p_x1", "VDD", "p_d2"], ["p_d2"] * 4),     # mirror load, ABBA
-        (0.5, [1, 0.5], ["FBP", "p_gfb", "VHP"], ["p_selfbn", "p_selinn"]),
+        (10, [10] * 8, ["p_d2", "VDD", "p_x1", "VDD"] * 2 + ["p_d2"], ["p_d2"] * 8),     # mirror load, ABBAABBA
+        (2, [1], ["FBP", "p_gfb"], ["p_selfbn"]),
+        (0.5, [0.5], ["p_gfb", "VHP"], ["p_selinn"]),
         (1, [4], ["VDD", "p_endn"], ["src_en"]),
         (2, [0.5], ["VDD", "p_end"], ["p_endn"]),
         (2, [0.5, 0.5], ["VDD", "p_selfbn", "VDD"], ["src_en", "p_end"]),
@@ -327,8 +328,9 @@ def strips_source_p():
 
 def strips_sink_n():
     return [
-        (10, [10, 10], ["n_d2", "VSS", "n_x1"], ["n_d2", "n_d2"]),               # mirror load
-        (0.5, [1, 0.5], ["FBN", "n_gfb", "VHN"], ["n_selfb", "n_selin"]),
+        (10, [20] * 4, ["n_d2", "VSS", "n_x1", "VSS", "n_d2"], ["n_d2"] * 4),    # mirror load, ABBA
+        (1, [1], ["FBN", "n_gfb"], ["n_selfb"]),
+        (0.5, [0.5], ["n_gfb", "VHN"], ["n_selin"]),
         (0.5, [4], ["VSS", "n_endn"], ["snk_en"]),
         (1, [0.5], ["VSS", "n_end"], ["n_endn"]),
         (2, [0.5, 0.5], ["n_selfbn", "n_fbm", "VSS"], ["snk_en", "n_end"]),
@@ -350,7 +352,7 @@ def strips_source_n():
     return [
         (4, [2] * 4, ["p_tail", "VSS", "IBP", "VSS", "p_tail"], ["IBP"] * 4),     # bias and tail, interleaved
         (4, [10], ["VSS", "p_clamp"], ["IBP"]),
-        (10, [10] * 4, ["p_x1", "p_tail", "p_d2", "p_tail", "p_x1"], ["VHP", "p_gfb", "p_gfb", "VHP"]),  # ABBA
+        (10, [20] * 8, ["p_x1", "p_tail", "p_d2", "p_tail"] * 2 + ["p_x1"], ["VHP", "p_gfb", "p_gfb", "VHP"] * 2),  # ABBAABBA
         (0.5, [4], ["VSS", "p_endn"], ["src_en"]),
         (1, [0.5], ["VSS", "p_end"], ["p_endn"]),
         (2, [0.5, 0.5], ["p_selfbn", "p_fbm", "VSS"], ["src_en", "p_end"]),
@@ -680,10 +682,10 @@ def build(path):
         attach[net].append(top_edge)
         ports.append(("met3", net, (riser_x[net], top_edge - 0.5)))
 
-    # passives right of the risers, joined by met2 runs and met1 jogs
-    column = riser_right + 30.0
+    # passives below the risers, clear of the met4 runs, joined by met2 runs and met1 jogs
+    column = riser_right - 45.0
     bands = [snap(bottom_row.y(3.0 + 1.5 * index)) for index in range(8)]
-    floor = max(bands) + 4.0
+    floor = amp_bottom - 110.0
     cc_n = mim(layout, column + 6.0, floor, 31.0)
     cc_p = mim(layout, column + 6.0, floor + 38.0, 33.0)
     dly_n = mim(layout, column + 6.0, floor + 78.0, 8.0)
@@ -705,7 +707,7 @@ def build(path):
         layout.via(jog, y, 1, 2)
         layout.rect("met1", jog - 0.145, min(y, ty) - 0.16, jog + 0.145, max(y, ty) + 0.16)
         layout.via(jog, ty, 1, 2)
-        layout.rect("met2", jog - 0.3, ty - 0.15, tx + 0.3, ty + 0.15)
+        layout.rect("met2", min(jog, tx) - 0.3, ty - 0.15, max(jog, tx) + 0.3, ty + 0.15)
         if layer == "met3":
             layout.via(tx, ty, 2, 3)
         else:

@@ -7,23 +7,26 @@ xtail tail IB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 m=2 ad=2.9 as=2.9 pd
 xfeed clamp IB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * INPUT PAIR
-* 400 um2 each for matching, 5 uA at gm/ID 8 (gm/ID table, L 4, ID/W scaled
-* by L). Bodies sit at VDD so the body effect lifts the tail node and keeps
-* the pair saturated with the inputs a few mV above VSS.
-xin1 x1 INP tail VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=10 nf=2 ad=11.6 as=11.6 pd=81.16 ps=81.16
-xin2 d2 gfb tail VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=10 nf=2 ad=11.6 as=11.6 pd=81.16 ps=81.16
+* 784 um2 each, 0.43 mV of offset at 1 sigma with the kit's 12 mV um, 5 uA
+* at gm/ID 8 (gm/ID table, L 4, ID/W scaled by L). Bodies sit at VDD so the
+* body effect lifts the tail node and keeps the pair saturated with the
+* inputs a few mV above VSS.
+xin1 x1 INP tail VDD sky130_fd_pr__pfet_g5v0d10v5 w=56 l=14 nf=4 ad=16.24 as=16.24 pd=113.16 ps=113.16
+xin2 d2 gfb tail VDD sky130_fd_pr__pfet_g5v0d10v5 w=56 l=14 nf=4 ad=16.24 as=16.24 pd=113.16 ps=113.16
 
 * MIRROR LOAD
-* 5 uA at gm/ID 6, ID/W 0.5 uA/um (gm/ID table, L 4, ID/W scaled by L)
-xld1 d2 d2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xld2 x1 d2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 5 uA at gm/ID 6, ID/W 0.25 uA/um (gm/ID table, L 4, ID/W scaled by L).
+* 400 um2 each, because the load's offset reaches the input at 3/4 and the
+* kit draws two threshold terms for this NMOS.
+xld1 d2 d2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=20 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+xld2 x1 d2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=20 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 
 * FEEDBACK INPUT SELECT
 * Break before make, so the held input is never joined to FB, which sits at
 * VSS while the output device is off. The FB switch closes a few ns after EN
 * rises and opens at once when it falls. A long, narrow FB switch keeps the
 * leakage of the held input to a few pA at 85 C.
-xselfb gfb selfb FB VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xselfb gfb selfb FB VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xselin gfb selin INP VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * select delay

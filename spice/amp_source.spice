@@ -7,23 +7,26 @@ xtail tail IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 m=2 ad=1.16 as=1.16 p
 xfeed clamp IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * INPUT PAIR
-* 200 um2 each for matching, 5 uA at gm/ID 8 (gm/ID table, L 4, ID/W
-* scaled by L). The body effect at VSS keeps the pair saturated with the
-* inputs a few mV below VDD.
-xin1 x1 INP tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
-xin2 d2 gfb tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+* 800 um2 each, 0.41 mV of offset at 1 sigma with the kit's two threshold
+* terms of 8.2 mV um, 5 uA at gm/ID 8 (gm/ID table, L 4, ID/W scaled by L).
+* The body effect at VSS keeps the pair saturated with the inputs a few mV
+* below VDD.
+xin1 x1 INP tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=20 nf=4 ad=11.6 as=11.6 pd=81.16 ps=81.16
+xin2 d2 gfb tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=20 nf=4 ad=11.6 as=11.6 pd=81.16 ps=81.16
 
 * MIRROR LOAD
-* 5 uA at gm/ID 7.5, ID/W 0.25 uA/um (gm/ID table, L 4, ID/W scaled by L)
-xld1 d2 d2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=5 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
-xld2 x1 d2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=5 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+* 5 uA at gm/ID 7.5, ID/W 0.125 uA/um (gm/ID table, L 4, ID/W scaled by L).
+* 400 um2 each, because the load's offset reaches the input almost whole.
+* A larger load puts its mirror pole near the loop's crossover.
+xld1 d2 d2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=10 nf=4 ad=11.6 as=11.6 pd=81.16 ps=81.16
+xld2 x1 d2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=10 nf=4 ad=11.6 as=11.6 pd=81.16 ps=81.16
 
 * FEEDBACK INPUT SELECT
 * Break before make, so the held input is never joined to FB, which sits at
 * VDDS while the output device is off. The FB switch closes a few ns after
 * EN rises and opens at once when it falls. A long, narrow FB switch keeps
 * the leakage of the held input to a few pA at 85 C.
-xselfb gfb selfbn FB VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xselfb gfb selfbn FB VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xselin gfb selinn INP VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * select delay
