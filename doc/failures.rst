@@ -175,3 +175,12 @@ The first drawings of the core failed their checks as follows, each fixed in the
 * Vertical metal4 runs crossed horizontal metal4 runs and shorted gp to FBN. The vertical legs moved to metal3.
 * A metal2 connector 0.1 um from a capacitor terminal shorted the first-stage output of the sink amplifier to VSS. The capacitors moved above the connector rows.
 * A 0.05 um gap between the series bar and the head strap of RSN left its middle node open. The bar now overlaps the strap.
+* After the amplifiers were enlarged, the passives ended up right of the riser column and the core grew to 133,000 um2. They now sit under the riser column (106,000 um2).
+* With the passives moved, the metal2 run from each jog to its passive stopped 0.3 um short of the via when the passive lay to the left, so eight links were open while DRC stayed clean. The run is now drawn between the lesser and the greater of its two ends.
+
+Held-voltage step on the extracted core
+---------------------------------------
+
+The first extracted core moved the sink held voltage by -10.3 mV and the source held voltage by +2.5 mV at enable (settle, tt), against -0.25 mV on the schematic and a limit of 1.55 mV.
+The extraction put 21 fF between VHN and the delayed enable of the sink amplifier (endn), and 8 fF between VHP and its own, on neighbouring metal2 tracks of the routing channel, and endn swings 5 V at every enable.
+Each held input now has a track of its own with an empty track on either side, its coupling to any switching net is below 6 fF, and the steps on the extracted core are -0.51 mV and -0.41 mV at tt.

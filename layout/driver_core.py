@@ -23,6 +23,7 @@ CUT = {
     "via2": (0.2, 0.2), "via3": (0.2, 0.2),
 }
 TRACK_PITCH = 0.7
+HELD_NETS = ("VHN", "VHP")
 TRACK_WIDTH = 0.3
 RISER_PITCH = 1.0
 RISER_WIDTH = 0.4
@@ -251,8 +252,16 @@ class Channel:
 
     def assign(self):
         """Left-edge packing of the net spans onto tracks."""
+        # A held input gets a track of its own between two empty ones. Beside
+        # the delayed enable its track took 21 fF, a 10 mV step at enable.
         ends = []
+        for net in HELD_NETS:
+            if net in self.extent:
+                ends += [float("inf")] * 3
+                self.tracks[net] = len(ends) - 2
         for net, (x0, x1) in sorted(self.extent.items(), key=lambda item: item[1][0]):
+            if net in self.tracks:
+                continue
             for index, end in enumerate(ends):
                 if end + 0.8 < x0:
                     ends[index] = x1
