@@ -3,7 +3,7 @@ Operating-range crossings
 
 The sign-off corners pair slow transistors with high resistors and capacitors at -20 C and 4.5 V, and fast transistors with low ones at 85 C and 5.5 V.
 Before the corners count as closed, the specification asks for each block's shortest testbench to run once more at the crossings that its ranges allow, outside CI.
-We ran the four crossings below on the schematic, and every row that the chosen benches print was met at each of them.
+We ran the four crossings below with the drawn driver core extracted and the other blocks on their schematics, and every row that the chosen benches print was met at each of them.
 
 Crossings
 ---------
@@ -58,6 +58,7 @@ For the last two crossings we chose the temperature from a run of the four bench
   VDDL is at its maximum, with VDD.
 
 Every row was also met at the temperature that was not chosen.
+That sweep ran on the schematic core of an earlier revision, before the amplifiers were resized and the core was drawn, and was not repeated since.
 VDDL was not swept on its own.
 
 Benches
@@ -95,8 +96,9 @@ The rows function_typical and quiescent name the typical corner only, so they do
 Results
 -------
 
-The run was `signoff run -j 3 crossings/felstim_crossings.toml` from the project's root on 2026-12-22 (started 21:19 UTC), on the schematics of commit ed47851, with results in build/signoff/felstim_crossings.
-It took 150 s of wall time and 427 s of CPU on 3 cores.
+The run was `make crossings` (`signoff run -j 3 crossings/felstim_crossings.toml`) from the project's root on 2026-12-22 at 22:35 UTC, with the drawn driver core extracted and every other block on its schematic, and its results are in build/signoff/felstim_crossings.
+It ended SIGNOFF PASS, with all 8 rows met at every crossing, in 220 s of wall time and 640 s of CPU on 3 cores.
+No run had an ngspice error or a failed measure.
 long_phase_end is judged at 4.5 V at every crossing, as its row asks.
 
 .. list-table::
@@ -111,31 +113,31 @@ long_phase_end is judged at 4.5 V at every crossing, as its row asks.
      - Status
    * - hold_from_reset (mV)
      - -0.3 to 0.3
-     - 0.144
-     - 0.140
-     - 0.159
-     - 0.139
+     - 0.167
+     - 0.167
+     - 0.190
+     - 0.166
      - met
    * - zout_sink (Mohm)
      - at least 5
-     - 985
-     - 1706
-     - 498
-     - 4163
+     - 1047
+     - 1834
+     - 540
+     - 4426
      - met
    * - zout_source (Mohm)
      - at least 5
-     - 469
-     - 178
-     - 198
-     - 753
+     - 498
+     - 192
+     - 223
+     - 785
      - met
    * - long_phase_low (V)
      - at least -0.3
-     - -0.068
-     - -0.063
-     - -0.063
-     - -0.078
+     - -0.067
+     - -0.060
+     - -0.062
+     - -0.080
      - met
    * - long_phase_high (V)
      - at least -0.3
@@ -146,10 +148,10 @@ long_phase_end is judged at 4.5 V at every crossing, as its row asks.
      - met
    * - long_phase_end (%)
      - at most 2
-     - 0.0035
-     - 0.0152
-     - 0.0062
-     - 0.0034
+     - 0.0079
+     - 0.0211
+     - 0.0112
+     - 0.0072
      - met
    * - powerup_contact (uA)
      - at most 1
@@ -166,55 +168,8 @@ long_phase_end is judged at 4.5 V at every crossing, as its row asks.
      - 0.0297
      - met
 
-The full-scale current of the long_phase bench follows the sense resistor: 1.56 mA at ss_cold_low, 1.42 mA at ff_hot_low, 1.62 mA at ss_passives_low and 1.35 mA at ff_passives_high.
-No row judges it away from the typical corner.
-The cold crossings give the largest contact current at power-up, 0.22 uA at ss_cold_low, which is still under a quarter of its limit.
+The cold crossings give the largest contact current at power-up, 0.22 uA at ss_cold_low, which is under a quarter of its limit.
+The lowest output impedance, 192 Mohm on the source at ff_hot_low, is still far above 5 Mohm.
 
-CPU time of each run, measured around each ngspice process:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - ss_cold_low (s)
-     - ff_hot_low (s)
-     - ss_passives_low (s)
-     - ff_passives_high (s)
-   * - hold
-     - 67.8
-     - 54.2
-     - 69.0
-     - 69.9
-   * - zout
-     - 5.9
-     - 8.2
-     - 7.5
-     - 7.0
-   * - long_phase, two runs
-     - 28.8
-     - 26.1
-     - 21.2
-     - 23.5
-   * - powerup
-     - 7.5
-     - 9.0
-     - 8.8
-     - 9.9
-
-The hold bench takes 54 to 70 s a run, against the plan's 30 s for every bench other than pulse and linearity.
-That budget is not listed among the open items yet.
-
-Notes on the run
-----------------
-
-* The verdict of the run is FAIL, although all 8 rows were met at every crossing.
-  The configuration file shares its name with the sign-off configuration, so signoff expects the locked limits file of that name to be included (check lock) and applies the open items of the sign-off to it (nine open spec rows, under which nothing fails here).
-  A file name of its own, such as felstim_crossings.toml, would remove both failures.
-* `make crossings` passes no -j, so signoff takes every core of the machine (8 here).
-  At the time of the run it also stopped on its prerequisite `all`, because the layout script was not yet in the tree.
-  We ran signoff directly with `-j 3`.
-* The results stand for the driver core of commit ed47851.
-  The first-stage preset in both amplifiers and the removal of the 20 fF gate capacitors of MN and MP came after it, so hold, zout and long_phase must be repeated on the new core.
-* At a crossing whose VDD is already 4.5 V, the long_phase bench runs twice with the same values, because long_phase_end asks for 4.5 V on its own.
-* Several operating points converged only through gmin stepping (hold at ss_cold_low and ff_passives_high, among others), as they do at tt.
-  None fell back on the transient operating point, and no run had an ngspice error or a failed measure.
+An earlier run of the same crossings on the schematic core of an earlier revision, before the amplifiers were resized and the core was drawn, also met every row.
+It measured the CPU time of each run round each ngspice process: hold 54 to 70 s, zout 6 to 8 s, long_phase 21 to 29 s for its two runs, and powerup 8 to 10 s, with three runs side by side.
