@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/felstim.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl logic gates gmid layout figures test signoff pulse crossings mismatch-split clean
+.PHONY: all rtl logic gates gmid layout figures test signoff pulse crossings mismatch-split mismatch-classes clean
 
 all: rtl logic gates gmid layout
 
@@ -65,6 +65,10 @@ crossings: logic
 # Split of the anodic-to-cathodic mismatch over 30 samples, outside CI
 mismatch-split: layout
 	$(SIGNOFF) sim analysis/felstim_analysis.toml mismatch_split --corner tt --samples 30 -j 4
+
+# One draw of each device class at three mismatch samples, outside CI
+mismatch-classes: layout
+	$(SIGNOFF) sim analysis/felstim_analysis.toml mismatch_classes --corner tt --samples 3 --schematic
 
 pulse: logic
 	$(SIGNOFF) sim $(CONFIG) pulse --corner tt

@@ -37,8 +37,11 @@ Rfaradaic e_double e_ret 10k
 Cdouble e_double e_ret 100n
 
 * XSPICE lowers trtol to 1 whenever A devices are present. Every A device
-* here backs up with a rejected step, so the analog default of 7 is restored.
-.option xtrtol=7
+* here backs up with a rejected step, so it is raised instead. The figure is a
+* mean supply current, which the held voltages and the switching edges do not
+* reach at this level, so the truncation error check is relaxed to 20 with a
+* charge floor of 0.1 pC.
+.option xtrtol=20 chgtol=1e-13 klu
 .control
 set num_threads=1
 save i(vdd) i(vsense)

@@ -61,7 +61,7 @@ Vprobe contact e_stim 0
 Rreturn e_ret contact 1meg
 
 * Gear, because trapezoidal integration rings on the switched capacitors.
-.option method=gear
+.option method=gear klu
 
 .control
 set num_threads=1

@@ -39,12 +39,28 @@ Raccess e_access e_double 1k
 Rfaradaic e_double e_ret 10k
 Cdouble e_double e_ret 100n
 
+* STEERING EDGES
+* Each steering edge is stepped at 0.2 ns for 20 ns from its clock edge. The
+* truncation error check alone steps over the sub-ns skew between the contact
+* and return switches, so the spike at the contact and the held steps that
+* follow it came out of the step size instead of the circuit. The grid sits on
+* the clock edges that the ENABLE edges above lead to, and must move with them.
+Vstep_cat1_on step_cat1_on 0 PULSE(0 1 65.45u 0.2n 0.2n 0 0.4n 50)
+Vstep_cat1_off step_cat1_off 0 PULSE(0 1 155.45u 0.2n 0.2n 0 0.4n 50)
+Vstep_an1_on step_an1_on 0 PULSE(0 1 175.45u 0.2n 0.2n 0 0.4n 50)
+Vstep_an1_off step_an1_off 0 PULSE(0 1 265.45u 0.2n 0.2n 0 0.4n 50)
+Vstep_an2_on step_an2_on 0 PULSE(0 1 305.55u 0.2n 0.2n 0 0.4n 50)
+Vstep_an2_off step_an2_off 0 PULSE(0 1 395.55u 0.2n 0.2n 0 0.4n 50)
+Vstep_cat2_on step_cat2_on 0 PULSE(0 1 415.55u 0.2n 0.2n 0 0.4n 50)
+Vstep_cat2_off step_cat2_off 0 PULSE(0 1 505.55u 0.2n 0.2n 0 0.4n 50)
+
 * XSPICE lowers trtol to 1 whenever A devices are present. Every A device
 * here backs up with a rejected step, so the analog default of 7 is restored.
-.option xtrtol=7 method=gear
+* KLU factors this matrix in half the time of Sparse.
+.option xtrtol=7 method=gear klu
 .control
 set num_threads=1
-save v(e_stim) v(e_ret) v(vdd) v(vddl) i(vsense) v(phi1)
+save v(e_stim) v(e_ret) v(vdd) v(vddl) i(vsense) v(phi1) v(sa) v(sc)
 tran 20n 510u 0 200n
 
 * ORDER 1, cathodic then anodic
@@ -89,7 +105,41 @@ meas tran cat2_on when i(vsense)=-0.75m fall=1 from=410u to=500u
 meas tran cat2_off when i(vsense)=-0.75m rise=1 from=500u to=510u
 compose width values cat1_off-cat1_on an1_off-an1_on an2_off-an2_on cat2_off-cat2_on
 let width_error = (width - 90u)*1e9
+
+* STEERING CHARGE
+* The window is the 50 ns after the SA or SC pin edge. The ideal contact current
+* is the phase mean, stepped at the half-scale crossing of the phase, so the
+* switch delay stays with phase_width_error_ns. What is left is the charge of
+* the dump overlap at a phase end and of the pull on the floating contact
+* before the return swaps at a phase start.
 meas tran logic_supply find v(vddl) at=1u
+let sa_level = v(sa)/logic_supply
+let sc_level = v(sc)/logic_supply
+meas tran pin_cat1_on when sc_level=0.5 rise=1 from=60u to=150u
+meas tran pin_cat1_off when sc_level=0.5 fall=1 from=150u to=170u
+meas tran pin_an1_on when sa_level=0.5 rise=1 from=170u to=260u
+meas tran pin_an1_off when sa_level=0.5 fall=1 from=260u to=290u
+meas tran pin_an2_on when sa_level=0.5 rise=1 from=300u to=390u
+meas tran pin_an2_off when sa_level=0.5 fall=1 from=390u to=410u
+meas tran pin_cat2_on when sc_level=0.5 rise=1 from=410u to=500u
+meas tran pin_cat2_off when sc_level=0.5 fall=1 from=500u to=510u
+let window = 50n
+compose pin_edges values pin_cat1_on pin_cat1_off pin_an1_on pin_an1_off pin_an2_on pin_an2_off pin_cat2_on pin_cat2_off
+compose contact_edges values cat1_on cat1_off an1_on an1_off an2_on an2_off cat2_on cat2_off
+compose edge_current values i_cat1 i_cat1 i_an1 i_an1 i_an2 i_an2 i_cat2 i_cat2
+compose edge_start values 1 0 1 0 1 0 1 0
+let edge_charge = vector(8)
+let index = 0
+while index < 8
+  let window_start = pin_edges[index]
+  let window_end = pin_edges[index] + window
+  meas tran window_charge integ i(vsense) from=$&window_start to=$&window_end
+  let ideal_on = edge_current[index]*(window_end - contact_edges[index])
+  let ideal_off = edge_current[index]*(contact_edges[index] - window_start)
+  let ideal = edge_start[index]*ideal_on + (1 - edge_start[index])*ideal_off
+  let edge_charge[index] = 1e12*(window_charge - ideal)
+  let index = index + 1
+end
 let phi1_high = v(phi1) gt 0.5*logic_supply
 let points = length(phi1_high)
 let phi1_rising = (phi1_high[1,points-1] - phi1_high[0,points-2]) gt 0.5
@@ -128,6 +178,12 @@ while index < 4
   let index = index + 1
 end
 echo "phi1_pulses = $&phi1_pulses"
+let index = 0
+while index < 8
+  let value = edge_charge[index]
+  echo "edge_charge_pc = $&value"
+  let index = index + 1
+end
 let index = 0
 while index < 4
   let value = width_error[index]

@@ -20,11 +20,12 @@ Rheldp heldp vhp 100meg
 xchp vhp vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
 * CONTROLS
-* Enable at 1 us, steer from dump to contact at 6 us.
-Ven en 0 PWL(0 0 1u 0 1.01u {vdd})
-Venb enb 0 PWL(0 {vdd} 1u {vdd} 1.01u 0)
-Vsteer steer 0 PWL(0 0 6u 0 6.01u {vdd})
-Vsteerb steerb 0 PWL(0 {vdd} 6u {vdd} 6.01u 0)
+* Enable at 1 us, steer from dump to contact at 6 us, back to the dump at
+* 10.2 us and disable at 10.3 us, as at the end of a phase.
+Ven en 0 PWL(0 0 1u 0 1.01u {vdd} 10.3u {vdd} 10.31u 0)
+Venb enb 0 PWL(0 {vdd} 1u {vdd} 1.01u 0 10.3u 0 10.31u {vdd})
+Vsteer steer 0 PWL(0 0 6u 0 6.01u {vdd} 10.2u {vdd} 10.21u 0)
+Vsteerb steerb 0 PWL(0 {vdd} 6u {vdd} 6.01u 0 10.2u 0 10.21u {vdd})
 
 * SINK, DC THEN SC, SRH ON
 Ren1 en en_snk1 1k
@@ -95,7 +96,7 @@ foreach code $codes
   alter vheldn dc = $&vheld
   let vheld = $supply - 0.01 * $code
   alter vheldp dc = $&vheld
-  tran 2n 10u 0 50n
+  tran 2n 12u 0 50n
   let isink = -i(vprobe)
   let isource = -i(vprobep)
 
@@ -110,8 +111,8 @@ foreach code $codes
 * outside the band at the edge is timed to its last exit over the run.
   meas tran sink_dump when sink_error=0 cross=last from=1u to=5.99u
   meas tran source_dump when source_error=0 cross=last from=1u to=5.99u
-  meas tran sink_run when sink_error=0 cross=last
-  meas tran source_run when source_error=0 cross=last
+  meas tran sink_run when sink_error=0 cross=last to=10.1u
+  meas tran source_run when source_error=0 cross=last to=10.1u
   meas tran sink_edge find sink_error at=5.99u
   meas tran source_edge find source_error at=5.99u
   let value = (sink_dump-1u)*1e6
@@ -138,6 +139,14 @@ foreach code $codes
   echo "step_sink_mv = $&value"
   let value = -1000*(vhp_after-vhp_before)
   echo "step_source_mv = $&value"
+
+* held voltage after a whole enable and disable, which the next pulse uses
+  meas tran vhn_end find v(vhn) at=11.9u
+  meas tran vhp_end find v(vhp) at=11.9u
+  let value = 1000*(vhn_end-vhn_before)
+  echo "cycle_sink_mv = $&value"
+  let value = -1000*(vhp_end-vhp_before)
+  echo "cycle_source_mv = $&value"
 end
 .endc
 

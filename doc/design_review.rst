@@ -4,8 +4,9 @@ Design review
 Two reviews of the plan, by reviewers with no part in it, worked concrete cases by hand from the requirements, the plan and the kit's model files.
 The first review gave nine findings, which the plan already answers.
 The second gave six cases on the operation of the sequencer and the loops.
+A review of the first landing of the whole circuit gave five more, on the benches themselves.
 Each row names the test or run that covers it today, or says plainly that nothing covers it yet.
-Runs are `signoff sim signoff/felstim.toml BENCH` on the schematic, and rows are those of signoff/felstim.toml.
+Runs are `signoff sim signoff/felstim.toml BENCH`, with the drawn driver core extracted and every other block on its schematic, and rows are those of signoff/felstim.toml.
 The sequencer testbench runs the RTL in Icarus (row logic_bench) and again on the synthesised gates that the whole-circuit benches use (row logic_gates).
 
 First review
@@ -44,7 +45,7 @@ First review
      - Sense resistors sharing VDD and VSS with the output current: one via in the path is 1.6% of full scale.
      - medium
      - Kelvin ports VDDS and VSSS on driver_core, references tied to them, separate rails for the output current.
-     - Not covered yet. The layout script that prints the shared resistance of each sense path comes with the drawn core.
+     - layout/driver_core.py prints the shared resistance of each sense path from the drawn metal: 0.037 ohm on each side against the plan's 0.2 ohm (`make layout`). The extraction holds capacitance only, so no simulation sees this resistance.
    * - 6
      - A SAMPLE raised during a cathodic phase is served in the interphase gap, so the anodic phase runs at the new code.
      - medium
@@ -59,12 +60,12 @@ First review
      - A whole-circuit linearity record of 32 codes and 10 samples needs far more than CI's 30 minutes.
      - medium
      - Linearity and mismatch run on the DAC, both holds, the core and the bridge with bench controls. The model gives the full record.
-     - The wall time that .ci/run prints. The model is not built yet.
+     - The linearity bench counts through the 32 codes twice, with one loop held on in each pass, so only the DAC, hold and flying-capacitor edges recur. Its CPU time a sample is in signoff/pending while it exceeds 120 s. The model is not built yet.
    * - 9
      - Sense resistors of 1800 um2 give a 1.2% ratio at 3 sigma, which leaves the mismatch row no margin.
      - medium
      - At least 3600 um2 each. RSN and RSP have 3846 um2 in four segments.
-     - Row an_cat_mismatch, 30 samples.
+     - Row an_cat_mismatch, 30 samples. The sense resistors contribute 0.29% at 1 sigma (make mismatch-split). The amplifier offsets were twice the plan's budget and are now halved, see the design failures.
 
 Second review
 -------------
@@ -92,7 +93,7 @@ Second review
      - At code 1 the loop starts from a gate clamped at VSS and cannot reach threshold within 5 us.
      - medium
      - The disabled output is clamped on a replica of the output device carrying 1 uA, just below threshold.
-     - settle bench at codes 1, 8 and 31, rows settling_sink and settling_source on the slowest code. At tt the slowest is 2.9 us.
+     - settle bench at codes 1, 8 and 31, rows settling_sink and settling_source on the slowest code. With mismatch the input offset also drove the first stage towards a rail while disabled, so code 1 of one linearity sample was still at 4.5 uA of 32 uA after 5 us. The first stage is now preset to its regulating level while disabled (design failures, lowest codes under mismatch).
    * - 4
      - Phases longer than about 105 us leave more on the electrode capacitor than the 1 kohm drop, so the contact is driven beyond the rail when the return switches.
      - medium
@@ -108,3 +109,42 @@ Second review
      - medium
      - The sequencer refuses an opening phase more than 1 ms after the end of the last sample. The droop rows show 0.10 mV and 0.006 mV in that time at 85 C.
      - Sequencer testbench, pulses 0.5 ms and 1.1 ms after the sample: the first is served and the second refused. Row logic_bench. The droop bench covers the drift itself.
+
+Review of the first landing
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The pulse and iq runs printed "time reversal" from the Icarus shim at the first clock edge of the sample sequence, at tt and ss_cold, so their logic could differ from the RTL and signoff voided them.
+     - high
+     - The whole-circuit benches run the synthesised sequencer as XSPICE gates, which back up with every rejected time step.
+     - pulse bench at every corner, rows sequence_sample (16 PHI1 pulses) and sequence_phase_width (each phase at the contact within 100 ns of its ENABLE). The gates also pass the sequencer testbench (row logic_gates).
+   * - 2
+     - The droop and hold benches loaded the holds with ideal 1 pF capacitors, so the leakage and switch charge of the real inputs were missing at 85 C.
+     - medium
+     - Each hold is loaded by the driver core's input in its idle state, with the bridge.
+     - droop and hold benches, rows droop_sink, droop_source (stretch) and hold_from_reset.
+   * - 3
+     - The hold, powerup and bridge benches ran in no row, so nothing judged the findings that they guard.
+     - medium
+     - Project rows with limits from the plan: contact_low, contact_high, hold_from_reset, held_step_sink, held_step_source, powerup_contact, powerup_supply and the bridge switch rows.
+     - Those rows at every corner in signoff/felstim.toml.
+   * - 4
+     - At each phase end the dump closes while the contact switch is still on, and the anodic start pulls the floating contact to SRC, a few pC each edge that grow with the electrode voltage.
+     - low
+     - EDGE_FIX
+     - EDGE_RUN
+   * - 5
+     - The droop figures (0.11 mV and 0.014 mV) were taken by signoff for figures that lack their unit prefix.
+     - low
+     - The droop bench lists both names in as_printed.
+     - droop bench, rows droop_sink and droop_source.
+

@@ -23,7 +23,7 @@ CUT = {
     "via2": (0.2, 0.2), "via3": (0.2, 0.2),
 }
 TRACK_PITCH = 0.7
-HELD_NETS = ("VHN", "VHP")
+HELD_NETS = ("VHN", "VHP", "n_gfb", "p_gfb")
 TRACK_WIDTH = 0.3
 RISER_PITCH = 1.0
 RISER_WIDTH = 0.4
@@ -252,8 +252,9 @@ class Channel:
 
     def assign(self):
         """Left-edge packing of the net spans onto tracks."""
-        # A held input gets a track of its own between two empty ones. Beside
-        # the delayed enable its track took 21 fF, a 10 mV step at enable.
+        # The held inputs, and the switched inputs that join them while a loop
+        # is off, get a track of their own between two empty ones. Beside the
+        # delayed enable a held track took 21 fF, a 10 mV step at enable.
         ends = []
         for net in HELD_NETS:
             if net in self.extent:
@@ -330,7 +331,7 @@ def strips_source_p():
         (12, [1, 1], ["p_src6", "gp", "p_src6"], ["p_x1", "p_x1"]),
         (10, [0.5, 0.5], ["VDD", "p_src6", "VDD"], ["src_enb", "src_enb"]),
         (15, [1] * 20, ["VDD", "p_clamp"] * 10 + ["VDD"], ["p_clamp"] * 20),
-        (4, [0.5], ["p_clamp", "gp"], ["src_en"]),
+        (4, [0.5], ["p_clamp", "gp"], ["p_end"]),
         (0.5, [0.5], ["p_x1", "p_d2"], ["src_en"]),       # first-stage preset
     ]
 
@@ -348,7 +349,7 @@ def strips_sink_n():
         (8, [2, 2], ["n_src6", "gn", "n_src6"], ["n_x1", "n_x1"]),
         (10, [0.5], ["VSS", "n_src6"], ["snk_en"]),
         (20, [1] * 10, ["VSS", "n_clamp"] * 5 + ["VSS"], ["n_clamp"] * 10),
-        (2, [0.5], ["n_clamp", "gn"], ["snk_enb"]),
+        (2, [0.5], ["n_clamp", "gn"], ["n_endn"]),
         (0.5, [0.5], ["n_x1", "n_d2"], ["snk_enb"]),      # first-stage preset
         (2, [0.5, 0.5], ["snk_enb", "nandn_mid", "VSS"], ["EN_SNK", "EN_SRCB"]),
         (1, [0.5], ["VSS", "snk_en"], ["snk_enb"]),

@@ -74,6 +74,9 @@ xpreset x1 ENB d2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145
 * 1 uA, just below threshold, so a loop enabled at code 1 starts close to
 * conduction instead of slewing up from VSS.
 xrep clamp clamp VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=200 l=1 nf=10 ad=58 as=58 pd=405.8 ps=405.8
-xclamp OUT ENB clamp VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The clamp follows the delayed enable, so at disable the output holds for
+* some tens of ns while the FB switch opens. Clamped at once, FB fell before
+* the switch opened and the held node took 14 mV in the drawn core.
+xclamp OUT endn clamp VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends amp_sink

@@ -73,6 +73,8 @@ xpreset x1 EN d2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 
 * 1 uA, just below threshold, so a loop enabled at code 1 starts close to
 * conduction instead of slewing down from VDD.
 xrep clamp clamp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=300 l=1 nf=20 ad=87 as=87 pd=611.6 ps=611.6
-xclamp OUT EN clamp VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The clamp follows the delayed enable, so at disable the output holds
+* while the FB switch opens.
+xclamp OUT end clamp VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .ends amp_source
