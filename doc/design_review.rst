@@ -140,8 +140,8 @@ Review of the first landing
    * - 4
      - At each phase end the dump closes while the contact switch is still on, and the anodic start pulls the floating contact to SRC, a few pC each edge that grow with the electrode voltage.
      - low
-     - EDGE_FIX
-     - EDGE_RUN
+     - None needed at full scale, since the largest edge charge is about 0.015% of the 135 nC phase. The steering edges are now resolved at 0.2 ns in the pulse bench, because the default step control stepped over the sub-ns skew between the contact and return switches.
+     - pulse bench, figure edge_charge_pc for each of the eight steering edges, row steering_charge (67.5 pC, a quarter of the plan's 0.2% steering share of the balance budget for each edge). At tt the largest is 19.7 pC, at the end of the first cathodic phase.
    * - 5
      - The droop figures (0.11 mV and 0.014 mV) were taken by signoff for figures that lack their unit prefix.
      - low

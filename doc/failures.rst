@@ -144,7 +144,7 @@ The preset above removed that term, and the spread fell to -2.54% and +2.48% at 
 The amplifier offsets are about twice the 0.83 mV (1 sigma) that the plan allows each amplifier, and the kit's model explains them: 12 mV um for the 5 V PMOS, and 8.2 mV um for the 5 V NMOS, whose model adds a second threshold term of the same size in some of its size bins, so the small mirror loads (100 um2) gave as much offset as the input pairs.
 The input pairs and the mirror loads were enlarged at the same W/L, so their operating points did not move (sink: pair 56/14 with four fingers, load 20/20; source: pair 40/20 with four fingers, load 40/10).
 The same 30 samples then gave -1.52% and +1.53% at 3 sigma, with the amplifier offsets at 0.90 and 1.04 mV.
-The diagnostic copy of the bench (build/dev/mmdiag.sp, not kept in the project) was run as `signoff sim CONFIG mmdiag --corner tt --samples 30 --schematic` from a configuration that includes signoff/felstim.toml.
+These figures come from a copy of the mismatch bench run with `signoff sim ... --corner tt --samples 30 --schematic`. The project keeps that copy as benches/mismatch_split.sp, run by `make mismatch-split`.
 
 Phase margin of the larger input pairs
 --------------------------------------
@@ -162,7 +162,8 @@ It stepped the code every 25 us and enabled and disabled both loops in each wind
 The bench now counts through the codes twice, once with the sink loop held on and once with the source loop held on, so the loops switch once in the run and each window has only the edges of the DAC bits, TRK and three flying-capacitor cycles.
 A truncation-error tolerance of 20 in place of 7 removes another 40% of the time points. It moved the sink current at codes 0 and 1 by up to 0.9 uA (0.02 LSB) and at every other code by less than 0.01 uA at tt.
 The source codes moved by up to 1.9 uA (0.04 LSB) between the two tolerances, which is the size of the numerical noise of the flying hold in this record.
-LIN_RESULT
+With the larger amplifier pairs and the extracted core, the 10 samples at tt gave at most 0.19 LSB of INL and 0.14 LSB of DNL on the sink and 0.21 and 0.16 LSB on the source (`signoff sim signoff/felstim.toml linearity --corner tt`).
+The bench still takes more than its 120 s a sample, see signoff/pending.
 
 Drawn core
 ----------
@@ -184,3 +185,28 @@ Held-voltage step on the extracted core
 The first extracted core moved the sink held voltage by -10.3 mV and the source held voltage by +2.5 mV at enable (settle, tt), against -0.25 mV on the schematic and a limit of 1.55 mV.
 The extraction put 21 fF between VHN and the delayed enable of the sink amplifier (endn), and 8 fF between VHP and its own, on neighbouring metal2 tracks of the routing channel, and endn swings 5 V at every enable.
 Each held input now has a track of its own with an empty track on either side, its coupling to any switching net is below 6 fF, and the steps on the extracted core are -0.51 mV and -0.41 mV at tt.
+
+Held voltage after the loop is disabled
+---------------------------------------
+
+On the extracted core the second pulse of the pulse bench, which reuses the sample of the first, ran 6.5% low on the anodic phase and 5% low on the cathodic phase at tt.
+The held voltages were recorded over the run, and each disable moved its hold: the sink by -14.5 mV and the source by 17.8 mV.
+The settle bench judged only the enable, so it now disables the loop as at the end of a phase and prints the held voltage after the whole cycle (rows held_cycle_sink and held_cycle_source).
+There were two causes.
+
+* The switched input of each amplifier (gfb), which is joined to the held node while the loop is off, lay on a routing track beside switching enables, with about 25 fF to each. It now has a track of its own between two empty ones, as the held inputs have.
+* The output clamp followed the enable at once, so the sink output collapsed and FB fell before the FB switch, driven through three gates and 170 fF of wiring, had opened, and gfb carried FB's low voltage onto the hold. The clamp now follows the delayed enable that already times the input switches, so the output holds for some tens of ns while the FB switch opens.
+
+The cycle now moves the sink hold by -1.0 mV and the source hold by -3.0 mV on the extracted core at tt (-0.5 and -0.9 mV on the schematic), and by -1.86 mV (ss_cold) and -4.13 mV (ff_hot) at worst over the corners of the whole sign-off run.
+Both miss the 1.55 mV of their rows, after three attempts (the held tracks, the switched-input tracks and the delayed clamp).
+On the source the delayed enable and the gate of the FB switch both rise beside gfb at disable (2.6 fF each), and that charge joins the flying hold when the input switch closes.
+The next step is to keep gfb away from every switching net inside the device rows as well, or to let the disabled input settle on the held node before the enable is released.
+Both rows stand in signoff/pending. A pulse that reuses its sample within the 1 ms age limit carries this shift, and the second pulse of the pulse bench still meets the full-scale and imbalance rows.
+
+Edge figures set by the step size
+---------------------------------
+
+The pulse bench reported a peak contact current of 1.50 mA at tt, where a run with trtol 1 gave 3.04 mA, and its contact extremes and imbalance moved by up to a quarter of their limits with the time-step settings.
+The sequencer's output buffers switch in under a nanosecond, and the default step control stepped over them, so the skew between the SA, SC and SRH edges, which sets the spike at the contact, came out of the step history.
+The pulse bench now steps each steering edge at 0.2 ns for 20 ns from its clock edge, through idle pulse sources whose only job is to place time points, and its edge figures agree with the trtol 1 run (peak 2.99 mA).
+Those sources sit on the clock edges that the bench's ENABLE edges lead to, and must move with them.

@@ -25,34 +25,71 @@ In the whole-circuit benches it runs as its synthesised gates in the XSPICE even
 
 ## Results
 
-All figures are on the schematic: transistors with the kit's models and estimated wire loads.
-The tt column comes from `signoff sim signoff/felstim.toml BENCH --corner tt` at 5 V and 27 C.
-The worst column comes from the whole `signoff run signoff/felstim.toml` that .ci/run makes, over tt, ss_cold (4.5 V, -20 C) and ff_hot (5.5 V, 85 C), and names the corner.
+The driver core is drawn, and every figure below comes from runs in which its extracted netlist (capacitance only) replaces its schematic, while the other blocks are transistors on their schematics with estimated wire loads.
+The figures come from one whole `signoff run signoff/felstim.toml` on 2026-12-22 (commit 79fbb7f with the documents of the next commits), over tt (5 V, 27 C), ss_cold (4.5 V, -20 C) and ff_hot (5.5 V, 85 C).
+The tt column gives the worst value at tt, and the worst column the worst over the three corners with its corner.
 The linearity and mismatch rows come from the mismatch samples of that run at tt.
 Rows that are not met yet, and parts that are not built yet, are listed in signoff/pending.
 
 | Figure | Limit | tt | Worst of three corners | Bench |
 |---|---|---|---|---|
-| Full-scale error of each phase | 2% | 0.29% | tt only | pulse |
-| Phase width at the contact against ENABLE | 100 ns | 10 ns | 12 ns, ss_cold | pulse |
+| Full-scale error of each phase, both pulses | 2% | 1.46% | tt only | pulse |
+| Phase width at the contact against ENABLE | 100 ns | 10 ns | 14 ns, ss_cold | pulse |
 | PHI1 pulses in a sample sequence | 16 | 16 | 16 at every corner | pulse |
-| Charge imbalance of a biphasic pulse | 2.5% | 0.05% | 0.31%, ff_hot | pulse |
+| Charge imbalance of a biphasic pulse | 2.5% | 0.87% | 1.51%, ff_hot | pulse |
 | Current at the end of a 90 us phase, 4.5 V | 2% | 0.004% | 0.008%, ff_hot | pulse |
-| Contact voltage beyond the rails, both phase orders | 0.3 V | 0.14 V | 0.14 V, ff_hot | pulse |
-| Contact voltage beyond the rails, 100 us phases | 0.3 V | 0.073 V | 0.074 V, ss_cold | long_phase |
-| Compliance, sink and source | 2% | 0.0002%, 0.001% | 0.0004% ss_cold, 0.003% ff_hot | compliance |
-| Output impedance, sink and source | 5 Mohm | 2775, 492 Mohm | 1201 Mohm ss_cold, 168 Mohm ff_hot | zout |
-| Phase margin, sink and source | 50 deg | 77, 81 deg | 75, 80 deg, ff_hot | loop |
-| Settling to 1%, sink and source, codes 1, 8 and 31 | 5 us | 2.9, 2.2 us | 3.5, 2.6 us, ff_hot | settle |
-| Held-voltage step at loop enable | 1.55 mV | 0.25 mV | 0.41 mV, ff_hot | settle |
-| Flying hold against sink hold from reset, code 31 | 0.3 mV | 0.15 mV | 0.19 mV, ff_hot | hold |
+| Contact voltage beyond the rails, both phase orders | 0.3 V | 0.13 V | 0.14 V, ff_hot | pulse |
+| Contact charge at a steering edge | 67.5 pC | 19.7 pC | 20.0 pC, ss_cold | pulse |
+| Contact voltage beyond the rails, 100 us phases | 0.3 V | 0.071 V | 0.072 V, ss_cold | long_phase |
+| Compliance, sink and source | 2% | 0.0002%, 0.0009% | 0.0003%, 0.003%, ff_hot | compliance |
+| Output impedance, sink and source | 5 Mohm | 2972, 530 Mohm | 1276 Mohm ss_cold, 181 Mohm ff_hot | zout |
+| Phase margin, sink and source | 50 deg | 61, 64 deg | 58, 63 deg, ff_hot | loop |
+| Settling to 1%, sink and source, codes 1, 8 and 31 | 5 us | 1.4, 2.6 us | 1.6, 3.1 us, ff_hot | settle |
+| Held-voltage step at loop enable | 1.55 mV | 0.59 mV | 0.82 mV, ff_hot | settle |
+| Held voltage after a whole enable and disable, sink | 1.55 mV | 1.02 mV | 1.86 mV, ss_cold (not met) | settle |
+| Held voltage after a whole enable and disable, source | 1.55 mV | 3.0 mV | 4.1 mV, ff_hot (not met) | settle |
+| Flying hold against sink hold from reset, code 31 | 0.3 mV | 0.18 mV | 0.23 mV, ff_hot | hold |
 | VDD current less the output current | 300 uA | 110 uA | tt only | iq |
-| Droop over 1 ms at 85 C, sink and source (stretch) | 5 mV | 0.50, 0.014 mV | 1.02, 0.032 mV, ff_hot | droop |
-| Contact current at power-up, VDDL 100 us late | 1 uA | 0.076 uA | 0.096 uA, ss_cold | powerup |
+| Droop over 1 ms at 85 C, sink and source (stretch) | 5 mV | 0.64, 0.010 mV | 1.20, 0.022 mV, ff_hot | droop |
+| Contact current at power-up, VDDL 100 us late | 1 uA | 0.026 uA | 0.096 uA, ss_cold | powerup |
 | Bridge switch on-resistance, worst of SA, SC, SRH, SRL | 60 ohm | 34 ohm | 36 ohm, ff_hot | bridge |
+| Supply guard release | 1.0 to 1.5 V | 1.20 V | 1.19 V, ss_cold | bridge |
 | Sequencer testbench, failed checks of 154 | 0 | 0 on the RTL and 0 on the gates | no corner | logic, gates |
-| Current INL and DNL, 10 mismatch samples | 0.5 LSB | 0.93 LSB worst sample, 3 of 10 above 0.5 | tt only | linearity |
-| Anodic-to-cathodic mismatch, 30 samples, 3 sigma | 2.5% | 3.70% | tt only | mismatch |
+| Current INL, sink and source, 10 mismatch samples | 0.5 LSB | 0.13, 0.14 LSB | tt only | linearity |
+| Current DNL, sink and source, 10 mismatch samples | 0.5 LSB | 0.11, 0.11 LSB | tt only | linearity |
+| Anodic-to-cathodic mismatch, 30 samples, 3 sigma | 2.5% | -1.46%, +1.30% | tt only | mismatch |
+
+The full-scale error and the imbalance are largest in the second pulse of the bench, which reuses the sample of the first, because of the held-voltage shift after a whole loop cycle that the two settle rows above show.
+
+## Drawn core
+
+![Layout of the driver core](doc/images/driver_core_layout.png)
+
+The driver core (both amplifiers, MN, MP, RSN, RSP and the interlock gates) is drawn by layout/driver_core.py, which `make layout` runs into build/layout/driver_core.gds.
+The input pairs are common-centroid in the order ABBAABBA, and the mirror loads sit side by side in the same orientation.
+MN sits in an isolated p-well in deep n-well, tied to its source.
+RSN and RSP are four segments each, interleaved as n1 n2 p1 p2 p3 p4 n3 n4 between two dummies, with the Kelvin taps at the centre of each head strap and the output current on separate wide straps.
+The script prints the metal that each sense path shares with the output current: 0.037 ohm on each side, against 0.2 ohm in the plan.
+Every bench of signoff/felstim.toml simulates the extracted core (capacitance only) in place of its schematic.
+The plot is made by `python3 scripts/plot_layout.py build/layout/driver_core.gds doc/images/driver_core_layout.png`.
+
+| Check, `signoff run signoff/driver_core.toml` | Result |
+|---|---|
+| DRC, KLayout deck and Magic full rules | no violation |
+| LVS, netgen | 88 devices and 18 ports match |
+| Area | 108,460 um2 |
+| Wiring capacitance | 5.45 pF |
+| Sink against source at full scale, drains at mid-supply | 0.008% at tt, 0.0002% at ss_cold, 0.007% at ff_hot (0.5%) |
+| Sink full scale against 0.31 V / 206.7 ohm | 0.050% at tt (2%) |
+
+## Planted faults
+
+Each fault is a patch in tests/faults/ that signoff applies to a copy of the project, and each must turn a passing item into a failing one.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| guard_detector_width | the supply guard's detector drawn 8 um wide in place of 0.8 um | row guard_threshold (bridge bench), release at 0.90 V against 1.0 V |
+| sense_bar_short | the bottom bar of RSP drawn from segment n2, which joins the middle nodes of RSN and RSP | LVS of the drawn core |
 
 ## Pins and timing
 
@@ -98,6 +135,14 @@ python3 -m pip install -r requirements.txt && make test
 `.ci/run` installs the same packages and calls `make test`.
 `make figures` redraws doc/images/gmid.png from the gm/ID tables that `make gmid` generates.
 
+Runs outside CI:
+
+| Command | What it runs | Record |
+|---|---|---|
+| `make crossings` | each block's shortest bench at the four crossings of the operating ranges | doc/crossings.rst |
+| `make mismatch-split` | the split of the anodic-to-cathodic spread over 30 samples | doc/mismatch.rst |
+| `make mismatch-classes` | one draw of each device class at three samples | doc/mismatch.rst |
+
 ## Layout of the project
 
 | Folder | Contents |
@@ -105,7 +150,9 @@ python3 -m pip install -r requirements.txt && make test
 | spice/ | one block a file, hand-written subcircuits, and the analog top `felstim` |
 | rtl/ | `stim_ctrl`, the sequencer |
 | benches/ | ngspice decks, one a figure group |
-| scripts/ | gm/ID tables, the INL and DNL endpoint fit, the gate-netlist writer |
-| signoff/ | the locked limits, the configuration with the project's own rows, and the pending list |
-| doc/ | design review table, design failures, images |
-| tests/ | pytest tests of the scripts, with their inputs in tests/cases/ |
+| layout/ | the gdstk script that draws the driver core |
+| scripts/ | gm/ID tables, the INL and DNL endpoint fit, the gate-netlist writer, the layout plot |
+| signoff/ | the locked limits, the configurations of the whole driver and of the drawn core, and the pending list |
+| crossings/, analysis/ | configurations of the runs outside CI |
+| doc/ | design review table, design failures, crossings, mismatch, images |
+| tests/ | pytest tests of the scripts, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
