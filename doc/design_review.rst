@@ -6,7 +6,7 @@ The first review gave nine findings, which the plan already answers.
 The second gave six cases on the operation of the sequencer and the loops.
 A review of the first landing of the whole circuit gave five more, on the benches themselves.
 Each row names the test or run that covers it today, or says plainly that nothing covers it yet.
-Runs are `signoff sim signoff/felstim.toml BENCH`, with the drawn driver core extracted and every other block on its schematic, and rows are those of signoff/felstim.toml.
+The figures come from the whole `signoff run signoff/felstim.toml` of 2026-12-22 recorded in the README, with the drawn driver core extracted and every other block on its schematic, and rows are those of signoff/felstim.toml.
 The sequencer testbench runs the RTL in Icarus (row logic_bench) and again on the synthesised gates that the whole-circuit benches use (row logic_gates).
 
 First review
@@ -25,22 +25,22 @@ First review
      - Anodic start after a full-scale cathodic phase: the source loop winds up against a return still at VDD, E_RET floats and is driven 0.6 V above VDD, and the wound-up loop then delivers up to 4 mA.
      - high
      - Each loop regulates into its dump switch for 5 us, and the current is steered onto E_STIM and the return set on one clock edge, with gate-delay non-overlap in the 5 V domain.
-     - pulse bench, both phase orders, rows contact_low and contact_high (0.3 V beyond a rail) at every corner. At tt the worst is 0.135 V above VDD, at the start of the closing cathodic phase of the anodic-first pulse, after the turn-off of the SC PMOS was slowed (see the design failures). The peak contact current is printed and not yet held to a limit.
+     - pulse bench, both phase orders, rows contact_low and contact_high (0.3 V beyond a rail) at every corner. At tt the worst is 0.13 V above VDD, at the start of the closing cathodic phase of the anodic-first pulse, after the turn-off of the SC PMOS was slowed (see the design failures). The peak contact current is printed and not yet held to a limit.
    * - 2
      - Power-up with VDDL absent: the shifters start in random states, so both returns or both flying-capacitor phases can close.
      - high
      - supply_guard holds every shifter in its safe state while VDDL is below about 1.2 V, and the 5 V domain repeats the interlocks.
-     - powerup bench, VDDL 100 us after VDD, rows powerup_contact (1 uA) and powerup_supply (1 mA). At tt the contact peak is 0.076 uA and the VDD peak 0.018 mA.
+     - powerup bench, VDDL 100 us after VDD, rows powerup_contact (1 uA) and powerup_supply (1 mA). At tt the contact peak is 0.026 uA and the VDD peak 0.019 mA.
    * - 3
      - Flying hold from reset at code 31 with CF equal to CH and eight short cycles leaves several percent of error.
      - high
      - CF at least 3 CH, 16 counted cycles, phi1 of 2 us, DAC unit of 5 to 10 kohm, top plate on the VHP side, CH preset at reset.
-     - hold bench with the core's inputs as the load, row hold_from_reset (0.3 mV), 0.15 mV at tt. The mismatch row an_cat_mismatch also carries it.
+     - hold bench with the core's inputs as the load, row hold_from_reset (0.3 mV), 0.18 mV at tt. The mismatch row an_cat_mismatch also carries it.
    * - 4
      - Enabling a loop moves the held voltage by 8 to 11 mV through the charge of the large input devices.
      - high
      - A disabled amplifier keeps its tail, switches its inverting input from FB to INP and clamps its output.
-     - settle bench at codes 1, 8 and 31, rows held_step_sink and held_step_source (1.55 mV, the hold share of the full-scale budget). At tt the steps are 0.25 and 0.17 mV.
+     - settle bench at codes 1, 8 and 31, rows held_step_sink and held_step_source (1.55 mV, the hold share of the full-scale budget). At tt the steps are 0.59 and 0.23 mV. The rows held_cycle_sink and held_cycle_source also judge the shift after a whole enable and disable, which misses its limit on the extracted core (signoff/pending).
    * - 5
      - Sense resistors sharing VDD and VSS with the output current: one via in the path is 1.6% of full scale.
      - medium
@@ -55,7 +55,7 @@ First review
      - ENABLE edges asynchronous to a 2 MHz clock move each phase by up to 0.5 us.
      - medium
      - 10 MHz clock, widths and dead times as counts.
-     - pulse bench with ENABLE edges 37 ns and 61 ns off the clock grid, row function (2.5%), 0.22% at tt.
+     - pulse bench with ENABLE edges 37 ns and 61 ns off the clock grid, row function (2.5%), 0.87% at tt in the pulse that reuses its sample, 0.08% in the first.
    * - 8
      - A whole-circuit linearity record of 32 codes and 10 samples needs far more than CI's 30 minutes.
      - medium
@@ -98,7 +98,7 @@ Second review
      - Phases longer than about 105 us leave more on the electrode capacitor than the 1 kohm drop, so the contact is driven beyond the rail when the return switches.
      - medium
      - The sequencer ends any phase after 100 us on the contact, the product of the 1 kohm and 100 nF of the electrode model.
-     - Sequencer testbench, case "150 us ENABLE": both phases cut to 100 us. The long_phase bench runs a full-scale pulse of two 100 us phases on the core and bridge, rows long_phase_low, long_phase_high and long_phase_end. At tt the contacts stay within 0.073 V of the rails.
+     - Sequencer testbench, case "150 us ENABLE": both phases cut to 100 us. The long_phase bench runs a full-scale pulse of two 100 us phases on the core and bridge, rows long_phase_low, long_phase_high and long_phase_end. At tt the contacts stay within 0.071 V of the rails.
    * - 5
      - An ENABLE during the 51 us sample sequence has no defined result.
      - medium
@@ -107,7 +107,7 @@ Second review
    * - 6
      - A pulse long after its sample runs on a held voltage that has drifted, differently on each side.
      - medium
-     - The sequencer refuses an opening phase more than 1 ms after the end of the last sample. The droop rows show 0.10 mV and 0.006 mV in that time at 85 C.
+     - The sequencer refuses an opening phase more than 1 ms after the end of the last sample. The droop rows show 1.20 mV and 0.022 mV in that time at 85 C (ff_hot).
      - Sequencer testbench, pulses 0.5 ms and 1.1 ms after the sample: the first is served and the second refused. Row logic_bench. The droop bench covers the drift itself.
 
 Review of the first landing

@@ -2,7 +2,7 @@ Design failures
 ===============
 
 Each note gives what failed, its cause and the fix.
-The runs named are single-bench runs of `signoff sim signoff/felstim.toml BENCH --corner CORNER` on the schematic.
+The runs named are single-bench runs of `signoff sim signoff/felstim.toml BENCH --corner CORNER`, on the schematic up to the notes on the drawn core and with the extracted core from there on, unless a note says otherwise.
 
 Sink output device bypassing its sense resistor
 -----------------------------------------------
@@ -176,7 +176,7 @@ The first drawings of the core failed their checks as follows, each fixed in the
 * Vertical metal4 runs crossed horizontal metal4 runs and shorted gp to FBN. The vertical legs moved to metal3.
 * A metal2 connector 0.1 um from a capacitor terminal shorted the first-stage output of the sink amplifier to VSS. The capacitors moved above the connector rows.
 * A 0.05 um gap between the series bar and the head strap of RSN left its middle node open. The bar now overlaps the strap.
-* After the amplifiers were enlarged, the passives ended up right of the riser column and the core grew to 133,000 um2. They now sit under the riser column (106,000 um2).
+* After the amplifiers were enlarged, the passives ended up right of the riser column and the core grew to 133,000 um2. They now sit under the riser column (103,600 um2 at that step).
 * With the passives moved, the metal2 run from each jog to its passive stopped 0.3 um short of the via when the passive lay to the left, so eight links were open while DRC stayed clean. The run is now drawn between the lesser and the greater of its two ends.
 
 Held-voltage step on the extracted core

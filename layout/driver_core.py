@@ -33,15 +33,19 @@ def snap(value):
     return round(round(value / 0.005) * 0.005, 3)
 
 
-def sheet_resistance():
+def sheet_resistance(path=None):
     """Metal sheet resistance in ohm/sq, from the extraction section of the kit's Magic tech file."""
-    path = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/magic/sky130A.tech")
+    if path is None:
+        path = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/magic/sky130A.tech")
     sheet = {}
     with open(path) as tech:
         for line in tech:
             match = re.match(r"\s*resist \(allm(\d)\)/metal\d\s+(\d+)", line)
             if match:
                 sheet["met" + match.group(1)] = int(match.group(2)) / 1000.0
+    missing = [layer for layer in ("met1", "met2", "met3", "met4") if layer not in sheet]
+    if missing:
+        raise SystemExit(f"{path}: no sheet resistance for {' '.join(missing)}")
     return sheet
 
 

@@ -17,7 +17,11 @@ LAYERS = [
 
 
 def main(gds, png):
-    cell = gdstk.read_gds(gds).top_level()[0]
+    """Draw the top cell of a GDS file into a PNG and return the extent shown, (x0, y0, x1, y1) in um."""
+    cells = gdstk.read_gds(gds).top_level()
+    if len(cells) != 1:
+        raise SystemExit(f"{gds}: {len(cells)} top cells, expected one")
+    cell = cells[0]
     by_layer = {}
     for polygon in cell.get_polygons():
         by_layer.setdefault((polygon.layer, polygon.datatype), []).append(polygon.points)
@@ -34,6 +38,8 @@ def main(gds, png):
     axes.set_title(cell.name)
     figure.tight_layout()
     figure.savefig(png)
+    plt.close(figure)
+    return x0, y0, x1, y1
 
 
 if __name__ == "__main__":
