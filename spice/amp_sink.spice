@@ -23,9 +23,10 @@ xld2 x1 d2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=20 nf=2 ad=5.8 as=5.8 pd=
 
 * FEEDBACK INPUT SELECT
 * Break before make, so the held input is never joined to FB, which sits at
-* VSS while the output device is off. The FB switch closes a few ns after EN
-* rises and opens at once when it falls. A long, narrow FB switch keeps the
-* leakage of the held input to a few pA at 85 C.
+* VSS while the output device is off. The FB switch closes a few ns after
+* EN rises and opens at once when it falls. It is 1 um long and only as wide
+* as the phase margin needs against the gate of the input pair, which keeps
+* the leakage of the held input to a few pA at 85 C.
 xselfb gfb selfb FB VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xselin gfb selin INP VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
 

@@ -24,7 +24,8 @@ xld2 x1 d2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=10 nf=4 ad=11.6 as=11.6 p
 * FEEDBACK INPUT SELECT
 * Break before make, so the held input is never joined to FB, which sits at
 * VDDS while the output device is off. The FB switch closes a few ns after
-* EN rises and opens at once when it falls. A long, narrow FB switch keeps
+* EN rises and opens at once when it falls. It is 1 um long and only as wide
+* as the phase margin needs against the gate of the input pair, which keeps
 * the leakage of the held input to a few pA at 85 C.
 xselfb gfb selfbn FB VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xselin gfb selinn INP VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
