@@ -210,3 +210,17 @@ The pulse bench reported a peak contact current of 1.50 mA at tt, where a run wi
 The sequencer's output buffers switch in under a nanosecond, and the default step control stepped over them, so the skew between the SA, SC and SRH edges, which sets the spike at the contact, came out of the step history.
 The pulse bench now steps each steering edge at 0.2 ns for 20 ns from its clock edge, through idle pulse sources whose only job is to place time points, and its edge figures agree with the trtol 1 run (peak 2.99 mA).
 Those sources sit on the clock edges that the bench's ENABLE edges lead to, and must move with them.
+
+Bench CPU time
+--------------
+
+The pulse, iq and mismatch benches stay above the plan's CPU budgets (about 119 s, 53 s and 47 s at tt against 60, 30 and 30 s).
+In the pulse bench the 16-cycle sample sequence takes half of the Newton iterations, at about 27 time points for each of its 64 PHI edges, and the four 90 us phases are limited by the 200 ns step ceiling.
+These attempts were run at tt and compared with the figures of the unchanged bench:
+
+* A larger step ceiling, a charge tolerance of 0.1 pC, or xtrtol 2 in place of 7 each moved the pulse figures by 10 to 25% of their limits, and the flying-hold voltage at the end of the sample by up to 0.35 mV in either direction.
+* A step ceiling of 400 ns in place of 100 ns moved an_cat_pct of the mismatch bench by 0.12 %-points.
+* A larger iteration limit and device bypass saved nothing.
+* The KLU solver factors these matrices in about half the time of Sparse and changed no figure, so the three benches now use it. The iq bench, whose figure is a mean supply current, also takes xtrtol 20 and a charge tolerance of 0.1 pC, which moved vdd_ua by 0.02%.
+
+A cheaper sample sequence is the remaining lever, for example a shorter sample sequence in these benches or lighter drivers of the sequencer's outputs, and each would change what the benches show of the product. The budgets stand in signoff/pending.
