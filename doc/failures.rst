@@ -224,3 +224,10 @@ These attempts were run at tt and compared with the figures of the unchanged ben
 * The KLU solver factors these matrices in about half the time of Sparse and changed no figure, so the three benches now use it. The iq bench, whose figure is a mean supply current, also takes xtrtol 20 and a charge tolerance of 0.1 pC, which moved vdd_ua by 0.02%.
 
 A cheaper sample sequence is the remaining lever, for example a shorter sample sequence in these benches or lighter drivers of the sequencer's outputs, and each would change what the benches show of the product. The budgets stand in signoff/pending.
+
+Deck names of the gm/ID sweeps
+------------------------------
+
+A run of .ci/run stopped in `make gmid` with "ngspice failed for nfet_01v8 L=0.5", and the log of that sweep was the deck of L 0.15.
+The script named each deck by replacing the suffix of its stem, so nfet_01v8_0.15 and nfet_01v8_0.5 both became nfet_01v8_0.sp, and the two parallel sweeps could overwrite each other's deck.
+Each sweep now has a stem with the length after an l and a deck named by appending .sp to it, and a test checks that every device and length gets a deck of its own.

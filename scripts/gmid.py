@@ -87,11 +87,16 @@ def gm_id_rows(vgs, current, current_up, width, delta_vds):
     return rows
 
 
+def run_paths(workdir, device, length):
+    """The stem of a sweep's output files and the path of its deck, one pair per device and length."""
+    stem = Path(workdir) / f"{device}_l{length:g}"
+    return stem, Path(f"{stem}.sp")
+
+
 def table(device, length, corner, temp, workdir):
     spec = DEVICES[device]
-    stem = Path(workdir) / f"{device}_{length}"
+    stem, deck_path = run_paths(workdir, device, length)
     text = deck(device, length, spec["vds"], spec["polarity"], spec["vmax"], corner, temp, stem)
-    deck_path = stem.with_suffix(".sp")
     deck_path.write_text(text)
     run = subprocess.run(["ngspice", "-b", str(deck_path)], capture_output=True, text=True)
     if run.returncode != 0 or not Path(f"{stem}_a.txt").exists():

@@ -56,3 +56,13 @@ def test_garbled_sweep_file_fails():
 def test_missing_sweep_file_fails(tmp_path):
     with pytest.raises(OSError):
         gmid.read_sweep(tmp_path / "absent.txt")
+
+
+def test_every_sweep_has_its_own_deck(tmp_path):
+    paths = [gmid.run_paths(tmp_path, device, length)
+             for device, spec in gmid.DEVICES.items() for length in spec["lengths"]]
+    decks = [deck for _, deck in paths]
+    assert len(set(decks)) == len(decks)
+    stem, deck = gmid.run_paths(tmp_path, "nfet_01v8", 0.15)
+    assert deck.name == "nfet_01v8_l0.15.sp"
+    assert stem.name == "nfet_01v8_l0.15"
