@@ -62,9 +62,9 @@ signoff: all
 crossings: logic
 	$(SIGNOFF) run -j 3 crossings/felstim_crossings.toml
 
-# Split of the anodic-to-cathodic mismatch over 30 samples, outside CI
+# Split of the anodic-to-cathodic mismatch over the 30 samples of its row, outside CI
 mismatch-split: layout
-	$(SIGNOFF) sim analysis/felstim_analysis.toml mismatch_split --corner tt --samples 30 -j 4
+	$(SIGNOFF) sim $(CONFIG) mismatch --corner tt -j 4
 
 # One draw of each device class at three mismatch samples, outside CI
 mismatch-classes: layout

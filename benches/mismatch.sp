@@ -65,11 +65,35 @@ Rreturn e_ret contact 1meg
 
 .control
 set num_threads=1
-save i(vprobe)
+save i(vprobe) v(vdd) v(vdac) v(vhn) v(vhp) v(snsn) v(snsp)
 tran 10n 72.5u 0 100n
 meas tran cathodic avg i(vprobe) from=61u to=63u
 meas tran anodic avg i(vprobe) from=70u to=72u
 let an_cat = 100*(abs(anodic) - abs(cathodic))/abs(cathodic)
 echo "an_cat_pct = $&an_cat"
+
+* SPLIT OF THE MISMATCH
+* Hold errors against the DAC, loop offsets between held voltage and sense
+* node, and the sense resistor ratio. No row judges them, and the sigma over
+* the samples of the run gives the share of each term.
+meas tran supply avg v(vdd) from=70u to=72u
+meas tran dac_sink avg v(vdac) from=61u to=63u
+meas tran held_sink avg v(vhn) from=61u to=63u
+meas tran sense_sink avg v(snsn) from=61u to=63u
+meas tran dac_source avg v(vdac) from=70u to=72u
+meas tran held_source avg v(vhp) from=70u to=72u
+meas tran sense_source avg v(snsp) from=70u to=72u
+let hold_sink_mv = 1000*(held_sink - dac_sink)
+let hold_source_mv = 1000*(supply - held_source - dac_source)
+let offset_sink_mv = 1000*(sense_sink - held_sink)
+let offset_source_mv = 1000*(held_source - sense_source)
+let rsn = sense_sink/abs(cathodic)
+let rsp = (supply - sense_source)/abs(anodic)
+let ratio_pct = 100*(rsp - rsn)/rsn
+echo "hold_sink_mv = $&hold_sink_mv"
+echo "hold_source_mv = $&hold_source_mv"
+echo "offset_sink_mv = $&offset_sink_mv"
+echo "offset_source_mv = $&offset_source_mv"
+echo "resistor_ratio_pct = $&ratio_pct"
 .endc
 .end

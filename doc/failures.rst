@@ -144,7 +144,7 @@ The preset above removed that term, and the spread fell to -2.54% and +2.48% at 
 The amplifier offsets are about twice the 0.83 mV (1 sigma) that the plan allows each amplifier, and the kit's model explains them: 12 mV um for the 5 V PMOS, and 8.2 mV um for the 5 V NMOS, whose model adds a second threshold term of the same size in some of its size bins, so the small mirror loads (100 um2) gave as much offset as the input pairs.
 The input pairs and the mirror loads were enlarged at the same W/L, so their operating points did not move (sink: pair 56/14 with four fingers, load 20/20; source: pair 40/20 with four fingers, load 40/10).
 The same 30 samples then gave -1.52% and +1.53% at 3 sigma, with the amplifier offsets at 0.90 and 1.04 mV.
-These figures come from a copy of the mismatch bench run with `signoff sim ... --corner tt --samples 30 --schematic`. The project keeps that copy as benches/mismatch_split.sp, run by `make mismatch-split`.
+These figures come from a copy of the mismatch bench that printed these terms, run with `signoff sim ... --corner tt --samples 30 --schematic`. The mismatch bench now prints the same terms itself, and `make mismatch-split` runs it.
 
 Phase margin of the larger input pairs
 --------------------------------------

@@ -57,6 +57,6 @@ Note that the installed kit sets the body mismatch of res_high_po to 0.0206 (its
 Split of the anodic-to-cathodic spread
 --------------------------------------
 
-benches/mismatch_split.sp runs the circuit and timing of the mismatch bench and prints, for each sample, the error of each hold against the DAC, the offset of each loop between its held voltage and its sense node, and the ratio of the two sense resistors.
-`make mismatch-split` runs it over the 30 samples of the row and prints the sigma of each term.
+Beside its row's figure, the mismatch bench prints, for each sample, the error of each hold against the DAC, the offset of each loop between its held voltage and its sense node, and the ratio of the two sense resistors.
+No row judges these terms. `make mismatch-split` runs the bench over the 30 samples of its row and prints the sigma of each term.
 The history of this split, and the changes that it led to, are in the design failures note on the anodic-to-cathodic mismatch.
