@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/felstim.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl logic gates gmid layout figures test signoff pulse crossings mismatch-split mismatch-classes clean
+.PHONY: all rtl logic gates gmid layout figures datasheet-figures flow record test signoff pulse crossings mismatch-split mismatch-classes clean
 
 all: rtl logic gates gmid layout
 
@@ -50,6 +50,16 @@ build/gmid/nfet_g5v0d10v5_l1.csv: scripts/gmid.py
 figures: gmid
 	$(PYTHON) scripts/plot_gmid.py build/gmid doc/images/gmid.png
 
+# SEQUENCER LAYOUT
+# The sign-off runs the same script as its bench flow.
+flow:
+	bash flow/run.sh
+
+# DATASHEET CURVES
+# From the last whole sign-off run of signoff/felstim.toml
+datasheet-figures:
+	$(PYTHON) scripts/plot_datasheet.py build/signoff/felstim/spec doc/images
+
 # CHECKS
 test: all
 	$(PYTHON) -m pytest -q tests
@@ -69,6 +79,11 @@ mismatch-split: layout
 # One draw of each device class at three mismatch samples, outside CI
 mismatch-classes: layout
 	$(SIGNOFF) sim analysis/felstim_analysis.toml mismatch_classes --corner tt --samples 3 --schematic
+
+# The 32 codes of each side through the model at every corner, outside CI
+record: layout
+	$(SIGNOFF) sim $(CONFIG) model --out build/record
+	$(PYTHON) -m model.record build/record/spec/model doc/model_record.rst
 
 pulse: logic
 	$(SIGNOFF) sim $(CONFIG) pulse --corner tt

@@ -110,6 +110,19 @@ foreach code $codes
     destroy
   end
 end
+
+* LOOP GAIN FOR THE DATASHEET, CODE 31 AT MID-SWING
+alter vheldn dc = 0.31
+let vheld = $supply - 0.31
+alter vheldp dc = $&vheld
+alter vcontactn dc = $middle
+alter vcontactp dc = $middle
+ac dec 40 10k 1g
+let gain_sink_db = db(-v(snsn)/v(fbn))
+let gain_source_db = db(-v(snsp)/v(fbp))
+let phase_sink_deg = 180/pi*cph(-v(snsn)/v(fbn))
+let phase_source_deg = 180/pi*cph(-v(snsp)/v(fbp))
+wrdata loop_gain.txt gain_sink_db phase_sink_deg gain_source_db phase_source_deg
 .endc
 
 .end

@@ -202,5 +202,8 @@ while index < 2
   echo "peak_ma = $&value"
   let index = index + 1
 end
+
+* WAVEFORM FOR THE DATASHEET
+wrdata pulse_contact.txt i(vsense) v(e_stim) v(e_ret)
 .endc
 .end

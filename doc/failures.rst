@@ -231,3 +231,29 @@ Deck names of the gm/ID sweeps
 A run of .ci/run stopped in `make gmid` with "ngspice failed for nfet_01v8 L=0.5", and the log of that sweep was the deck of L 0.15.
 The script named each deck by replacing the suffix of its stem, so nfet_01v8_0.15 and nfet_01v8_0.5 both became nfet_01v8_0.sp, and the two parallel sweeps could overwrite each other's deck.
 Each sweep now has a stem with the length after an l and a deck named by appending .sp to it, and a test checks that every device and length gets a deck of its own.
+
+Sequencer refusals at the end of a pulse
+----------------------------------------
+
+The testbench with its reference model of the sequences failed 9 of its checks on the RTL and on the gates, in two faults of `stim_ctrl`.
+
+* A phase that rose less than 6 us after the ENABLE of a closing phase fell was judged against the old pulse, because the pulse was marked closed only when the closing phase left the contact, about 5.5 us after its ENABLE fell. Four 60 us phases with 1 us gaps gave 60 us cathodic against 120 us anodic and left the pulse open. The pulse is now closed on the clock that accepts its closing phase.
+* SAMPLE and ENABLE seen on the same clock were both served, because each decision used the state of the clock before, and the sample sequence then ran through the open pulse (TRK high with a loop enabled for 520 clocks). An accepted phase now wins that clock, and the sample waits until the pulse is closed.
+
+Both RTL and gates then gave 0 failures of 1135 checks.
+Icarus 13 rejects unpacked structs, queues of class handles and queue arguments to functions, so the reference model keeps one queue a field.
+
+Fit of the loop gain
+--------------------
+
+The first model fit took the loop gain from the slope of the sense voltage between held voltages of 310 and 160 mV, and stopped at tt with a slope of 1.0000083 on the source side.
+Above a loop gain of about 1e4 the slope is set more by the small change of the input offset with current (1.2 uV here) than by the gain.
+The fit now takes an infinite gain where the slope reaches 1, and the offset at full scale absorbs the rest, so the model meets the converter's operating point at full scale exactly.
+
+Noise analysis
+--------------
+
+The first noise deck stopped with "ac input not found", since the held-voltage sources had no AC value, and each now has `ac 1`.
+The direct Newton solve of its operating point failed at tt and ss_cold before gmin stepping converged, which doubled the CPU time, and `.option noopiter` starts from gmin stepping with the same result.
+A noisy 10 kohm source resistance on the held nodes added 62 pA/sqrt(Hz) of white noise, a second copy of the sampled kT/C noise that the model adds by hand, so those two bench resistors are noiseless.
+The kit gives the fully-on nfet_g5v0d10v5 enable switches and the sink FB select switch a negative channel noise, about -2% of the noise power at tt and -4% at ss_cold. A diagnostic copy with those switches replaced by their on-resistance read 1.4% higher at tt, and the figures are kept as ngspice gives them.

@@ -116,7 +116,12 @@ module stim_ctrl #(
 
   wire can_start = pending && state == IDLE && rest_count >= REST_CLOCKS[3:0];
   wire phase_busy = pending || state != IDLE;
-  wire start_sample = (sample_rise || sample_pending) && !sampling && !pulse_open && !phase_busy;
+  wire enable_taken = enable_rise && !pending && (state == IDLE || active_fall_seen);
+
+  // A phase accepted on the same clock as a SAMPLE edge wins, and the sample
+  // waits until the pulse is closed.
+  wire start_sample = (sample_rise || sample_pending) && !sampling && !pulse_open && !phase_busy
+                      && !(enable_taken && accept);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -167,7 +172,10 @@ module stim_ctrl #(
       if (!sampling && sample_valid && sample_age_ok) sample_age <= sample_age + 14'd1;
 
       // ENABLE EDGES
-      if (enable_rise && !pending && (state == IDLE || active_fall_seen)) begin
+      // The pulse is closed when its closing phase is accepted, not when that
+      // phase leaves the contact, so that an ENABLE in its tail is judged as
+      // the opening phase of the next pulse.
+      if (enable_taken) begin
         if (drop_consumed) drop_pending <= 1'b0;
         if (accept) begin
           pending <= 1'b1;
@@ -175,10 +183,8 @@ module stim_ctrl #(
           pending_fall_seen <= 1'b0;
           pending_defer <= '0;
           pending_since_fall <= '0;
-          if (!pulse_open) begin
-            pulse_open <= 1'b1;
-            open_polarity <= polarity;
-          end
+          pulse_open <= !pulse_open;
+          open_polarity <= polarity;
         end else if (refuse_sets_drop) begin
           drop_pending <= 1'b1;
           drop_polarity <= polarity;
@@ -234,7 +240,6 @@ module stim_ctrl #(
           state <= IDLE;
           rest_count <= '0;
           active_fall_seen <= 1'b0;
-          if (pulse_open && active_polarity != open_polarity) pulse_open <= 1'b0;
         end
         default: state <= IDLE;
       endcase

@@ -1,0 +1,34 @@
+current_design stim_ctrl
+
+# CLOCK
+create_clock -name clk -period 100 [get_ports clk]
+if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+  set_propagated_clock [all_clocks]
+}
+
+set_timing_derate -late 1.05
+set_timing_derate -early 0.95
+
+# PORT ELECTRICALS
+set inputs [all_inputs -no_clocks]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $inputs
+set_load 0.02 [all_outputs]  ;# level shifter input and its wire
+
+# INPUTS
+set_input_delay 0 -clock clk $inputs
+
+# code, sample, phase and enable enter two-flop synchronisers and have no
+# phase relation to clk. Their paths keep a 10 ns bound, which holds the wire
+# to the first stage short, and get no hold check.
+set async_inputs [get_ports {code[*] sample phase enable}]
+set_max_delay 10 -ignore_clock_latency -from $async_inputs
+set_false_path -hold -from $async_inputs
+
+# The release of rst_n is not timed. From reset, the first edge changes only
+# the first synchroniser stages, which sample asynchronous inputs anyway, so a
+# release that reaches the registers on neighbouring edges leaves one state.
+set_false_path -from [get_ports rst_n]
+
+# OUTPUTS
+set_output_delay -clock clk -max 20 [all_outputs]
+set_output_delay -clock clk -min 0 [all_outputs]
