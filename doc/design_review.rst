@@ -6,7 +6,7 @@ The first review gave nine findings, which the plan already answers.
 The second gave six cases on the operation of the sequencer and the loops.
 A review of the first landing of the whole circuit gave five more, on the benches themselves.
 Each row names the test or run that covers it today, or says plainly that nothing covers it yet.
-The figures come from the whole `signoff run signoff/felstim.toml` of 2026-12-22 recorded in the README, with the drawn driver core extracted and every other block on its schematic, and rows are those of signoff/felstim.toml.
+The figures come from the whole `signoff run signoff/felstim.toml` of 2026-12-23 recorded in the README, with the drawn driver core extracted and every other block on its schematic, and rows are those of signoff/felstim.toml.
 The sequencer testbench runs the RTL in Icarus (row logic_bench) and again on the synthesised gates that the whole-circuit benches use (row logic_gates).
 
 First review
@@ -108,7 +108,7 @@ Second review
      - A pulse long after its sample runs on a held voltage that has drifted, differently on each side.
      - medium
      - The sequencer refuses an opening phase more than 1 ms after the end of the last sample. The droop rows show 1.20 mV and 0.022 mV in that time at 85 C (ff_hot).
-     - Sequencer testbench, pulses 0.5 ms and 1.1 ms after the sample: the first is served and the second refused. Row logic_bench. The droop bench covers the drift itself.
+     - Sequencer testbench, pulses 0.5 ms and 0.999 ms after the sample are served, and one 1.001 ms after it is refused. Row logic_bench. The droop bench covers the drift itself.
 
 Review of the first landing
 ---------------------------

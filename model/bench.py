@@ -1,6 +1,7 @@
 import json
 import math
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -90,7 +91,6 @@ def describe(name, side, vdd, temperature_c, hold_f):
         f"inl_{name}_lsb": fm.worst(inl),
         f"dnl_{name}_lsb": fm.worst(dnl),
         f"sense_{name}_ohm": converter.sense_ohm,
-        f"loop_gain_{name}_db": 20.0 * math.log10(min(converter.loop_gain, 1e10)),
         f"offset_{name}_mv": converter.offset_v * 1e3,
         f"hold_error_{name}_mv": side.hold_error_v * 1e3,
         f"knee_{name}_v": converter.knee_v(side.held_v(FULL_SCALE)),
@@ -127,6 +127,11 @@ def main():
     figures["imbalance_pct"] = fm.worst_imbalance_pct(sink.current(FULL_SCALE), source.current(FULL_SCALE),
                                                       PHASE_WIDTH_S, CLOCK_S)
     figures.update(noise)
+
+    # A loop gain too high for the fit to resolve is not printed.
+    for name, side in (("sink", sink), ("source", source)):
+        if math.isfinite(side.converter.loop_gain):
+            figures[f"loop_gain_{name}_db"] = 20.0 * math.log10(side.converter.loop_gain)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
@@ -142,6 +147,9 @@ def main():
                      for name, side in (("sink", sink), ("source", source))},
            "curve": ramp(curve),
            "figures": figures}
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"ngspice_cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+
     (folder / "model_fit.json").write_text(json.dumps(fit, indent=1, default=str))
 
 

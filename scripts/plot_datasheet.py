@@ -105,12 +105,14 @@ def plot_linearity(spec, output):
 
 def plot_loop(spec, output):
     figure, axes = plt.subplots(2, 1, figsize=(SIZE[0], SIZE[1] * 1.4), sharex=True)
-    for corner, folder in run_folders(spec / "loop", CORNERS).items():
+    for index, (corner, folder) in enumerate(run_folders(spec / "loop", CORNERS).items()):
         frequency, sink_db, sink_deg, source_db, source_deg = read_columns(folder / "loop_gain.txt", 4)
-        axes[0].semilogx(frequency, sink_db, label=f"sink {corner}")
-        axes[0].semilogx(frequency, source_db, linestyle="--", label=f"source {corner}")
-        axes[1].semilogx(frequency, sink_deg)
-        axes[1].semilogx(frequency, source_deg, linestyle="--")
+        color = f"C{index}"
+        axes[0].semilogx(frequency, sink_db, color=color, label=f"sink {corner}")
+        axes[0].semilogx(frequency, source_db, color=color, linestyle="--", label=f"source {corner}")
+        axes[1].semilogx(frequency, sink_deg, color=color)
+        axes[1].semilogx(frequency, source_deg, color=color, linestyle="--")
+    axes[1].axhline(-180.0, color="black", linewidth=0.8)
     axes[0].set_ylabel("Loop gain (dB)")
     axes[1].set_ylabel("Phase (deg)")
     axes[1].set_xlabel("Frequency (Hz)")

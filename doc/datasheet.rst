@@ -1,0 +1,191 @@
+FelStimDriver datasheet
+=======================
+
+FelStimDriver is the biphasic current driver of one contact pair of a deep brain stimulator with segmented electrodes, in SKY130 with the 5 V devices (g5v0d10v5).
+It delivers up to 1.5 mA in 31 steps of about 48 uA, cathodic or anodic, into an electrode model of 1 kohm in series with 10 kohm parallel to 100 nF.
+
+Each polarity is a voltage-to-current converter.
+A two-stage Miller amplifier forces a held DAC voltage across a sense resistor of 206.7 ohm in the source of the output device, so the current is the held voltage over the resistor.
+The loop keeps regulating while the output device enters triode near the rail, so the current holds within a few ppm from 0.7 V to VDD-0.7 V, where a cascode mirror would lose its output impedance.
+This follows the high-compliance output stage of V. Valente, A. Demosthenous and R. Bayford, "Output Stage of a Current-Steering Multipolar and Multisite Deep Brain Stimulator" (IEEE, 2013), Section II.
+
+One 5-bit R-2R DAC in res_high_po serves both sides from a 320 mV reference.
+The sink side holds its voltage on a MIM capacitor referred to VSS, and a flying capacitor re-references the same voltage to VDD for the source side in 16 counted cycles.
+Each loop first regulates into a dump switch for 5 us and is then steered onto the contact on one clock edge, so no loop runs without a current path.
+A synthesised sequencer turns the 1.8 V pins into the sample and phase sequences and interlocks the switches.
+
+Block diagram
+-------------
+
+::
+
+    VREF ─► dac_r2r ─┬─► sh_sink ──── VHN ─► ┌──────────── driver_core ─────────────┐
+    320 mV    ▲      │                       │ amp_sink ──► MN ── RSN ── VSSS/VSS   ├─► SNK ─┐
+              │      └─► sh_flying ── VHP ─► │ amp_source ► MP ── RSP ── VDDS/VDD   ├─► SRC ─┤
+              │            ▲ PHI1/PHI2       └──────────────▲───────────────────────┘        │
+    CODE SAMPLE PHASE      │                                │ loop enables          hbridge ├─► E_STIM
+    ENABLE CLK RST_N ─► stim_ctrl ─► level_shift x11 ───────┴──────────────────────►        ├─► E_RET
+    1.8 V               (RTL)        ▲ reset      IBIAS ─► bias ─► amplifier tails           │ dumps
+                        supply_guard ┘ (VDDL good)
+
+Pins
+----
+
+.. csv-table::
+   :header: "Pin", "Level", "Function"
+
+   "VDD, VSS", "4.5 to 5.5 V", "driver supply"
+   "VDDL", "1.62 to 1.98 V", "logic supply"
+   "VREF", "320 mV", "DAC reference, 10 mV a code"
+   "IBIAS", "10 uA into the pin", "bias of the amplifier tails"
+   "CLK, RST_N", "1.8 V", "10 MHz sequencer clock, active-low reset"
+   "CODE[4:0]", "1.8 V", "amplitude, latched at the start of a sample sequence"
+   "SAMPLE", "1.8 V", "a rising edge requests a sample sequence, served while no pulse is open"
+   "PHASE", "1.8 V", "polarity taken at the rising ENABLE, 0 cathodic (sink), 1 anodic (source)"
+   "ENABLE", "1.8 V", "its width is the width of the phase on the contact, 5 us later"
+   "E_STIM, E_RET", "0 to VDD", "the contact pair"
+
+CODE, SAMPLE, PHASE and ENABLE are asynchronous and pass through two-flop synchronisers.
+
+Operating conditions
+--------------------
+
+.. csv-table::
+   :header: "Condition", "Min", "Typ", "Max"
+
+   "VDD", "4.5 V", "5.0 V", "5.5 V"
+   "VDDL", "1.62 V", "1.8 V", "1.98 V"
+   "Temperature", "-20 C", "27 C", "85 C"
+   "Phase width on the contact", "one clock", "90 us", "100 us"
+   "Contact voltage", "0.7 V", "", "VDD-0.7 V"
+
+Operation
+---------
+
+A rising SAMPLE latches CODE into the DAC, lets the sink hold track, and runs 16 flying-capacitor cycles whatever the width of SAMPLE: PHI1 for 2 us, one clock apart, PHI2 for 1 us, one clock apart.
+The sink hold opens 2 us after the last PHI1, about 52 us after the sequence starts.
+
+A rising ENABLE starts a phase of the polarity that PHASE has at that edge.
+The loop of that polarity regulates into its dump for 5 us, and is then steered onto E_STIM while the return contact E_RET is switched to the opposite rail.
+The falling ENABLE acts with the same latency, so the width of ENABLE is the width of the phase on the contact.
+A phase of one polarity opens a pulse and a phase of the other polarity closes it.
+
+The sequencer applies these rules to keep each pulse balanced and its contacts within the rails:
+
+* A phase stays on the contact for at most 100 us, the time constant of the 1 kohm access resistance with the 100 nF electrode capacitance, so a longer ENABLE is cut there.
+* An opening phase needs a sample sequence that has finished after the last reset, and no more than 1 ms before its ENABLE. Otherwise it is refused together with the closing phase that follows it.
+* An opening ENABLE that rises while a sample sequence runs or waits is refused in the same way. On the clock where a SAMPLE edge and an accepted ENABLE meet, the phase wins and the sample waits until the pulse is closed.
+* A pulse is closed on the clock that accepts its closing phase, so an ENABLE during the tail of that phase is judged as the opening phase of the next pulse.
+* An ENABLE that rises less than 6 us after the last fall waits for the other loop to stop, and its phase still keeps the width of the ENABLE.
+* PHASE changes while ENABLE is high are ignored.
+* Reset, or a VDDL below about 1.2 V, opens every switch, disables both loops and presets the flying hold.
+
+Electrical characteristics
+--------------------------
+
+All figures come from one whole ``signoff run signoff/felstim.toml`` of 2026-12-23 at commit 9d60ebf, over tt (5 V, 27 C), ss_cold (4.5 V, -20 C, high R and C) and ff_hot (5.5 V, 85 C, low R and C).
+In every run the driver core is its extracted layout (capacitance only), and the other blocks are transistors on their schematics with estimated wire loads.
+Min and max are over the three corners unless the Run column names one corner, and the typical value is the worst at tt.
+Model figures come from the Python model fitted at that corner, and noise figures are an estimate from .noise.
+
+.. csv-table::
+   :header: "Parameter", "Min", "Typ", "Max", "Unit", "Run"
+
+   "Full-scale current, code 31, contact at mid-swing", "1.348", "1.494", "1.623", "mA", "model bench, whole chain on transistors"
+   "Full-scale error of each phase against 1.5 mA", "0.32", "", "1.46", "%", "pulse, tt, both pulses"
+   "Charge imbalance of a biphasic pulse", "0.075", "0.87", "1.51", "%", "pulse"
+   "Current at the end of a 90 us phase, 4.5 V", "", "", "0.008", "%", "pulse, worst ff_hot"
+   "Compliance, 0.7 V to VDD-0.7 V, sink", "0.0002", "0.0002", "0.0003", "%", "compliance"
+   "Compliance, 0.7 V to VDD-0.7 V, source", "0.0006", "0.0009", "0.0026", "%", "compliance"
+   "Headroom at the knee, sink", "0.350", "0.358", "0.369", "V", "model, triode fit of the converter sweep"
+   "Headroom at the knee, source", "0.386", "0.398", "0.411", "V", "model, triode fit of the converter sweep"
+   "Output impedance, sink", "1276", "2972", "", "Mohm", "zout"
+   "Output impedance, source", "181", "530", "", "Mohm", "zout"
+   "Loop phase margin, sink", "58.5", "61.0", "81.5", "deg", "loop, codes 1, 8, 31, three contact voltages"
+   "Loop phase margin, source", "63.2", "64.3", "82.4", "deg", "loop, codes 1, 8, 31, three contact voltages"
+   "Settling to 1%, sink", "0.52", "1.39", "1.62", "us", "settle"
+   "Settling to 1%, source", "0.49", "2.58", "3.15", "us", "settle"
+   "INL, sink and source, endpoint fit", "", "", "0.13, 0.14", "LSB", "linearity, tt, 10 mismatch samples"
+   "DNL, sink and source", "", "", "0.11, 0.11", "LSB", "linearity, tt, 10 mismatch samples"
+   "INL of the ladder without mismatch", "", "0.033", "0.036", "LSB", "model"
+   "Anodic-to-cathodic mismatch, 3 sigma", "-1.46", "", "+1.30", "%", "mismatch, tt, 30 samples"
+   "Gain error against 310 mV / 206.7 ohm", "-9.9", "-0.15", "+8.6", "%", "model, set by the sense resistor corner"
+   "Quiescent VDD current, one loop at full scale", "104", "", "110", "uA", "iq, tt, each loop"
+   "Phase width on the contact against ENABLE", "-13.6", "", "-3.5", "ns", "pulse"
+   "Contact below VSS, both phase orders", "", "", "0.111", "V", "pulse"
+   "Contact above VDD, both phase orders", "", "", "0.136", "V", "pulse"
+   "Contact charge at a steering edge", "-15.0", "", "20.0", "pC", "pulse"
+   "Bridge switch on-resistance, SA, SC, SRH, SRL", "", "", "35.9", "ohm", "bridge, worst SRH at ff_hot"
+   "Supply guard release, VDDL", "1.19", "1.20", "1.20", "V", "bridge"
+   "Contact current at power-up, VDDL 100 us late", "", "", "0.096", "uA", "powerup"
+   "Held-voltage droop over 1 ms at 85 C, sink", "", "", "1.20", "mV", "droop (stretch row)"
+   "Output current noise, 10 Hz to 10 MHz, sink", "479", "609", "755", "nA rms", "model, estimate from .noise"
+   "Output current noise, 10 Hz to 10 MHz, source", "451", "553", "668", "nA rms", "model, estimate from .noise"
+   "Output current noise density at 1 kHz, sink", "292", "345", "403", "pA/rtHz", "model, estimate from .noise"
+   "Output current noise density at 1 kHz, source", "226", "284", "352", "pA/rtHz", "model, estimate from .noise"
+   "Sampled hold noise, sink", "81", "98", "116", "nA rms", "model, kT/C by hand"
+   "Sampled hold noise, source", "105", "127", "151", "nA rms", "model, kT/C by hand"
+   "Model against transistors, full scale", "0.13", "", "0.41", "%", "model bench"
+
+Two project rows are not met.
+After a whole enable and disable of a loop, the held voltage that a later pulse on the same sample finds has moved by -1.86 mV on the sink side (ss_cold) and -4.13 mV on the source side (ff_hot), against 1.55 mV.
+The second pulse of the pulse bench reuses its sample and still meets the 2% full-scale row at 1.46%.
+The design failures note on the held voltage after the loop is disabled gives the three attempts.
+
+Curves
+------
+
+.. image:: images/current_vs_contact.png
+
+Current against contact voltage at code 31, each side at each corner (model bench, converter sweep on the extracted core with ideal held voltages).
+The current stays flat until the headroom to the rail falls below about 0.4 V, where the output device is fully on in triode.
+
+.. image:: images/biphasic_pulse.png
+
+One full-scale biphasic pulse into the electrode model at tt, cathodic then anodic with a 20 us gap (pulse bench).
+The first phase charges the electrode capacitance to about 1.3 V, and the anodic edge lands E_STIM near +0.2 V while the return falls to VSS.
+
+.. image:: images/inl_dnl.png
+
+INL and DNL of the current of each side at tt, 10 mismatch samples (linearity bench).
+
+.. image:: images/loop_gain.png
+
+Loop gain and phase of each loop at code 31 and mid-swing, at each corner (loop bench).
+The phase margin is the distance to the line at -180 degrees where the gain crosses 0 dB.
+
+The curves are drawn by ``make datasheet-figures`` (scripts/plot_datasheet.py) from the run folders of the last whole sign-off run.
+
+Model
+-----
+
+The model in model/felstim_model.py gives each side's current as the held voltage, less the amplifier offset, over the sense resistor, with the closed-loop factor of the loop gain.
+The held voltage is the ladder output of the code plus the hold error.
+The model also gives INL and DNL from the ladder, compliance from the output impedance and the triode knee, the charge imbalance of a 90 us pulse with each phase up to one clock off, and the output noise.
+
+The model bench (``python3 -m model.bench``, bench model in signoff/felstim.toml) fits it at each corner from block runs that it makes itself: the ladder at all 32 codes, both holds after one sample sequence into the idle core, the converters with ideal held voltages at 310 and 160 mV with a forced current through each sense resistor, and .noise of each converter.
+It never reads the figure that it is compared with, which is the full-scale current of the whole chain at code 31 from a separate run of the mismatch bench's circuit without mismatch.
+The model leaves out the charge that moves onto each hold when its loop is enabled (0.4 to 0.8 mV, rows held_step_sink and held_step_source), so it reads 0.13% to 0.41% above the transistors.
+
+The noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in a transient.
+It covers the amplifiers, the bias, the output devices, the sense resistors and the bridge of each side with the hold open.
+The kit's res_high_po is silent in .noise, so the ladder's thermal noise is added by hand as the kT/C noise that each hold samples from it, with CH of 10.1 pF on the sink side and 6.0 pF on the source side as the bound.
+That term is frozen at each sample and acts as an offset of each pulse rather than as noise within it.
+The fully-on enable switches get a negative noise from the kit, so the estimate reads up to about 3% low at ss_cold.
+
+``make record`` runs the model bench at every corner and the 32 codes of each side through the fitted model, into doc/model_record.rst.
+
+Sequencer
+---------
+
+stim_ctrl is taken through the stock OpenROAD flow on sky130hd by flow/run.sh, at a 100 ns clock with the slow and fast libraries and a 5% derate (bench flow).
+In the run above it routed with no violation, with a worst setup slack of 9.39 ns (slow) and a worst hold slack of 0.19 ns (fast), in 641 cells on a die of 114 by 114 um.
+Its self-checking testbench passes 1135 checks on the RTL and on the synthesised gates that the whole-circuit benches run, with no unknown output after reset.
+
+Drawn core
+----------
+
+.. image:: images/driver_core_layout.png
+
+The driver core (both amplifiers, MN, MP, RSN, RSP and the interlock gates) is 108,460 um2, with common-centroid input pairs and the two sense resistors interleaved between dummies.
+Each sense path shares 0.037 ohm of metal with the output current.

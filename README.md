@@ -26,10 +26,11 @@ In the whole-circuit benches it runs as its synthesised gates in the XSPICE even
 ## Results
 
 The driver core is drawn, and every figure below comes from runs in which its extracted netlist (capacitance only) replaces its schematic, while the other blocks are transistors on their schematics with estimated wire loads.
-The figures come from one whole `signoff run signoff/felstim.toml` on 2026-12-22 (commit 79fbb7f with the documents of the next commits), over tt (5 V, 27 C), ss_cold (4.5 V, -20 C) and ff_hot (5.5 V, 85 C).
+The figures come from one whole `signoff run signoff/felstim.toml` on 2026-12-23 (commit 9d60ebf), over tt (5 V, 27 C), ss_cold (4.5 V, -20 C) and ff_hot (5.5 V, 85 C).
 The tt column gives the worst value at tt, and the worst column the worst over the three corners with its corner.
 The linearity and mismatch rows come from the mismatch samples of that run at tt.
-Rows that are not met yet, and parts that are not built yet, are listed in signoff/pending.
+Rows that are not met yet are listed in signoff/pending.
+The datasheet, doc/datasheet.rst, gives minimum, typical and maximum of these figures with the main curves.
 
 | Figure | Limit | tt | Worst of three corners | Bench |
 |---|---|---|---|---|
@@ -54,7 +55,11 @@ Rows that are not met yet, and parts that are not built yet, are listed in signo
 | Contact current at power-up, VDDL 100 us late | 1 uA | 0.026 uA | 0.096 uA, ss_cold | powerup |
 | Bridge switch on-resistance, worst of SA, SC, SRH, SRL | 60 ohm | 34 ohm | 36 ohm, ff_hot | bridge |
 | Supply guard release | 1.0 to 1.5 V | 1.20 V | 1.19 V, ss_cold | bridge |
-| Sequencer testbench, failed checks of 154 | 0 | 0 on the RTL and 0 on the gates | no corner | logic, gates |
+| Sequencer testbench with a reference model, failed checks of 1135 | 0 | 0 on the RTL and 0 on the gates | no corner | logic, gates |
+| Unknown outputs after reset, Icarus | 0 | 0 | no corner | logic |
+| Sequencer setup and hold slack, slow and fast, 5% derate | 0 ns | 9.39, 0.19 ns | the flow's own corners | flow |
+| Sequencer routing violations | 0 | 0 | no corner | flow |
+| Model against transistors, full scale, sink and source | 1% | 0.20%, 0.31% | 0.41%, ff_hot | model |
 | Current INL, sink and source, 10 mismatch samples | 0.5 LSB | 0.13, 0.14 LSB | tt only | linearity |
 | Current DNL, sink and source, 10 mismatch samples | 0.5 LSB | 0.11, 0.11 LSB | tt only | linearity |
 | Anodic-to-cathodic mismatch, 30 samples, 3 sigma | 2.5% | -1.46%, +1.30% | tt only | mismatch |
@@ -90,34 +95,16 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 |---|---|---|
 | guard_detector_width | the supply guard's detector drawn 8 um wide in place of 0.8 um | row guard_threshold (bridge bench), release at 0.90 V against 1.0 V |
 | sense_bar_short | the bottom bar of RSP drawn from segment n2, which joins the middle nodes of RSN and RSP | LVS of the drawn core |
+| flying_caps_swapped | CF and CH of the flying hold drawn with each other's sizes, so each cycle closes a fifth of the gap and the source side starts about 3% low (the model's source hold error moves with it) | row function_typical (pulse bench) |
+| phase_end_ignores_wait | the end of a phase on the contact no longer adds the clocks that the phase waited for the other loop | row logic_bench (sequencer testbench) |
 
 ## Pins and timing
 
-| Pin | Level | Function |
-|---|---|---|
-| VDD, VSS | 4.5 to 5.5 V | driver supply |
-| VDDL | 1.62 to 1.98 V | logic supply |
-| VREF | 320 mV | DAC reference, 10 mV a code |
-| IBIAS | 10 uA into the pin | bias of the amplifier tails |
-| CLK, RST_N | 1.8 V | 10 MHz sequencer clock, active-low reset |
-| CODE[4:0] | 1.8 V | amplitude, latched at the start of a sample sequence |
-| SAMPLE | 1.8 V | a rising edge requests a sample sequence of 16 flying-capacitor cycles that ends about 52 us later, served only while no pulse is open |
-| PHASE | 1.8 V | polarity taken at the rising ENABLE: 0 cathodic (sink), 1 anodic (source) |
-| ENABLE | 1.8 V | its width is the width of the phase on the contact, after a latency of 5 us |
-| E_STIM, E_RET | 0 to VDD | the contact pair |
-
-A phase of one polarity opens a pulse and a phase of the other polarity closes it.
-The sequencer applies these rules to keep each pulse balanced and its contacts within the rails:
-
-- A phase stays on the contact for at most 100 us, the time constant of the 1 kohm access resistance with the 100 nF electrode capacitance, so a longer ENABLE is cut there.
-- An opening phase needs a sample sequence that has finished after the last reset, and no later than 1 ms before its ENABLE. Otherwise it is refused together with the closing phase that follows it.
-- An opening ENABLE that rises while a sample sequence runs or waits is refused in the same way.
-- An ENABLE that rises less than 6 us after the last fall waits for the other loop to stop, and its phase still keeps the width of the ENABLE.
-- PHASE changes while ENABLE is high are ignored.
+The pins, the operating conditions and the rules by which the sequencer serves or refuses a phase are in the datasheet, doc/datasheet.rst.
 
 ## Set-up and use
 
-The project needs the machine's EDA tools on PATH (ngspice 45, Yosys with read_slang, Icarus Verilog), the sky130A kit under PDK_ROOT, and `signoff`, the sign-off command of this workplace.
+The project needs the machine's EDA tools on PATH (ngspice 45, Yosys with read_slang, Icarus Verilog, OpenROAD), OpenROAD-flow-scripts under FLOW_HOME, the sky130A kit under PDK_ROOT, and `signoff`, the sign-off command of this workplace.
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off, and `SIGNOFF OPEN` means that every failure stands in signoff/pending.
 
 Run the full-scale biphasic pulse at tt and print its figures:
@@ -142,6 +129,9 @@ Runs outside CI:
 | `make crossings` | each block's shortest bench at the four crossings of the operating ranges | doc/crossings.rst |
 | `make mismatch-split` | the split of the anodic-to-cathodic spread over 30 samples | doc/mismatch.rst |
 | `make mismatch-classes` | one draw of each device class at three samples | doc/mismatch.rst |
+| `make record` | the 32 codes of each side through the model, fitted at every corner | doc/model_record.rst |
+| `make flow` | the OpenROAD flow of the sequencer alone, the same script as the bench flow | build/flow |
+| `make datasheet-figures` | the datasheet curves from the last whole sign-off run | doc/images/ |
 
 ## Layout of the project
 
@@ -151,8 +141,10 @@ Runs outside CI:
 | rtl/ | `stim_ctrl`, the sequencer |
 | benches/ | ngspice decks, one a figure group |
 | layout/ | the gdstk script that draws the driver core |
-| scripts/ | gm/ID tables, the INL and DNL endpoint fit, the gate-netlist writer, the layout plot |
+| model/ | the Python model, its bench, its block decks and the 32-code record |
+| flow/ | the OpenROAD flow script of the sequencer, its configuration and constraints |
+| scripts/ | gm/ID tables, the INL and DNL endpoint fit, the gate-netlist writer, the layout and datasheet plots |
 | signoff/ | the locked limits, the configurations of the whole driver and of the drawn core, and the pending list |
 | crossings/, analysis/ | configurations of the runs outside CI |
-| doc/ | design review table, design failures, crossings, mismatch, images |
-| tests/ | pytest tests of the scripts, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| doc/ | datasheet, design review table, design failures, crossings, mismatch, model record, images |
+| tests/ | pytest tests of the scripts and the model, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
