@@ -80,7 +80,7 @@ Rreturn e_ret contact 1meg
 * Gear, because trapezoidal integration rings on the switched capacitors.
 * A truncation-error tolerance of 20 in place of 7 takes 40% fewer steps at
 * the switch edges and moved no code by more than 0.01 LSB at tt.
-.option method=gear trtol=20
+.option method=gear trtol=20 klu
 
 .control
 set num_threads=1

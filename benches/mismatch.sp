@@ -61,7 +61,9 @@ Vprobe contact e_stim 0
 Rreturn e_ret contact 1meg
 
 * Gear, because trapezoidal integration rings on the switched capacitors.
-.option method=gear klu
+* A truncation-error tolerance of 20 in place of 7 takes a third fewer steps
+* and moved an_cat_pct by 0.01 %-points at tt.
+.option method=gear klu trtol=20
 
 .control
 set num_threads=1

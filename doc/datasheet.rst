@@ -86,6 +86,7 @@ Electrical characteristics
 All figures come from one whole ``signoff run signoff/felstim.toml`` of 2026-12-23 at commit 9d60ebf, over tt (5 V, 27 C), ss_cold (4.5 V, -20 C, high R and C) and ff_hot (5.5 V, 85 C, low R and C).
 In every run the driver core is its extracted layout (capacitance only), and the other blocks are transistors on their schematics with estimated wire loads.
 Min and max are over the three corners unless the Run column names one corner, and the typical value is the worst at tt.
+The mismatch row comes from a single-bench run of the same day (``signoff sim signoff/felstim.toml mismatch --corner tt``), made after the bench's truncation tolerance changed.
 Model figures come from the Python model fitted at that corner, and noise figures are an estimate from .noise.
 
 .. csv-table::
@@ -108,7 +109,7 @@ Model figures come from the Python model fitted at that corner, and noise figure
    "INL, sink and source, endpoint fit", "", "", "0.13, 0.14", "LSB", "linearity, tt, 10 mismatch samples"
    "DNL, sink and source", "", "", "0.11, 0.11", "LSB", "linearity, tt, 10 mismatch samples"
    "INL of the ladder without mismatch", "", "0.033", "0.036", "LSB", "model"
-   "Anodic-to-cathodic mismatch, 3 sigma", "-1.46", "", "+1.30", "%", "mismatch, tt, 30 samples"
+   "Anodic-to-cathodic mismatch, 3 sigma", "-1.46", "", "+1.28", "%", "mismatch, tt, 30 samples, single-bench run"
    "Gain error against 310 mV / 206.7 ohm", "-9.9", "-0.15", "+8.6", "%", "model, set by the sense resistor corner"
    "Quiescent VDD current, one loop at full scale", "104", "", "110", "uA", "iq, tt, each loop"
    "Phase width on the contact against ENABLE", "-13.6", "", "-3.5", "ns", "pulse"

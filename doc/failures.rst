@@ -223,6 +223,12 @@ These attempts were run at tt and compared with the figures of the unchanged ben
 * A larger iteration limit and device bypass saved nothing.
 * The KLU solver factors these matrices in about half the time of Sparse and changed no figure, so the three benches now use it. The iq bench, whose figure is a mean supply current, also takes xtrtol 20 and a charge tolerance of 0.1 pC, which moved vdd_ua by 0.02%.
 
+A third round of attempts was run on 2026-12-23 at tt, each deck against its unchanged form under the same machine load:
+
+* A truncation-error tolerance of 20 in the mismatch bench took its ngspice time from 68 s to 53 s and moved an_cat_pct from -0.042% to -0.052% without mismatch. It is now in the bench.
+* KLU in the linearity bench, which had been left on the Sparse solver, took a sample from 312 s to 244 s of CPU with every INL and DNL figure unchanged to the fourth digit. It is now in the bench.
+* Gear with a truncation-error tolerance of 20 in the iq bench was slower (104 s against 88 s) and moved the mean source contact current by 20 uA, so it was dropped.
+
 A cheaper sample sequence is the remaining lever, for example a shorter sample sequence in these benches or lighter drivers of the sequencer's outputs, and each would change what the benches show of the product. The budgets stand in signoff/pending.
 
 Deck names of the gm/ID sweeps

@@ -28,7 +28,7 @@ In the whole-circuit benches it runs as its synthesised gates in the XSPICE even
 The driver core is drawn, and every figure below comes from runs in which its extracted netlist (capacitance only) replaces its schematic, while the other blocks are transistors on their schematics with estimated wire loads.
 The figures come from one whole `signoff run signoff/felstim.toml` on 2026-12-23 (commit 9d60ebf), over tt (5 V, 27 C), ss_cold (4.5 V, -20 C) and ff_hot (5.5 V, 85 C).
 The tt column gives the worst value at tt, and the worst column the worst over the three corners with its corner.
-The linearity and mismatch rows come from the mismatch samples of that run at tt.
+The linearity and mismatch rows come from their mismatch samples at tt in single-bench runs of 2026-12-23 (`signoff sim signoff/felstim.toml linearity --corner tt`, and the same for mismatch), made after the solver settings of those two benches changed. Their INL and DNL figures are the same as in the whole run.
 Rows that are not met yet are listed in signoff/pending.
 The datasheet, doc/datasheet.rst, gives minimum, typical and maximum of these figures with the main curves.
 
@@ -62,7 +62,7 @@ The datasheet, doc/datasheet.rst, gives minimum, typical and maximum of these fi
 | Model against transistors, full scale, sink and source | 1% | 0.20%, 0.31% | 0.41%, ff_hot | model |
 | Current INL, sink and source, 10 mismatch samples | 0.5 LSB | 0.13, 0.14 LSB | tt only | linearity |
 | Current DNL, sink and source, 10 mismatch samples | 0.5 LSB | 0.11, 0.11 LSB | tt only | linearity |
-| Anodic-to-cathodic mismatch, 30 samples, 3 sigma | 2.5% | -1.46%, +1.30% | tt only | mismatch |
+| Anodic-to-cathodic mismatch, 30 samples, 3 sigma | 2.5% | -1.46%, +1.28% | tt only | mismatch |
 
 The full-scale error and the imbalance are largest in the second pulse of the bench, which reuses the sample of the first, because of the held-voltage shift after a whole loop cycle that the two settle rows above show.
 
