@@ -61,7 +61,7 @@ def fit_side(side, ladder_v, held_v, converter, curve, vdd):
                                       converter[f"held_{side}_low_mv"] / 1e3,
                                       converter[f"sense_{side}_low_mv"] / 1e3)
     sense_ohm = converter[f"forced_{side}_mv"] / 1e3 / FORCED_A
-    time, contact, sink, source = curve
+    _, contact, sink, source = curve
     if side == "sink":
         headroom, current = contact, sink
     else:

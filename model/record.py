@@ -24,8 +24,7 @@ def load_fits(folder):
 
 def side_of(fit, name):
     side = fit["sides"][name]
-    converter = dict(side["converter"])
-    converter = {key: float(value) for key, value in converter.items()}
+    converter = {key: float(value) for key, value in side["converter"].items()}
     return fm.Side(ladder_v=tuple(side["ladder_v"]), hold_error_v=side["hold_error_v"],
                    converter=fm.Converter(**converter))
 

@@ -70,8 +70,8 @@ def plot_pulse(spec, output):
     figure, current_axis = plt.subplots(figsize=SIZE)
     voltage_axis = current_axis.twinx()
     start, end = PULSE_WINDOW_S
-    current_axis.plot(*[list(s) for s in window(time, [i * 1e3 for i in current], start, end)],
-                      color="C0", label="contact current")
+    current_axis.plot(*window(time, [i * 1e3 for i in current], start, end), color="C0",
+                      label="contact current")
     voltage_axis.plot(*window(time, stim, start, end), color="C1", label="E_STIM")
     voltage_axis.plot(*window(time, ret, start, end), color="C2", label="E_RET")
     current_axis.set_xlabel("Time (us)")

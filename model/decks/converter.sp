@@ -1,15 +1,7 @@
 * Voltage-to-current converters with ideal held voltages: loop transfer, sense resistors,
 * output impedance and current against contact voltage
 
-* SUPPLIES AND BIAS
-VDD vdd 0 {vdd}
-Vhigh high 0 {vdd}
-Ibiasn vdd ibiasn 10u
-Ibiasp vdd ibiasp 10u
-Ibiasr vdd ibiasr 10u
-xbiasn ibiasn ibnn ibpn vdd 0 bias
-xbiasp ibiasp ibnp ibpp vdd 0 bias
-xbiasr ibiasr ibnr ibpr vdd 0 bias
+.include loops.inc
 
 * HELD VOLTAGES
 .param held=0.31
@@ -20,29 +12,11 @@ Vheldp heldp 0 {vdd-held}
 Rheldp heldp vhp 10k
 xchp vhp vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
-* CONTROLS
-Ron high on 1k
-Ronb 0 onb 1k
-Roff 0 off 1k
-Roffb high offb 1k
-
-* SINK LOOP ON THE CONTACT
-xcoren vhn vhp snkn srcn on onb off offb ibnn ibpn vdd 0 vdd 0
-+ snsn snsn snsp1 snsp1 driver_core
-xbridgen srcn snkn contactn eretn
-+ off offb on onb off offb off offb off offb off offb vdd 0 hbridge
-Reretn eretn 0 1g
-
-* SOURCE LOOP ON THE CONTACT
-xcorep vhn vhp snkp srcp off offb on onb ibnp ibpp vdd 0 vdd 0
-+ snsn2 snsn2 snsp snsp driver_core
-xbridgep srcp snkp contactp eretp
-+ on onb off offb off offb off offb off offb off offb vdd 0 hbridge
-Reretp eretp 0 1g
-
 * SENSE RESISTORS
 * Both loops off and their outputs open, so a forced full-scale current
 * flows through the sense resistor alone.
+Ibiasr vdd ibiasr 10u
+xbiasr ibiasr ibnr ibpr vdd 0 bias
 xcorer vhn vhp snkr srcr off offb off offb ibnr ibpr vdd 0 vdd 0
 + snsr snsr snspr snspr driver_core
 Isinkr 0 snsr 1.5m

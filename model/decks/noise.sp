@@ -1,12 +1,6 @@
 * Sink and source output current noise at full scale, contact at mid-swing
 
-* SUPPLIES AND BIAS
-VDD vdd 0 {vdd}
-Vhigh high 0 {vdd}
-Ibiasn vdd ibiasn 10u
-Ibiasp vdd ibiasp 10u
-xbiasn ibiasn ibnn ibpn vdd 0 bias
-xbiasp ibiasp ibnp ibpp vdd 0 bias
+.include loops.inc
 
 * HELD VOLTAGES, FULL SCALE
 * The hold switches are open, so the held node carries only the kT/C noise
@@ -19,31 +13,11 @@ Vheldp heldp 0 {vdd-0.31} ac 1
 Rheldp heldp vhp 10k noisy=0
 xchp vhp vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
-* CONTROLS
-Ron high on 1k
-Ronb 0 onb 1k
-Roff 0 off 1k
-Roffb high offb 1k
-
-* SINK LOOP ON THE CONTACT
-xcoren vhn vhp snkn srcn on onb off offb ibnn ibpn vdd 0 vdd 0
-+ snsn snsn snsp1 snsp1 driver_core
-xbridgen srcn snkn estimn eretn
-+ off offb on onb off offb off offb off offb off offb vdd 0 hbridge
-Reretn eretn 0 1g
-
-* SOURCE LOOP ON THE CONTACT
-xcorep vhn vhp snkp srcp off offb on onb ibnp ibpp vdd 0 vdd 0
-+ snsn2 snsn2 snsp snsp driver_core
-xbridgep srcp snkp estimp eretp
-+ on onb off offb off offb off offb off offb off offb vdd 0 hbridge
-Reretp eretp 0 1g
-
 * CONTACT
 * Each contact current is copied to a node at 1 V/A, so the noise output
 * of .noise is the short-circuit current noise into the contact, in A.
-Vcontactn estimn 0 {vdd/2}
-Vcontactp estimp 0 {vdd/2}
+Vcontactn contactn 0 {vdd/2}
+Vcontactp contactp 0 {vdd/2}
 Hsink sink_current 0 vcontactn 1
 Hsource source_current 0 vcontactp 1
 
