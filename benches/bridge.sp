@@ -62,7 +62,8 @@ rhi3 hi hi3 1k
 * SUPPLY GUARD ON A SLOW VDDL RAMP
 * One shifter reset input and a capacitor for the other ten.
 vramp vddlr 0 pwl(0 0 1m {vddl} 1.2m {vddl})
-xguard vddlr vdd 0 grst grstb supply_guard
+xguard vddlr vdd 0 grst grstb okl supply_guard
+cokl okl 0 20f
 rgin 0 gin 1k
 xgls gin grst gout goutb vddlr vdd 0 level_shift
 cgrst grst 0 100f

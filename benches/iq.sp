@@ -25,12 +25,12 @@ Xd_phase phase_source phase pin_drive
 Xd_enable enable_source enable pin_drive
 
 * SEQUENCER
-Xctrl rst_n code code code code code sample phase enable
-+ b4 b3 b2 b1 b0 trk trkb phi1 phi2 pre_n en_snk en_src sa sc srh srl da dc vddl sequencer
+Xctrl rst_n supply_ok code code code code code sample phase enable
++ b4 b3 b2 b1 b0 trk trkb phi1 phi2 pre_n en_snk en_src sa sc srh srl da dc ready vddl sequencer
 
 * DRIVER AND ELECTRODE
 Xdut vdd 0 vddl vref ibias e_stim e_ret b0 b1 b2 b3 b4 trk trkb
-+ phi1 phi2 pre_n en_snk en_src sa sc srh srl da dc felstim
++ phi1 phi2 pre_n en_snk en_src sa sc srh srl da dc supply_ok felstim
 Vsense e_stim e_access 0
 Raccess e_access e_double 1k
 Rfaradaic e_double e_ret 10k

@@ -1,4 +1,7 @@
-Power-up of the bridge, its level shifters and the supply guard
+Power-up of the bridge, its level shifters, the supply guard and the sequencer
+
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include sequencer.inc
 
 * SUPPLIES
 * VDD rises first, VDDL follows 100 us later.
@@ -6,7 +9,8 @@ vdd vdd 0 pwl(0 0 10u {vdd})
 vddl vddl 0 pwl(0 0 100u 0 110u {vddl})
 
 * SUPPLY GUARD
-xguard vddl vdd 0 rst rstb supply_guard
+xguard vddl vdd 0 rst rstb okl supply_guard
+cokl okl 0 20f
 
 * LEVEL SHIFTERS
 * Every logic input is held low by the 1.8 V logic.
@@ -70,10 +74,50 @@ rseries stimp mid 1k
 rtissue mid ret 10k
 cdl mid ret 100n
 
+* RST_N HIGH THROUGH THE RAMP
+* A second bridge is driven by the sequencer's gates with RST_N tied to VDDL,
+* so that only the supply guard's release holds the logic in reset. Every
+* flip-flop of the sequencer starts at 1.
+vdd_seq vdd_seq 0 pwl(0 0 10u {vdd})
+vddl_seq vddl_seq 0 pwl(0 0 100u 0 110u {vddl})
+xguard_seq vddl_seq vdd_seq 0 rst_seq rstb_seq ok_seq supply_guard
+cok_seq ok_seq 0 20f
+vpins pins_low 0 0
+rpin_rst vddl_seq rst_n_seq 1k
+rpin_sample pins_low sample_seq 1k
+rpin_phase pins_low phase_seq 1k
+rpin_enable pins_low enable_seq 1k
+rpin_code pins_low code_seq 1k
+xctrl_seq rst_n_seq ok_seq code_seq code_seq code_seq code_seq code_seq sample_seq phase_seq enable_seq
++ b4_seq b3_seq b2_seq b1_seq b0_seq trk_seq trkb_seq phi1_seq phi2_seq pre_n_seq en_snk_seq en_src_seq
++ sa_seq sc_seq srh_seq srl_seq da_seq dc_seq ready_seq vddl_seq sequencer flop_start=1
+
+xls_seq1 sa_seq rst_seq sah_seq sabh_seq vddl_seq vdd_seq 0 level_shift
+xls_seq2 sc_seq rst_seq sch_seq scbh_seq vddl_seq vdd_seq 0 level_shift
+xls_seq3 srh_seq rst_seq srhh_seq srhbh_seq vddl_seq vdd_seq 0 level_shift
+xls_seq4 srl_seq rst_seq srlh_seq srlbh_seq vddl_seq vdd_seq 0 level_shift
+xls_seq5 da_seq rst_seq dah_seq dabh_seq vddl_seq vdd_seq 0 level_shift
+xls_seq6 dc_seq rst_seq dch_seq dcbh_seq vddl_seq vdd_seq 0 level_shift
+xls_seq7 phi1_seq rst_seq phi1h_seq phi1bh_seq vddl_seq vdd_seq 0 level_shift
+xls_seq8 phi2_seq rst_seq phi2h_seq phi2bh_seq vddl_seq vdd_seq 0 level_shift
+xls_seq9 pre_n_seq rst_seq preh_seq prebh_seq vddl_seq vdd_seq 0 level_shift
+xls_seq10 en_snk_seq rst_seq ensnkh_seq ensnkbh_seq vddl_seq vdd_seq 0 level_shift
+xls_seq11 en_src_seq rst_seq ensrch_seq ensrcbh_seq vddl_seq vdd_seq 0 level_shift
+xbridge_seq src_seq snk_seq stim_seq ret_seq sah_seq sabh_seq sch_seq scbh_seq srhh_seq srhbh_seq
++ srlh_seq srlbh_seq dah_seq dabh_seq dch_seq dcbh_seq vdd_seq 0 hbridge
+csrc_seq src_seq 0 2p
+csnk_seq snk_seq 0 2p
+vprobe_seq stim_seq stimp_seq 0
+rseries_seq stimp_seq mid_seq 1k
+rtissue_seq mid_seq ret_seq 10k
+cdl_seq mid_seq ret_seq 100n
+
 .control
 set num_threads=1
-save i(vdd) i(vprobe)
+save i(vdd) i(vprobe) i(vdd_seq) i(vprobe_seq)
 tran 20n 200u 0 0.2u
+
+* VDDL late, logic inputs held low
 let ivdd = -i(vdd)
 let icontact = abs(i(vprobe))
 meas tran vdd_peak_a max ivdd
@@ -85,6 +129,16 @@ let vdd_idle_ua = vdd_idle_a * 1e6
 echo "vdd_peak_ma = $&vdd_peak_ma"
 echo "contact_peak_ua = $&contact_peak_ua"
 echo "vdd_idle_ua = $&vdd_idle_ua"
+
+* VDDL late, RST_N high, the sequencer's gates on the shifters
+let ivdd_seq = -i(vdd_seq)
+let icontact_seq = abs(i(vprobe_seq))
+meas tran vdd_peak_seq_a max ivdd_seq
+meas tran contact_peak_seq_a max icontact_seq
+let vdd_peak_ma = vdd_peak_seq_a * 1e3
+let contact_peak_ua = contact_peak_seq_a * 1e6
+echo "vdd_peak_ma = $&vdd_peak_ma"
+echo "contact_peak_ua = $&contact_peak_ua"
 .endc
 
 .end

@@ -28,12 +28,12 @@ Xd_phase phase_source phase pin_drive
 Xd_enable enable_source enable pin_drive
 
 * SEQUENCER
-Xctrl rst_n code code code code code sample phase enable
-+ b4 b3 b2 b1 b0 trk trkb phi1 phi2 pre_n en_snk en_src sa sc srh srl da dc vddl sequencer
+Xctrl rst_n supply_ok code code code code code sample phase enable
++ b4 b3 b2 b1 b0 trk trkb phi1 phi2 pre_n en_snk en_src sa sc srh srl da dc ready vddl sequencer
 
 * DRIVER AND ELECTRODE
 Xdut vdd 0 vddl vref ibias e_stim e_ret b0 b1 b2 b3 b4 trk trkb
-+ phi1 phi2 pre_n en_snk en_src sa sc srh srl da dc felstim
++ phi1 phi2 pre_n en_snk en_src sa sc srh srl da dc supply_ok felstim
 Vsense e_stim e_access 0
 Raccess e_access e_double 1k
 Rfaradaic e_double e_ret 10k
@@ -140,10 +140,16 @@ while index < 8
   let edge_charge[index] = 1e12*(window_charge - ideal)
   let index = index + 1
 end
+* PHI1 pulses of the sample before the first ENABLE, and of the refresh
+* between the two pulses
 let phi1_high = v(phi1) gt 0.5*logic_supply
 let points = length(phi1_high)
 let phi1_rising = (phi1_high[1,points-1] - phi1_high[0,points-2]) gt 0.5
-let phi1_pulses = mean(phi1_rising)*(points-1)
+let rise_time = time[1,points-1]
+let in_sample = rise_time lt 60u
+let in_refresh = (rise_time gt 266u) * (rise_time lt 300u)
+let phi1_pulses = mean(phi1_rising*in_sample)*(points-1)
+let refresh_phi1_pulses = mean(phi1_rising*in_refresh)*(points-1)
 
 * FIGURES
 let full_scale = 1.5m
@@ -178,6 +184,7 @@ while index < 4
   let index = index + 1
 end
 echo "phi1_pulses = $&phi1_pulses"
+echo "refresh_phi1_pulses = $&refresh_phi1_pulses"
 let index = 0
 while index < 8
   let value = edge_charge[index]

@@ -4,8 +4,8 @@
 * ngspice advances it before the step is accepted.
 .include ../build/logic/stim_ctrl.spice
 
-.subckt sequencer rst_n c4 c3 c2 c1 c0 sample phase enable
-+ b4 b3 b2 b1 b0 trk trkb phi1 phi2 pre_n en_snk en_src sa sc srh srl da dc vddl
+.subckt sequencer rst_n supply_ok c4 c3 c2 c1 c0 sample phase enable
++ b4 b3 b2 b1 b0 trk trkb phi1 phi2 pre_n en_snk en_src sa sc srh srl da dc ready vddl params: flop_start=0
 * One threshold, so that a pin never reads unknown: x to 1 would count as a
 * second rising edge in the RTL.
 .model to_logic adc_bridge(in_low={0.5*vddl} in_high={0.5*vddl})
@@ -17,13 +17,13 @@ Vclock_control clock_control 0 0
 Aclock clock_control d_clk clock_10mhz
 .model clock_10mhz d_osc cntl_array=[-1 1] freq_array=[10Meg 10Meg] init_phase=0
 
-Ain [rst_n c4 c3 c2 c1 c0 sample phase enable]
-+ [d_rst d_c4 d_c3 d_c2 d_c1 d_c0 d_sample d_phase d_enable] to_logic
-Xctrl d_clk d_rst d_c0 d_c1 d_c2 d_c3 d_c4 d_sample d_phase d_enable
-+ d_b0 d_b1 d_b2 d_b3 d_b4 d_trk d_phi1 d_phi2 d_pre_n d_en_snk d_en_src d_sa d_sc d_srh d_srl d_da d_dc
-+ stim_ctrl
-Aout [d_b4 d_b3 d_b2 d_b1 d_b0 d_trk d_phi1 d_phi2 d_pre_n d_en_snk d_en_src d_sa d_sc d_srh d_srl d_da d_dc]
-+ [l_b4 l_b3 l_b2 l_b1 l_b0 l_trk l_phi1 l_phi2 l_pre_n l_en_snk l_en_src l_sa l_sc l_srh l_srl l_da l_dc]
+Ain [rst_n supply_ok c4 c3 c2 c1 c0 sample phase enable]
++ [d_rst d_supply_ok d_c4 d_c3 d_c2 d_c1 d_c0 d_sample d_phase d_enable] to_logic
+Xctrl d_clk d_rst d_supply_ok d_c0 d_c1 d_c2 d_c3 d_c4 d_sample d_phase d_enable
++ d_b0 d_b1 d_b2 d_b3 d_b4 d_trk d_phi1 d_phi2 d_pre_n d_en_snk d_en_src d_sa d_sc d_srh d_srl d_da d_dc d_ready
++ stim_ctrl flop_start={flop_start}
+Aout [d_b4 d_b3 d_b2 d_b1 d_b0 d_trk d_phi1 d_phi2 d_pre_n d_en_snk d_en_src d_sa d_sc d_srh d_srl d_da d_dc d_ready]
++ [l_b4 l_b3 l_b2 l_b1 l_b0 l_trk l_phi1 l_phi2 l_pre_n l_en_snk l_en_src l_sa l_sc l_srh l_srl l_da l_dc l_ready]
 + to_analog
 Xbuf_b4 l_b4 0 0 vddl vddl b4 sky130_fd_sc_hd__buf_2
 Xbuf_b3 l_b3 0 0 vddl vddl b3 sky130_fd_sc_hd__buf_2
@@ -43,6 +43,7 @@ Xbuf_srh l_srh 0 0 vddl vddl srh sky130_fd_sc_hd__buf_2
 Xbuf_srl l_srl 0 0 vddl vddl srl sky130_fd_sc_hd__buf_2
 Xbuf_da l_da 0 0 vddl vddl da sky130_fd_sc_hd__buf_2
 Xbuf_dc l_dc 0 0 vddl vddl dc sky130_fd_sc_hd__buf_2
+Xbuf_ready l_ready 0 0 vddl vddl ready sky130_fd_sc_hd__buf_2
 .ends sequencer
 
 * bench source impedance of a 1.8 V pin

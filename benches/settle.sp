@@ -10,14 +10,26 @@ xbiasp ibiasp ibnp ibpp vdd 0 bias
 
 * HELD VOLTAGES
 * The hold capacitors charge through 100 Mohm, so they float for the 5 us
-* after enable (time constant 1 ms) and keep the step that the enable puts
-* on them. A larger resistor loses several mV to the simulator's gmin.
-Vheldn heldn 0 0.31
-Rheldn heldn vhn 100meg
-xchn vhn 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
-Vheldp heldp 0 {vdd-0.31}
-Rheldp heldp vhp 100meg
-xchp vhp vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+* after enable (time constants 0.6 and 1 ms) and keep the step that the
+* enable puts on them. A larger resistor loses several mV to the simulator's
+* gmin. Each core has held nodes of its own, sized as the CH of the sink
+* hold (10.1 pF to VSS) and of the flying hold (6.0 pF from VHP to VDD, with
+* 20 fF of wire).
+Vheldn_sink heldn_sink 0 0.31
+Rheldn_sink heldn_sink vhn_sink 100meg
+xchn_sink vhn_sink 0 sky130_fd_pr__cap_mim_m3_1 w=71 l=71
+Vheldp_sink heldp_sink 0 {vdd-0.31}
+Rheldp_sink heldp_sink vhp_sink 100meg
+xchp_sink vhp_sink vdd sky130_fd_pr__cap_mim_m3_1 w=54.6 l=54.6
+Cwirep_sink vhp_sink 0 20f
+
+Vheldn_source heldn_source 0 0.31
+Rheldn_source heldn_source vhn_source 100meg
+xchn_source vhn_source 0 sky130_fd_pr__cap_mim_m3_1 w=71 l=71
+Vheldp_source heldp_source 0 {vdd-0.31}
+Rheldp_source heldp_source vhp_source 100meg
+xchp_source vhp_source vdd sky130_fd_pr__cap_mim_m3_1 w=54.6 l=54.6
+Cwirep_source vhp_source 0 20f
 
 * CONTROLS
 * Enable at 1 us, steer from dump to contact at 6 us, back to the dump at
@@ -32,7 +44,7 @@ Ren1 en en_snk1 1k
 Ren2 enb en_snkb1 1k
 Ren3 0 en_src1 1k
 Ren4 high en_srcb1 1k
-xcoren vhn vhp snkn srcn en_snk1 en_snkb1 en_src1 en_srcb1 ibnn ibpn vdd 0 vdd 0
+xcoren vhn_sink vhp_sink snkn srcn en_snk1 en_snkb1 en_src1 en_srcb1 ibnn ibpn vdd 0 vdd 0
 + snsn snsn snsp1 snsp1 driver_core
 Vprobe snkn snkn_bridge 0
 xbridgen srcn snkn_bridge estimn eretn
@@ -46,7 +58,7 @@ Ren5 0 en_snk2 1k
 Ren6 high en_snkb2 1k
 Ren7 en en_src2 1k
 Ren8 enb en_srcb2 1k
-xcorep vhn vhp snkp srcp en_snk2 en_snkb2 en_src2 en_srcb2 ibnp ibpp vdd 0 vdd 0
+xcorep vhn_source vhp_source snkp srcp en_snk2 en_snkb2 en_src2 en_srcb2 ibnp ibpp vdd 0 vdd 0
 + snsn2 snsn2 snsp snsp driver_core
 Vprobep srcp_bridge srcp 0
 xbridgep srcp_bridge snkp estimp eretp
@@ -86,16 +98,18 @@ Rdcb1 steer dcb1 1k
 .option method=gear
 .control
 set num_threads=1
-save v(vdd) v(vhn) v(vhp) i(vprobe) i(vprobep)
+save v(vdd) v(vhn_sink) v(vhp_source) i(vprobe) i(vprobep)
 op
 let supply = v(vdd)
 set supply = "$&supply"
 set codes = ( 1 8 31 )
 foreach code $codes
   let vheld = 0.01 * $code
-  alter vheldn dc = $&vheld
+  alter vheldn_sink dc = $&vheld
+  alter vheldn_source dc = $&vheld
   let vheld = $supply - 0.01 * $code
-  alter vheldp dc = $&vheld
+  alter vheldp_sink dc = $&vheld
+  alter vheldp_source dc = $&vheld
   tran 2n 12u 0 50n
   let isink = -i(vprobe)
   let isource = -i(vprobep)
@@ -131,18 +145,18 @@ foreach code $codes
   echo "steer_source_us = $&value"
 
 * held-voltage step at enable
-  meas tran vhn_before find v(vhn) at=0.95u
-  meas tran vhn_after find v(vhn) at=5.95u
-  meas tran vhp_before find v(vhp) at=0.95u
-  meas tran vhp_after find v(vhp) at=5.95u
+  meas tran vhn_before find v(vhn_sink) at=0.95u
+  meas tran vhn_after find v(vhn_sink) at=5.95u
+  meas tran vhp_before find v(vhp_source) at=0.95u
+  meas tran vhp_after find v(vhp_source) at=5.95u
   let value = 1000*(vhn_after-vhn_before)
   echo "step_sink_mv = $&value"
   let value = -1000*(vhp_after-vhp_before)
   echo "step_source_mv = $&value"
 
 * held voltage after a whole enable and disable, which the next pulse uses
-  meas tran vhn_end find v(vhn) at=11.9u
-  meas tran vhp_end find v(vhp) at=11.9u
+  meas tran vhn_end find v(vhn_sink) at=11.9u
+  meas tran vhp_end find v(vhp_source) at=11.9u
   let value = 1000*(vhn_end-vhn_before)
   echo "cycle_sink_mv = $&value"
   let value = -1000*(vhp_end-vhp_before)

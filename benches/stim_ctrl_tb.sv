@@ -10,11 +10,14 @@ module stim_ctrl_tb;
 
   // OPERATING RULES
   localparam int CYCLES = 16;
+  localparam int REFRESH_CYCLES = 4;
   localparam realtime PHI1_WIDTH = 2.0 * US;
   localparam realtime PHI2_WIDTH = 1.0 * US;
   localparam realtime TRACK_TAIL = 2.0 * US;
-  localparam realtime SAMPLE_LENGTH = (CYCLES - 1) * (PHI1_WIDTH + PHI2_WIDTH + 2 * CLOCK)
-                                      + PHI1_WIDTH + TRACK_TAIL;
+  localparam realtime CYCLE_TIME = PHI1_WIDTH + PHI2_WIDTH + 2 * CLOCK;
+  localparam realtime SAMPLE_LENGTH = (CYCLES - 1) * CYCLE_TIME + PHI1_WIDTH + TRACK_TAIL;
+  localparam realtime REFRESH_LENGTH = (REFRESH_CYCLES - 1) * CYCLE_TIME + PHI1_WIDTH + TRACK_TAIL;
+  localparam realtime REFRESH_AGE = 0.8 * MS;
   localparam realtime LATENCY = 5.0 * US;
   localparam realtime RESUME = 6.0 * US;
   localparam realtime WIDTH_LIMIT = 100.0 * US;
@@ -24,20 +27,25 @@ module stim_ctrl_tb;
   // model allows two to six clocks for it. Stimulus within GUARD of a decision fails unjudged.
   localparam realtime SYNC_MIN = 2 * CLOCK;
   localparam realtime SYNC_MAX = 6 * CLOCK;
+  localparam realtime SAMPLE_SYNC_MIN = SYNC_MIN + 2 * CLOCK;  // SAMPLE passes two more flip-flops
+  localparam realtime SAMPLE_SYNC_MAX = SYNC_MAX + 2 * CLOCK;
+  localparam realtime CODE_SETUP = CLOCK;  // CODE may change this long after SAMPLE rises
+  localparam realtime CUT_WAIT = PHI1_WIDTH + 3 * CLOCK;  // longest wait of a phase that cuts a refresh
   localparam realtime LEAD_MAX = 2 * CLOCK;  // trk ahead of the first phi1
   localparam realtime GUARD = 4 * CLOCK;
 
   localparam realtime PHASE_WIDTH = 90.0 * US;
-  localparam realtime SAMPLE_END = 0.35 * US + SAMPLE_LENGTH + CLOCK;  // SAMPLE to the hold opening, nominal
+  localparam realtime SAMPLE_END = 0.35 * US + SAMPLE_LENGTH + 3 * CLOCK;  // SAMPLE to the hold opening, nominal
 
   logic clk = 1'b0;
   logic rst_n = 1'b1;
+  logic supply_ok;  // unknown until the guard's supply comes up
   logic [4:0] code = 5'd31;
   logic sample = 1'b0;
   logic phase = 1'b0;
   logic enable = 1'b0;
   wire [4:0] dac_code;
-  wire trk, phi1, phi2, pre_n, en_snk, en_src, sa, sc, srh, srl, da, dc;
+  wire trk, phi1, phi2, pre_n, en_snk, en_src, sa, sc, srh, srl, da, dc, ready;
 
   stim_ctrl dut (.*);
 
@@ -71,16 +79,18 @@ module stim_ctrl_tb;
   // REFERENCE MODEL
   bit model_on = 1'b1;
 
-  // expected phases and sample sequences
+  // expected phases and hold sequences
   bit ep_polarity[$], ep_waited[$], ep_reset[$];
   realtime ep_rise[$], ep_fall[$], ep_start_low[$], ep_start_high[$], ep_width[$];
   logic [4:0] ep_code[$];
   realtime es_start_low[$], es_start_high[$];
   logic [4:0] es_code[$];
+  bit es_refresh[$], es_cut[$];
 
   // pulse and refusal state
   bit m_pulse_open, m_open_polarity;
   bit m_drop, m_drop_polarity;
+  bit m_in_pulse;  // from an accepted opening phase to the release after its closing phase
 
   // phase whose ENABLE is high
   bit m_active, m_active_polarity, m_active_closing, m_active_waited;
@@ -93,17 +103,23 @@ module stim_ctrl_tb;
   bit m_closing_high, m_close_known;
   realtime m_close_low, m_close_high;
 
-  // sample sequences
+  // hold sequences: the latest one, the end of the last whole one (the age
+  // runs from it), and the refresh due after a pulse, not yet under way
   bit m_request_waiting;
   realtime m_request_time;
   logic [4:0] m_request_code;
-  bit m_sample_known, m_started;
-  realtime m_sample_low, m_sample_high, m_first_low, m_first_high;
+  bit m_valid, m_started;
+  realtime m_first_low, m_first_high;
   logic [4:0] m_code;
+  bit m_seq_known, m_seq_refresh, m_seq_cut, m_seq_counted;
+  realtime m_seq_low, m_seq_high;
+  bit m_basis_known;
+  realtime m_basis_low, m_basis_high;
+  bit m_refresh_due;
+  realtime m_due_low, m_due_high;
 
   realtime m_last_enable = -1.0 * MS;
   realtime m_last_sample = -1.0 * MS;
-  realtime m_last_code = -1.0 * MS;
   realtime m_last_release = -1.0 * MS;
 
   // Stimulus the rules leave undefined fails, so that no case passes unjudged.
@@ -111,64 +127,153 @@ module stim_ctrl_tb;
     check(1'b0, $sformatf("%s: stimulus the model cannot judge, %s", case_name, what));
   endtask
 
-  function automatic realtime sample_end_low();
-    return m_sample_low + SAMPLE_LENGTH;
+  function automatic realtime seq_length(input bit refresh);
+    return refresh ? REFRESH_LENGTH : SAMPLE_LENGTH;
   endfunction
 
-  function automatic realtime sample_end_high();
-    return m_sample_high + SAMPLE_LENGTH + LEAD_MAX;
+  function automatic realtime seq_end_low();
+    return m_seq_low + seq_length(m_seq_refresh);
   endfunction
 
-  task automatic schedule_sample(input realtime low, input realtime high, input logic [4:0] value);
-    if (!m_started) begin
-      m_started = 1'b1;
-      m_first_low = low;
-      m_first_high = high;
+  function automatic realtime seq_end_high();
+    return m_seq_high + seq_length(m_seq_refresh) + LEAD_MAX;
+  endfunction
+
+  // true if [low, high] may meet the decision window [edge_low, edge_high]
+  function automatic bit overlaps(input realtime low, input realtime high,
+                                  input realtime edge_low, input realtime edge_high);
+    return low < edge_high + GUARD && high > edge_low - GUARD;
+  endfunction
+
+  task automatic schedule_sequence(input realtime low, input realtime high, input logic [4:0] value,
+                                   input bit refresh);
+    if (!refresh) begin
+      if (!m_started) begin
+        m_started = 1'b1;
+        m_first_low = low;
+        m_first_high = high;
+      end
+      m_valid = 1'b1;
+      m_code = value;
     end
-    m_sample_known = 1'b1;
-    m_sample_low = low;
-    m_sample_high = high;
-    m_code = value;
+    m_seq_known = 1'b1;
+    m_seq_refresh = refresh;
+    m_seq_cut = 1'b0;
+    m_seq_counted = 1'b0;
+    m_seq_low = low;
+    m_seq_high = high;
     es_start_low.push_back(low);
     es_start_high.push_back(high);
-    es_code.push_back(value);
+    es_code.push_back(m_code);
+    es_refresh.push_back(refresh);
+    es_cut.push_back(1'b0);
   endtask
 
-  // 1 served, 0 refused, -1 too near the end of a sample or its age limit
+  // Brings the model up to the time of an event: the refresh due after a
+  // pulse, the end of the latest sequence as the start of the age, and the
+  // refreshes of an idle driver at 0.8 ms of age.
+  task automatic settle_model(input realtime now);
+    if (m_refresh_due && now > m_due_high + GUARD) begin
+      m_refresh_due = 1'b0;
+      m_in_pulse = 1'b0;
+      schedule_sequence(m_due_low, m_due_high, m_code, 1'b1);
+    end
+    forever begin
+      if (m_seq_known && !m_seq_counted && !m_seq_cut && now > seq_end_high() + GUARD) begin
+        m_seq_counted = 1'b1;
+        m_basis_known = 1'b1;
+        m_basis_low = seq_end_low();
+        m_basis_high = seq_end_high();
+      end
+      if (!(m_valid && m_basis_known && m_seq_counted && !m_in_pulse && !m_refresh_due && !m_request_waiting
+            && !m_active && !m_closing_high && now > m_basis_high + REFRESH_AGE + 2 * CLOCK + GUARD))
+        break;
+      schedule_sequence(m_basis_low + REFRESH_AGE, m_basis_high + REFRESH_AGE + 2 * CLOCK, m_code, 1'b1);
+    end
+  endtask
+
+  // true if an edge at now, seen by the sequencer after sync_low to sync_high,
+  // falls where the model cannot tell the sequencer's decision
+  function automatic bit model_unsure(input realtime now, input realtime sync_low, input realtime sync_high);
+    realtime low = now + sync_low;
+    realtime high = now + sync_high;
+    if (m_refresh_due && overlaps(low, high, m_due_low - CLOCK, m_due_high)) return 1'b1;
+    if (m_seq_known && overlaps(low, high, seq_end_low(), seq_end_high())) return 1'b1;
+    if (m_valid && m_basis_known && !m_in_pulse
+        && overlaps(low, high, m_basis_low + REFRESH_AGE, m_basis_high + REFRESH_AGE + 2 * CLOCK)) return 1'b1;
+    if (m_valid && m_basis_known && overlaps(low, high, m_basis_low + AGE_LIMIT, m_basis_high + AGE_LIMIT))
+      return 1'b1;
+    return 1'b0;
+  endfunction
+
+  function automatic bit refresh_running(input realtime now);
+    return m_seq_known && m_seq_refresh && !m_seq_cut && now > m_seq_low - GUARD && now < seq_end_high() + GUARD;
+  endfunction
+
+  // 1 served, 0 refused, -1 too near the end of a sequence or the age limit
   function automatic int opening_verdict(input realtime now);
-    if (m_request_waiting || !m_sample_known) return 0;
-    if (now < sample_end_low() - GUARD) return 0;
-    if (now < sample_end_high() + GUARD) return -1;
-    if (now - sample_end_low() < AGE_LIMIT - GUARD) return 1;
-    if (now - sample_end_high() > AGE_LIMIT + GUARD) return 0;
+    if (m_request_waiting || !m_valid) return 0;
+    if (!m_seq_refresh) begin
+      if (now < seq_end_low() - GUARD) return 0;
+      if (now < seq_end_high() + GUARD) return -1;
+    end
+    if (!m_basis_known) return -1;
+    if (now - m_basis_low < AGE_LIMIT - GUARD) return 1;
+    if (now - m_basis_high > AGE_LIMIT + GUARD) return 0;
     return -1;
   endfunction
 
   task automatic model_sample_request(input realtime now);
+    bit after_close;
+    settle_model(now);
     if (now - m_last_release < GUARD) model_fault("SAMPLE right after reset");
     if (now - m_last_enable < GUARD) model_fault("SAMPLE right after an ENABLE rise");
-    if (now - m_last_code < GUARD) model_fault("SAMPLE right after a CODE change");
     m_last_sample = now;
-    if (m_request_waiting || (m_sample_known && now < sample_end_high() + GUARD))
+    if (m_request_waiting || (m_seq_known && !m_seq_refresh && now < seq_end_high() + GUARD))
       model_fault("SAMPLE while a sample sequence runs or waits");
     else if (m_pulse_open || m_closing_high) begin
       m_request_waiting = 1'b1;
       m_request_time = now;
       m_request_code = code;
-    end else if (m_close_known)
-      schedule_sample(later(now + SYNC_MIN, m_close_low - CLOCK),
-                      later(now + SYNC_MAX, m_close_high + 2 * CLOCK), code);
-    else
-      schedule_sample(now + SYNC_MIN, now + SYNC_MAX, code);
+    end else begin
+      // A SAMPLE either stops the refresh due after a pulse or waits for its end.
+      after_close = 1'b0;
+      if (m_refresh_due) begin
+        if (now + SAMPLE_SYNC_MAX < m_due_low - CLOCK - GUARD) begin
+          m_refresh_due = 1'b0;
+          m_in_pulse = 1'b0;
+          after_close = 1'b1;
+        end else if (now + SAMPLE_SYNC_MIN > m_due_high - CLOCK + GUARD) begin
+          settle_model(m_due_high + 2 * GUARD);
+        end else begin
+          model_fault("SAMPLE at the release of a pulse");
+        end
+      end
+      if (m_valid && m_basis_known && !m_in_pulse && !m_refresh_due
+          && overlaps(now + SAMPLE_SYNC_MIN, now + SAMPLE_SYNC_MAX,
+                      m_basis_low + REFRESH_AGE, m_basis_high + REFRESH_AGE + 2 * CLOCK))
+        model_fault("SAMPLE at the start of an age refresh");
+      if (after_close)
+        schedule_sequence(later(now + SAMPLE_SYNC_MIN, m_close_low + 2 * CLOCK),
+                          later(now + SAMPLE_SYNC_MAX, m_close_high + 4 * CLOCK), code, 1'b0);
+      else if (m_seq_known && m_seq_refresh && now < seq_end_high() + GUARD)
+        schedule_sequence(later(now + SAMPLE_SYNC_MIN, seq_end_low() + CLOCK),
+                          later(now + SAMPLE_SYNC_MAX, seq_end_high() + 2 * CLOCK), code, 1'b0);
+      else
+        schedule_sequence(now + SAMPLE_SYNC_MIN, now + SAMPLE_SYNC_MAX, code, 1'b0);
+    end
   endtask
 
   task automatic model_enable_rise(input realtime now);
     bit polarity = phase;
     bit served = 1'b0;
     bit closing = 1'b0;
-    int verdict;
+    bit cuts = 1'b0;
+    bit ready_seen = ready;
+    int verdict = 1;
     realtime low, high;
 
+    settle_model(now);
     if (now - m_last_release < GUARD) model_fault("ENABLE right after reset");
     if (now - m_last_sample < GUARD) model_fault("ENABLE right after a SAMPLE rise");
     m_last_enable = now;
@@ -182,12 +287,36 @@ module stim_ctrl_tb;
       m_drop = 1'b0;
     end else begin
       m_drop = 1'b0;
+
+      // An opening phase accepted before the release of the last pulse takes
+      // its place, and one after it finds the refresh under way.
+      if (m_refresh_due) begin
+        if (now + SYNC_MAX < m_due_low - CLOCK - GUARD) begin
+          m_refresh_due = 1'b0;
+        end else if (now + SYNC_MIN > m_due_high - CLOCK + GUARD) begin
+          settle_model(m_due_high + 2 * GUARD);
+        end else begin
+          model_fault("opening ENABLE at the release of a pulse");
+        end
+      end
+      if (m_valid && m_basis_known && !m_in_pulse && !m_refresh_due
+          && overlaps(now + SYNC_MIN, now + SYNC_MAX, m_basis_low + REFRESH_AGE, m_basis_high + REFRESH_AGE + 2 * CLOCK))
+        model_fault("opening ENABLE at the start of an age refresh");
+
       verdict = opening_verdict(now);
-      if (verdict < 0) model_fault("opening ENABLE at the end of a sample sequence or at its age limit");
+      if (verdict < 0) model_fault("opening ENABLE at the end of a sequence or at the age limit");
       served = verdict > 0;
       if (served) begin
         m_pulse_open = 1'b1;
         m_open_polarity = polarity;
+        m_in_pulse = 1'b1;
+        if (refresh_running(now + SYNC_MIN)) begin
+          if (overlaps(now + SYNC_MIN, now + SYNC_MAX, seq_end_low(), seq_end_high()))
+            model_fault("opening ENABLE at the end of a refresh");
+          cuts = 1'b1;
+          m_seq_cut = 1'b1;
+          es_cut[es_cut.size() - 1] = 1'b1;
+        end
       end else begin
         m_drop = 1'b1;
         m_drop_polarity = polarity;
@@ -195,11 +324,16 @@ module stim_ctrl_tb;
     end
 
     // Contact start. The wait runs from the end of the last contact, which is the last fall
-    // plus the latency, so a phase cut at the width limit does not hold up the next one.
+    // plus the latency, so a phase cut at the width limit does not hold up the next one. A
+    // refresh ends with its current phi phase.
     if (served) begin
       low = now + LATENCY + SYNC_MIN;
       high = now + LATENCY + SYNC_MAX;
       m_active_waited = 1'b0;
+      if (cuts) begin
+        high = high + CUT_WAIT;
+        m_active_waited = 1'b1;
+      end
       if (m_any_phase && m_end_high + RESUME + 3 * CLOCK > high) begin
         low = later(low, m_end_low + RESUME - CLOCK);
         high = m_end_high + RESUME + 3 * CLOCK;
@@ -217,6 +351,12 @@ module stim_ctrl_tb;
         m_close_known = 1'b0;
       end
     end
+
+    // READY high promises an opening phase that starts at once.
+    if (ready_seen === 1'b1)
+      check(served && !closing && !m_active_waited,
+            $sformatf("%s: READY was high, but the %s ENABLE was %s", case_name, polarity_name(polarity),
+                      !served ? "refused" : closing ? "taken as a closing phase" : "held up"));
   endtask
 
   task automatic push_phase(input realtime fall, input realtime width, input bit by_reset);
@@ -246,10 +386,18 @@ module stim_ctrl_tb;
         m_close_known = 1'b1;
         m_close_low = m_end_low + CLOCK;
         m_close_high = m_end_high + CLOCK;
+
+        // After the pulse, a waiting SAMPLE runs, or else both holds are refreshed.
         if (m_request_waiting) begin
           m_request_waiting = 1'b0;
-          schedule_sample(later(m_request_time + SYNC_MIN, m_close_low - CLOCK),
-                          later(m_request_time + SYNC_MAX, m_close_high + 2 * CLOCK), m_request_code);
+          m_in_pulse = 1'b0;
+          schedule_sequence(later(m_request_time + SAMPLE_SYNC_MIN, m_close_low + 2 * CLOCK),
+                            later(m_request_time + SAMPLE_SYNC_MAX, m_close_high + 4 * CLOCK),
+                            m_request_code, 1'b0);
+        end else if (!m_pulse_open) begin
+          m_refresh_due = 1'b1;
+          m_due_low = m_close_low + CLOCK;
+          m_due_high = m_close_high + 3 * CLOCK;
         end
       end
     end
@@ -265,30 +413,44 @@ module stim_ctrl_tb;
         model_fault("reset while a loop starts");
       if (m_any_phase && now < m_end_high + CLOCK + GUARD)
         model_fault("reset while a phase ends");
-      if (m_sample_known && now > m_sample_low - GUARD && now < sample_end_high() + GUARD)
-        model_fault("reset inside a sample sequence");
+      if (m_refresh_due || (m_seq_known && now > m_seq_low - GUARD && now < seq_end_high() + GUARD))
+        model_fault("reset inside a sample or refresh sequence");
     end
     m_pulse_open = 1'b0;
     m_drop = 1'b0;
+    m_in_pulse = 1'b0;
     m_active = 1'b0;
     m_any_phase = 1'b0;
     m_closing_high = 1'b0;
     m_close_known = 1'b0;
     m_request_waiting = 1'b0;
-    m_sample_known = 1'b0;
+    m_valid = 1'b0;
     m_started = 1'b0;
+    m_seq_known = 1'b0;
+    m_basis_known = 1'b0;
+    m_refresh_due = 1'b0;
   endtask
 
-  always @(posedge sample) if (model_on && rst_n === 1'b1) model_sample_request($realtime);
-  always @(posedge enable) if (model_on && rst_n === 1'b1) model_enable_rise($realtime);
-  always @(negedge enable) if (model_on && rst_n === 1'b1) model_enable_fall($realtime);
-  always @(negedge rst_n) if (rst_n === 1'b0) model_reset($realtime);
-  always @(posedge rst_n) m_last_release = $realtime;
+  // The supply guard resets the sequencer as RST_N does.
+  wire reset_request_n = rst_n & supply_ok;
 
+  always @(posedge sample) if (model_on && reset_request_n === 1'b1) model_sample_request($realtime);
+  always @(posedge enable) if (model_on && reset_request_n === 1'b1) model_enable_rise($realtime);
+  always @(negedge enable) if (model_on && reset_request_n === 1'b1) model_enable_fall($realtime);
+  always @(negedge reset_request_n) if (reset_request_n === 1'b0) model_reset($realtime);
+  always @(posedge reset_request_n) m_last_release = $realtime;
+
+  // CODE is taken two clocks after SAMPLE is seen, so it may follow the SAMPLE
+  // rise by up to CODE_SETUP and must then hold until its sequence has started.
   always @(code) begin
-    if (model_on && (m_request_waiting || (m_sample_known && $realtime < m_sample_high + CLOCK)))
+    if (model_on && $realtime - m_last_sample <= CODE_SETUP) begin
+      if (m_request_waiting) m_request_code = code;
+      else if (m_seq_known && !m_seq_refresh && m_seq_low > $realtime) begin
+        m_code = code;
+        es_code[es_code.size() - 1] = code;
+      end
+    end else if (model_on && (m_request_waiting || (m_seq_known && !m_seq_refresh && $realtime < m_seq_high + CLOCK)))
       model_fault("CODE changed before its sample sequence started");
-    m_last_code = $realtime;
   end
 
   // OBSERVED PHASES
@@ -337,7 +499,7 @@ module stim_ctrl_tb;
         #(EDGE);
         loop_open[side] = 1'b0;
         op_polarity.push_back(side);
-        op_reset.push_back(rst_n === 1'b0);
+        op_reset.push_back(reset_request_n === 1'b0);
         op_loop_rise.push_back(loop_rise_time[side]);
         op_steer_rise.push_back(steer_rise_time[side]);
         op_steer_fall.push_back(steer_fall_time[side]);
@@ -350,8 +512,6 @@ module stim_ctrl_tb;
   end
 
   // OBSERVED SAMPLE SEQUENCES
-  realtime os_rise[$];
-  logic [4:0] os_code[$];
   bit trk_open = 1'b0;
   realtime trk_rise_time;
   logic [4:0] trk_code;
@@ -384,7 +544,7 @@ module stim_ctrl_tb;
   always @(negedge trk) begin
     if (trk === 1'b0 && trk_open) begin
       trk_open = 1'b0;
-      check_sample_shape($realtime);
+      record_sequence($realtime);
     end
   end
 
@@ -400,56 +560,77 @@ module stim_ctrl_tb;
     return -1.0;
   endfunction
 
-  // first cycle whose interval is off its target, -1 if none
+  // first of the observed intervals of one kind that is off its target, -1 if none
   function automatic int first_off(input int kind, input realtime target);
-    for (int index = 0; index < (kind == 3 ? CYCLES - 1 : CYCLES); index++)
+    int count = kind == 0 ? phi1_rises.size() : phi2_rises.size();
+    if (kind == 3) count = phi1_rises.size() - 1;
+    for (int index = 0; index < count; index++)
       if (!near(interval(kind, index), target, EDGE)) return index;
     return -1;
   endfunction
 
-  function automatic string interval_text(input int kind, input int index);
-    realtime value = interval(kind, index);
-    if (value < 0.0) return "missing";
-    return $sformatf("%0.3f us", value / US);
-  endfunction
+  // OBSERVED SEQUENCES
+  // Shape of each sequence at the flying hold, compared with the model's at the end of the case.
+  realtime os_rise[$], os_fall[$], os_tail[$], os_last[$];
+  int os_phi1[$], os_phi2[$], os_off[$];
+  logic [4:0] os_code[$];
+  bit os_lead[$], os_code_held[$];
 
-  task automatic check_sample_shape(input realtime fall);
-    string name = $sformatf("%s, sample sequence from %0.3f us", case_name, trk_rise_time / US);
-    int last = phi1_falls.size() - 1;
+  task automatic record_sequence(input realtime fall);
+    int off = -1;
     int bad;
-
+    realtime last_phi;
+    for (int kind = 0; kind < 4 && off < 0; kind++) begin
+      bad = first_off(kind, kind == 0 ? PHI1_WIDTH : kind == 1 ? PHI2_WIDTH : CLOCK);
+      if (bad >= 0) off = 10 * bad + kind;
+    end
+    if (phi1_falls.size() != phi1_rises.size() || phi2_falls.size() != phi2_rises.size()) off = 9999;
     os_rise.push_back(trk_rise_time);
+    os_fall.push_back(fall);
     os_code.push_back(trk_code);
+    os_code_held.push_back(dac_code === trk_code);
+    os_phi1.push_back(phi1_rises.size());
+    os_phi2.push_back(phi2_rises.size());
+    os_off.push_back(off);
+    os_lead.push_back(phi1_rises.size() == 0
+                      || (phi1_rises[0] >= trk_rise_time && phi1_rises[0] - trk_rise_time <= LEAD_MAX));
+    os_tail.push_back(phi1_falls.size() > 0 ? fall - phi1_falls[phi1_falls.size() - 1] : -1.0);
+    last_phi = trk_rise_time;
+    if (phi1_falls.size() > 0) last_phi = later(last_phi, phi1_falls[phi1_falls.size() - 1]);
+    if (phi2_falls.size() > 0) last_phi = later(last_phi, phi2_falls[phi2_falls.size() - 1]);
+    os_last.push_back(fall - last_phi);
+  endtask
 
-    check(phi1_rises.size() == CYCLES && phi1_falls.size() == CYCLES
-          && phi2_rises.size() == CYCLES && phi2_falls.size() == CYCLES,
-          $sformatf("%s: %0d phi1 and %0d phi2 pulses, %0d of each expected",
-                    name, phi1_rises.size(), phi2_rises.size(), CYCLES));
-    bad = first_off(0, PHI1_WIDTH);
-    check(bad < 0, $sformatf("%s: phi1 of cycle %0d lasts %s, 2 us expected",
-                             name, bad + 1, interval_text(0, bad)));
-    bad = first_off(1, PHI2_WIDTH);
-    check(bad < 0, $sformatf("%s: phi2 of cycle %0d lasts %s, 1 us expected",
-                             name, bad + 1, interval_text(1, bad)));
-    bad = first_off(2, CLOCK);
-    check(bad < 0, $sformatf("%s: phi1 to phi2 gap of cycle %0d is %s, one clock expected",
-                             name, bad + 1, interval_text(2, bad)));
-    bad = first_off(3, CLOCK);
-    check(bad < 0, $sformatf("%s: phi2 to phi1 gap after cycle %0d is %s, one clock expected",
-                             name, bad + 1, interval_text(3, bad)));
-    check(phi1_rises.size() > 0 && phi1_rises[0] >= trk_rise_time && phi1_rises[0] - trk_rise_time <= LEAD_MAX,
-          $sformatf("%s: first phi1 %0.3f us after the sink hold starts to track, at most two clocks expected",
-                    name, phi1_rises.size() > 0 ? (phi1_rises[0] - trk_rise_time) / US : -1.0));
-    check(last >= 0 && near(fall - phi1_falls[last], TRACK_TAIL, EDGE),
-          $sformatf("%s: sink hold opens %0.3f us after the last phi1, 2 us expected",
-                    name, last >= 0 ? (fall - phi1_falls[last]) / US : -1.0));
-    check(dac_code === trk_code,
-          $sformatf("%s: DAC code moved from %0d to %0d during the sequence", name, trk_code, dac_code));
+  // A whole sequence has its count of cycles and the 2 us tail after the last phi1. A refresh
+  // that a phase cut ends one clock to one tail after its last phi phase, with whole phi phases.
+  task automatic compare_sequence(input int index);
+    string name = $sformatf("%s, %s %0d from %0.3f us", case_name, es_refresh[index] ? "refresh" : "sample",
+                            index + 1, os_rise[index] / US);
+    int cycles = es_refresh[index] ? REFRESH_CYCLES : CYCLES;
+    bit whole = os_phi1[index] == cycles && os_phi2[index] == cycles && near(os_tail[index], TRACK_TAIL, EDGE);
+    bit cut = es_cut[index] && os_phi1[index] <= cycles && os_phi2[index] <= os_phi1[index]
+              && os_phi2[index] >= os_phi1[index] - 1
+              && os_last[index] >= CLOCK - EDGE && os_last[index] <= TRACK_TAIL + EDGE;
+
+    check(os_rise[index] >= es_start_low[index] && os_rise[index] <= es_start_high[index],
+          $sformatf("%s: sink hold tracks from %0.3f us, the model expects %0.3f to %0.3f us",
+                    name, os_rise[index] / US, es_start_low[index] / US, es_start_high[index] / US));
+    check(os_code[index] === es_code[index] && os_code_held[index],
+          $sformatf("%s: DAC code %0d, the model expects %0d held through the sequence",
+                    name, os_code[index], es_code[index]));
+    check(whole || cut,
+          $sformatf("%s: %0d phi1 and %0d phi2 pulses, the sink hold open %0.3f us after the last phi1 and %0.3f us after the last phi phase, %0d whole cycles expected%s",
+                    name, os_phi1[index], os_phi2[index], os_tail[index] / US, os_last[index] / US, cycles,
+                    es_cut[index] ? " or a cut at a phi phase end" : ""));
+    check(os_off[index] < 0,
+          $sformatf("%s: interval %0d of the phi phases is off (kind %0d: phi1 2 us, phi2 1 us, gaps one clock)",
+                    name, os_off[index] / 10 + 1, os_off[index] % 10));
+    check(os_lead[index], $sformatf("%s: first phi1 more than two clocks after the sink hold starts to track", name));
   endtask
 
   // CLOCKED MONITORS
   // Outputs are registered, so they are sampled at the falling clock edge.
-  localparam int MONITORS = 14;
+  localparam int MONITORS = 16;
   int monitor_clocks[MONITORS];
   realtime monitor_first[MONITORS];
   bit return_armed = 1'b0;
@@ -471,7 +652,9 @@ module stim_ctrl_tb;
       10: return "sample sequence with a loop enabled";
       11: return "PRE_N other than the model's CH preset";
       12: return "DAC code moved outside the start of a sample sequence";
-      default: return "output not at 0 during reset";
+      13: return "output not at 0 during reset";
+      14: return "READY with a sequence or a loop running";
+      default: return "READY before the first sample";
     endcase
   endfunction
 
@@ -491,18 +674,18 @@ module stim_ctrl_tb;
     if (dc && !en_snk) flag(7);
     if (dc !== (en_snk && !sc) || da !== (en_src && !sa)) flag(8);
 
-    if (rst_n === 1'b0) return_armed = 1'b0;
+    if (reset_request_n === 1'b0) return_armed = 1'b0;
     else if (sc || sa) return_armed = 1'b1;
     if ((sc && !(srh && !srl)) || (sa && !(srl && !srh)) || (return_armed && (srh ^ srl) !== 1'b1)) flag(9);
 
     if (trk && (en_snk || en_src)) flag(10);
 
-    if (model_on && rst_n === 1'b1) begin
+    if (model_on && reset_request_n === 1'b1) begin
       if ((!m_started || $realtime < m_first_low) && pre_n !== 1'b0) flag(11);
       if (m_started && $realtime > m_first_high + CLOCK && pre_n !== 1'b1) flag(11);
     end
 
-    if (rst_n === 1'b1) begin
+    if (reset_request_n === 1'b1) begin
       if (dac_step_open && trk !== 1'b1) flag(12);
       dac_step_open = 1'b0;
       if (dac_code !== dac_last) begin
@@ -512,7 +695,10 @@ module stim_ctrl_tb;
     end
     dac_last = dac_code;
 
-    if (rst_n === 1'b0 && {trk, phi1, phi2, pre_n, en_snk, en_src, sa, sc, srh, srl, da, dc} !== 12'b0) flag(13);
+    if (reset_request_n === 1'b0 && {trk, phi1, phi2, pre_n, en_snk, en_src, sa, sc, srh, srl, da, dc, ready} !== 13'b0)
+      flag(13);
+    if (ready && (trk || en_snk || en_src)) flag(14);
+    if (model_on && reset_request_n === 1'b1 && !m_started && ready) flag(15);
   end
 
   // RESET STATE
@@ -520,15 +706,15 @@ module stim_ctrl_tb;
   bit reset_applied = 1'b0;
 
   task automatic count_unknown();
-    if (^{dac_code, trk, phi1, phi2, pre_n, en_snk, en_src, sa, sc, srh, srl, da, dc} === 1'bx)
+    if (^{dac_code, trk, phi1, phi2, pre_n, en_snk, en_src, sa, sc, srh, srl, da, dc, ready} === 1'bx)
       unknown_outputs += int'($isunknown(dac_code)) + int'($isunknown(trk)) + int'($isunknown(phi1))
                          + int'($isunknown(phi2)) + int'($isunknown(pre_n)) + int'($isunknown(en_snk))
                          + int'($isunknown(en_src)) + int'($isunknown(sa)) + int'($isunknown(sc))
                          + int'($isunknown(srh)) + int'($isunknown(srl)) + int'($isunknown(da))
-                         + int'($isunknown(dc));
+                         + int'($isunknown(dc)) + int'($isunknown(ready));
   endtask
 
-  always @(negedge rst_n) begin
+  always @(negedge reset_request_n) begin
     reset_applied = 1'b1;
     #(EDGE) count_unknown();
   end
@@ -552,6 +738,8 @@ module stim_ctrl_tb;
     es_start_low.delete();
     es_start_high.delete();
     es_code.delete();
+    es_refresh.delete();
+    es_cut.delete();
     op_polarity.delete();
     op_reset.delete();
     op_loop_rise.delete();
@@ -562,7 +750,15 @@ module stim_ctrl_tb;
     op_code_on.delete();
     op_code_off.delete();
     os_rise.delete();
+    os_fall.delete();
+    os_tail.delete();
+    os_last.delete();
+    os_phi1.delete();
+    os_phi2.delete();
+    os_off.delete();
     os_code.delete();
+    os_lead.delete();
+    os_code_held.delete();
   endtask
 
   task automatic begin_case(input string name);
@@ -604,12 +800,24 @@ module stim_ctrl_tb;
                     name, op_code_on[index], op_code_off[index], ep_code[index]));
   endtask
 
+  // Waits until the model has no sequence under way or due, so that a case ends idle.
+  task automatic wait_idle();
+    realtime idle_time;
+    settle_model($realtime);
+    idle_time = $realtime;
+    if (m_refresh_due) idle_time = later(idle_time, m_due_high + REFRESH_LENGTH + LEAD_MAX + 2 * GUARD);
+    if (m_seq_known) idle_time = later(idle_time, seq_end_high() + GUARD);
+    if (idle_time > $realtime) #(idle_time - $realtime);
+    settle_model($realtime);
+  endtask
+
   task automatic expect_case();
     int phases = op_polarity.size() < ep_polarity.size() ? op_polarity.size() : ep_polarity.size();
     int samples = os_rise.size() < es_start_low.size() ? os_rise.size() : es_start_low.size();
     int count;
     realtime observed, expected;
 
+    if (model_on) wait_idle();
     check(op_polarity.size() == ep_polarity.size(),
           $sformatf("%s: %0d phases reached the contact, the model expects %0d",
                     case_name, op_polarity.size(), ep_polarity.size()));
@@ -633,15 +841,9 @@ module stim_ctrl_tb;
     end
 
     check(os_rise.size() == es_start_low.size(),
-          $sformatf("%s: %0d sample sequences ran, the model expects %0d",
+          $sformatf("%s: %0d sample and refresh sequences ran, the model expects %0d",
                     case_name, os_rise.size(), es_start_low.size()));
-    for (int index = 0; index < samples; index++) begin
-      check(os_rise[index] >= es_start_low[index] && os_rise[index] <= es_start_high[index],
-            $sformatf("%s, sample %0d: sink hold tracks from %0.3f us, the model expects %0.3f to %0.3f us",
-                      case_name, index + 1, os_rise[index] / US, es_start_low[index] / US, es_start_high[index] / US));
-      check(os_code[index] === es_code[index],
-            $sformatf("%s, sample %0d: DAC code %0d, CODE was %0d", case_name, index + 1, os_code[index], es_code[index]));
-    end
+    for (int index = 0; index < samples; index++) compare_sequence(index);
 
     check({trk, en_snk, en_src} === 3'b0 && !m_active && !m_request_waiting,
           $sformatf("%s: a sequence is still running when the case ends", case_name));
@@ -665,13 +867,17 @@ module stim_ctrl_tb;
   endtask
 
   // ENABLEs of alternating polarity, PHASE changed halfway through each gap
-  task automatic phase_train(input logic first, input realtime width, input realtime gap, input int count);
+  task automatic phase_burst(input logic first, input realtime width, input realtime gap, input int count);
     phase_pulse(first, width);
     for (int index = 1; index < count; index++) begin
       #(gap / 2) phase = first ^ index[0];
       #(gap / 2) enable = 1'b1;
       #(width) enable = 1'b0;
     end
+  endtask
+
+  task automatic phase_train(input logic first, input realtime width, input realtime gap, input int count);
+    phase_burst(first, width, gap, count);
     #(20.0 * US);
   endtask
 
@@ -708,57 +914,68 @@ module stim_ctrl_tb;
     return low + int'({$random(mix_seed)} % (high - low + 1));
   endfunction
 
-  task automatic mixed_sequence(input int pulses);
-    int kind, action;
-    logic first;
-    logic [4:0] value;
-    realtime width, second, gap, age, sample_end;
+  // Waits in steps of 1 us until an edge that comes after lead, and is seen by the
+  // sequencer after sync_low to sync_high, meets no decision of the model.
+  task automatic stay_clear(input realtime lead, input realtime sync_low, input realtime sync_high);
+    settle_model($realtime);
+    while (model_unsure($realtime + lead, sync_low, sync_high)) begin
+      #(1.0 * US);
+      settle_model($realtime);
+    end
+  endtask
 
-    sample_end = last_request + SAMPLE_END;
+  task automatic mixed_pulse(input logic first, input int action, input bit sample_inside);
+    realtime width, second, gap;
+    width = pick(2, 130) * US + pick(0, 99);
+    second = pick(0, 1) ? width : pick(2, 130) * US + pick(0, 99);
+    gap = pick(5, 100) * 0.1 * US + pick(0, 99);
+
+    // first phase, with PHASE toggled or a SAMPLE in its middle
+    phase = first;
+    #(1.0 * US) enable = 1'b1;
+    if (action < 2) begin
+      #(width / 2) phase = !first;
+      #(width / 2) enable = 1'b0;
+    end else if (action == 2 && sample_inside && width > 6.0 * US) begin
+      #(width / 2 - 1.5 * US) request_sample(pick(1, 31));
+      #(width / 2) enable = 1'b0;
+    end else begin
+      #(width) enable = 1'b0;
+    end
+
+    // second phase
+    #(gap / 2) phase = !first;
+    #(gap / 2) enable = 1'b1;
+    #(second) enable = 1'b0;
+  endtask
+
+  task automatic mixed_sequence(input int pulses);
+    int kind;
+    logic [4:0] value;
+
     for (int index = 0; index < pulses; index++) begin
       begin_case($sformatf("mixed sequence, pulse %0d", index + 1));
       kind = pick(0, 9);
-      first = pick(0, 1);
-      width = pick(2, 130) * US + pick(0, 99);
-      second = pick(0, 1) ? width : pick(2, 130) * US + pick(0, 99);
-      gap = pick(5, 100) * 0.1 * US + pick(0, 99);
-      action = pick(0, 5);
       value = pick(1, 31);
 
       // fresh sample, with the pulse inside or after its sequence
       if (kind < 7) begin
+        stay_clear(0.5 * US, SAMPLE_SYNC_MIN, SAMPLE_SYNC_MAX);
         request_sample(value);
-        sample_end = last_request + SAMPLE_END;
         if (kind < 2) #(pick(3, 40) * US + pick(0, 99));
         else #(pick(55, 300) * US + pick(0, 99));
       end
-      age = $realtime + 1.0 * US - sample_end;
-      if (age > AGE_LIMIT - 10.0 * US && age < AGE_LIMIT + 10.0 * US) #(25.0 * US);
+      stay_clear(1.0 * US, SYNC_MIN, SYNC_MAX);
+      mixed_pulse(pick(0, 1), pick(0, 5), kind >= 2 && kind < 7);
 
-      // first phase, with PHASE toggled or a SAMPLE in its middle
-      phase = first;
-      #(1.0 * US) enable = 1'b1;
-      if (action < 2) begin
-        #(width / 2) phase = !first;
-        #(width / 2) enable = 1'b0;
-      end else if (action == 2 && kind >= 2 && kind < 7 && width > 6.0 * US) begin
-        #(width / 2 - 1.5 * US) request_sample(pick(1, 31));
-        #(width / 2) enable = 1'b0;
-      end else begin
-        action = 5;
-        #(width) enable = 1'b0;
+      // A second pulse from 1 to 30 us after the first one, which meets its rest time,
+      // its refresh or neither.
+      if (kind >= 8) begin
+        #(pick(0, 29) * US + pick(0, 99));
+        stay_clear(1.0 * US, SYNC_MIN, SYNC_MAX);
+        mixed_pulse(pick(0, 1), 5, 1'b0);
       end
 
-      // second phase
-      #(gap / 2) phase = !first;
-      #(gap / 2) enable = 1'b1;
-      #(second) enable = 1'b0;
-
-      // deferred sample, nominal end
-      if (action == 2) begin
-        sample_end = $realtime + 8.0 * US + SAMPLE_END;
-        #(70.0 * US);
-      end
       if (kind < 2 && $realtime < last_request + 55.0 * US) #(last_request + 55.0 * US - $realtime);
       #(pick(15, 60) * US + pick(0, 99));
       expect_case();
@@ -769,9 +986,19 @@ module stim_ctrl_tb;
   realtime pulse_start, pulse_end, sample_start;
 
   initial begin
+    // power-up with RST_N high, the supply guard holding the reset
+    #(EDGE) supply_ok = 1'b0;
+    #(EDGE) check({trk, phi1, phi2, pre_n, en_snk, en_src, sa, sc, srh, srl, da, dc, ready} === 13'b0,
+                  "power-up with RST_N high: every switch open, both loops off, CH preset and READY low 1 ns after the supply guard resets");
+    #(1.0 * US) supply_ok = 1'b1;
+    #(1.0 * US);
+    begin_case("pulse after power-up with RST_N high");
+    pulse(1'b0, PHASE_WIDTH, 20.0 * US);
+    expect_case();
+
     #10 rst_n = 1'b0;
-    #(EDGE) check({trk, phi1, phi2, pre_n, en_snk, en_src, sa, sc, srh, srl, da, dc} === 12'b0,
-                  "reset: every switch open, both loops off and CH preset 1 ns after RST_N falls");
+    #(EDGE) check({trk, phi1, phi2, pre_n, en_snk, en_src, sa, sc, srh, srl, da, dc, ready} === 13'b0,
+                  "reset: every switch open, both loops off, CH preset and READY low 1 ns after RST_N falls");
     #(1.0 * US - 11.0) rst_n = 1'b1;
     #(1.0 * US);
 
@@ -780,6 +1007,7 @@ module stim_ctrl_tb;
     expect_case();
 
     sample_case("first sample", 5'd31);
+    check(ready === 1'b1, "first sample: READY high once the sample sequence has ended");
 
     // both orders, ENABLE edges off the clock grid
     begin_case("cathodic first");
@@ -862,12 +1090,118 @@ module stim_ctrl_tb;
     begin_case("pulse 0.5 ms after its sample");
     pulse_at_age(1'b0, 500.0 * US);
     expect_case();
-    begin_case("pulse 0.999 ms after its sample");
+    begin_case("pulse 0.999 ms after its sample, 0.4 ms after the refresh of the last pulse");
     pulse_at_age(1'b1, 999.0 * US);
     expect_case();
     sample_case("second sample for the age limit", 5'd31);
-    begin_case("pulse 1.001 ms after its sample");
+    begin_case("pulse 1.001 ms after its sample, after the age refresh");
     pulse_at_age(1'b0, 1001.0 * US);
+    expect_case();
+
+    // A pulse held open past the age limit leaves no room for the age refresh, so the
+    // opening phase that meets the refresh after that pulse is refused.
+    sample_case("sample before a pulse held open", 5'd31);
+    begin_case("pulse held open past the age limit, then an opening phase inside its refresh");
+    #(last_request + SAMPLE_END + 300.0 * US - 1.0 * US - $realtime);
+    phase_pulse(1'b0, 60.0 * US);
+    #(last_request + SAMPLE_END + 1100.0 * US - 1.0 * US - $realtime);
+    phase_pulse(1'b1, 60.0 * US);
+    #(7.0 * US) phase_pulse(1'b0, 30.0 * US);
+    #(1.0 * US) phase_pulse(1'b1, 30.0 * US);
+    #(20.0 * US);
+    expect_case();
+    check(ready === 1'b1, "pulse held open past the age limit: READY high after the refresh that follows it");
+    begin_case("pulse after the refresh of an old sample");
+    pulse(1'b0, 60.0 * US, 20.0 * US);
+    expect_case();
+
+    // HOLD REFRESH
+    sample_case("sample before the refresh cases", 5'd23);
+    begin_case("refresh on age");
+    #(900.0 * US);
+    expect_case();
+    check(ready === 1'b1, "refresh on age: READY high after the refresh");
+    begin_case("opening ENABLE 1 us into the refresh after a pulse");
+    phase_burst(1'b0, 60.0 * US, 20.0 * US, 2);
+    phase = 1'b1;
+    @(posedge trk);
+    pulse(1'b0, 60.0 * US, 20.0 * US);
+    expect_case();
+    begin_case("5 us pulse with 2 us interphase");
+    pulse(1'b1, 5.0 * US, 2.0 * US);
+    expect_case();
+    begin_case("5 us pulse with 2 us interphase 1.5 us into the refresh after a pulse");
+    phase_burst(1'b0, 60.0 * US, 20.0 * US, 2);
+    phase = 1'b1;
+    @(posedge trk);
+    #(1.5 * US) enable = 1'b1;
+    #(5.0 * US) enable = 1'b0;
+    #(1.0 * US) phase = 1'b0;
+    #(1.0 * US) enable = 1'b1;
+    #(5.0 * US) enable = 1'b0;
+    #(20.0 * US);
+    expect_case();
+    // The next pulse 0.5 us after a closing ENABLE falls waits for the rest time.
+    begin_case("closing ENABLE while its opening phase waits for the rest time");
+    phase_pulse(1'b0, 40.0 * US);
+    #(1.0 * US) phase = 1'b1;
+    #(1.0 * US) enable = 1'b1;
+    #(40.0 * US) enable = 1'b0;
+    #(0.25 * US) phase = 1'b0;
+    #(0.25 * US) enable = 1'b1;
+    #(2.0 * US) enable = 1'b0;
+    #(0.5 * US) phase = 1'b1;
+    #(0.5 * US) enable = 1'b1;
+    #(2.0 * US) enable = 1'b0;
+    #(20.0 * US);
+    expect_case();
+    begin_case("SAMPLE while a phase waits for the rest time");
+    phase_pulse(1'b1, 40.0 * US);
+    #(1.0 * US) phase = 1'b0;
+    #(1.0 * US) enable = 1'b1;
+    #(40.0 * US) enable = 1'b0;
+    #(0.25 * US) phase = 1'b1;
+    #(0.25 * US) enable = 1'b1;
+    code = 5'd11;
+    #(1.0 * US) sample = 1'b1;
+    last_request = $realtime;
+    #(1.0 * US) sample = 1'b0;
+    #(18.0 * US) enable = 1'b0;
+    #(0.5 * US) phase = 1'b0;
+    #(0.5 * US) enable = 1'b1;
+    #(20.0 * US) enable = 1'b0;
+    #(80.0 * US);
+    expect_case();
+    begin_case("30 us pulse with 10 us interphase 1 us after a SAMPLE");
+    request_sample(5'd19);
+    pulse(1'b0, 30.0 * US, 10.0 * US);
+    #(40.0 * US);
+    expect_case();
+
+    // CODE taken two clocks after SAMPLE is seen, at three clock phases
+    begin_case("CODE changed with SAMPLE");
+    code = 5'd15;
+    #(5.013 * US) code = 5'd16;
+    sample = 1'b1;
+    last_request = $realtime;
+    #(1.0 * US) sample = 1'b0;
+    #(55.0 * US);
+    expect_case();
+    begin_case("CODE changed 47 ns after SAMPLE");
+    code = 5'd15;
+    #(5.0 * US) sample = 1'b1;
+    last_request = $realtime;
+    #47 code = 5'd16;
+    #(1.0 * US) sample = 1'b0;
+    #(55.0 * US);
+    expect_case();
+    begin_case("CODE changed 88 ns after SAMPLE");
+    code = 5'd16;
+    #(5.053 * US) sample = 1'b1;
+    last_request = $realtime;
+    #88 code = 5'd15;
+    #(1.0 * US) sample = 1'b0;
+    #(55.0 * US);
     expect_case();
 
     // reset inside a phase, then refusal until a new sample
@@ -876,8 +1210,8 @@ module stim_ctrl_tb;
     phase = 1'b0;
     #(1.0 * US) enable = 1'b1;
     #(30.0 * US) rst_n = 1'b0;
-    #(EDGE) check({trk, phi1, phi2, pre_n, en_snk, en_src, sa, sc, srh, srl, da, dc} === 12'b0,
-                  "reset inside a phase: every switch open and both loops off 1 ns after RST_N falls");
+    #(EDGE) check({trk, phi1, phi2, pre_n, en_snk, en_src, sa, sc, srh, srl, da, dc, ready} === 13'b0,
+                  "reset inside a phase: every switch open, both loops off and READY low 1 ns after RST_N falls");
     #(0.5 * US) enable = 1'b0;
     #(0.5 * US) rst_n = 1'b1;
     #(1.0 * US);

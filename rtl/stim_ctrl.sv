@@ -1,18 +1,21 @@
-// Sequencer of the biphasic current driver: sampling, phases and their interlocks.
+// Sequencer of the biphasic current driver: sampling, hold refresh, phases and their interlocks.
 `timescale 1ns / 1ps
 
 module stim_ctrl #(
-    parameter int CYCLES = 16,               // flying-capacitor cycles a sample
-    parameter int PHI1_CLOCKS = 20,          // 2 us at 10 MHz
-    parameter int PHI2_CLOCKS = 10,          // 1 us
-    parameter int TRACK_TAIL_CLOCKS = 20,    // sink hold opens 2 us after the last phi1
-    parameter int DUMP_CLOCKS = 50,          // 5 us in the dump before the steer
-    parameter int REST_CLOCKS = 9,           // loop off this long before the next loop starts
-    parameter int MAX_CONTACT_CLOCKS = 1000, // 100 us at most on the contact
-    parameter int MAX_AGE_CLOCKS = 10000     // 1 ms from the end of a sample to an opening phase
+    parameter int CYCLES = 16,                 // flying-capacitor cycles a sample
+    parameter int REFRESH_CYCLES = 4,          // flying-capacitor cycles a refresh
+    parameter int PHI1_CLOCKS = 20,            // 2 us at 10 MHz
+    parameter int PHI2_CLOCKS = 10,            // 1 us
+    parameter int TRACK_TAIL_CLOCKS = 20,      // sink hold opens 2 us after the last phi1
+    parameter int DUMP_CLOCKS = 50,            // 5 us in the dump before the steer
+    parameter int REST_CLOCKS = 9,             // loop off this long before the next loop starts
+    parameter int MAX_CONTACT_CLOCKS = 1000,   // 100 us at most on the contact
+    parameter int MAX_AGE_CLOCKS = 10000,      // 1 ms from the end of a sample to an opening phase
+    parameter int REFRESH_AGE_CLOCKS = 8000    // refresh of an idle driver's holds
 ) (
     input  logic       clk,
     input  logic       rst_n,
+    input  logic       supply_ok,  // supply guard released, VDDL domain
     input  logic [4:0] code,
     input  logic       sample,
     input  logic       phase,
@@ -29,11 +32,13 @@ module stim_ctrl #(
     output logic       srh,
     output logic       srl,
     output logic       da,
-    output logic       dc
+    output logic       dc,
+    output logic       ready
 );
 
   localparam int CYCLE_CLOCKS = PHI1_CLOCKS + PHI2_CLOCKS + 2;
-  localparam int SAMPLE_CLOCKS = 1 + (CYCLES - 1) * CYCLE_CLOCKS + PHI1_CLOCKS + TRACK_TAIL_CLOCKS;
+  localparam int SAMPLE_LAST = CYCLES * CYCLE_CLOCKS + PHI1_CLOCKS + TRACK_TAIL_CLOCKS - CYCLE_CLOCKS;
+  localparam int REFRESH_LAST = REFRESH_CYCLES * CYCLE_CLOCKS + PHI1_CLOCKS + TRACK_TAIL_CLOCKS - CYCLE_CLOCKS;
 
   typedef enum logic [1:0] {
     IDLE,
@@ -42,13 +47,28 @@ module stim_ctrl #(
     UNSTEER
   } phase_state_t;
 
+  // RESET
+  // The supply guard holds the sequencer in reset with RST_N, so flops that
+  // powered up at random never reach the shifters. Release is synchronous.
+  logic [1:0] reset_sync;
+  wire reset_request_n = rst_n & supply_ok;
+
+  always_ff @(posedge clk or negedge reset_request_n) begin
+    if (!reset_request_n) reset_sync <= '0;
+    else reset_sync <= {reset_sync[0], 1'b1};
+  end
+
+  wire reset_n = reset_sync[1];
+
   // SYNCHRONISERS
-  logic [1:0] sample_sync, phase_sync, enable_sync;
+  // SAMPLE passes two more flops than CODE, so CODE has settled when it is taken.
+  logic [3:0] sample_sync;
+  logic [1:0] phase_sync, enable_sync;
   logic [4:0] code_meta, code_sync;
   logic sample_prev, enable_prev;
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
       sample_sync <= '0;
       phase_sync  <= '0;
       enable_sync <= '0;
@@ -57,44 +77,49 @@ module stim_ctrl #(
       sample_prev <= 1'b0;
       enable_prev <= 1'b0;
     end else begin
-      sample_sync <= {sample_sync[0], sample};
+      sample_sync <= {sample_sync[2:0], sample};
       phase_sync  <= {phase_sync[0], phase};
       enable_sync <= {enable_sync[0], enable};
       code_meta   <= code;
       code_sync   <= code_meta;
-      sample_prev <= sample_sync[1];
+      sample_prev <= sample_sync[3];
       enable_prev <= enable_sync[1];
     end
   end
 
-  wire sample_rise = sample_sync[1] & ~sample_prev;
+  wire sample_rise = sample_sync[3] & ~sample_prev;
   wire enable_rise = enable_sync[1] & ~enable_prev;
   wire enable_fall = ~enable_sync[1] & enable_prev;
   wire polarity = phase_sync[1];  // 0 cathodic (sink), 1 anodic (source)
 
   // STATE
-  logic sampling, sample_pending, sample_valid, sampled_once;
+  logic sampling, refreshing, sample_pending, sample_valid, sampled_once;
   logic [9:0] sample_step;
   logic [13:0] sample_age;
 
   phase_state_t state;
-  logic active_polarity, active_fall_seen;
-  logic [10:0] active_timer, active_since_fall;
-  logic [10:0] active_defer;
+  logic active_polarity, active_closing, active_fall_seen;
+  logic [10:0] active_timer, active_since_fall, active_defer;
 
-  logic pending, pending_polarity, pending_fall_seen;
-  logic [10:0] pending_defer, pending_since_fall;
+  // Two waiting phases: a closing ENABLE that rises while its opening phase
+  // still waits is kept behind it.
+  logic first_valid, first_polarity, first_closing, first_fall_seen;
+  logic [10:0] first_defer, first_since_fall;
+  logic second_valid, second_polarity, second_closing, second_fall_seen;
+  logic [10:0] second_defer, second_since_fall;
 
-  logic pulse_open, open_polarity;
+  logic pulse_open, open_polarity, in_pulse;
   logic drop_pending, drop_polarity;
   logic [3:0] rest_count;
+  logic [1:0] closing_off;
 
   wire sample_age_ok = sample_age < MAX_AGE_CLOCKS[13:0];
 
   // PHASE ACCEPTANCE
   // A closing phase is always served, so that the charge of an opened pulse
-  // is returned. An opening phase needs a fresh, finished sample, and the
-  // partner of a refused opening phase is refused too.
+  // is returned. An opening phase needs a finished sample or refresh younger
+  // than the age limit, and the partner of a refused opening phase is refused
+  // too. A refresh gives way to an opening phase, a sample sequence does not.
   logic accept;
   logic refuse_sets_drop;
   logic drop_consumed;
@@ -109,23 +134,58 @@ module stim_ctrl #(
       drop_consumed = 1'b1;
     end else begin
       drop_consumed = drop_pending;
-      accept = sample_valid && sample_age_ok && !sampling && !sample_pending;
+      accept = sample_valid && sample_age_ok && !(sampling && !refreshing) && !sample_pending;
       refuse_sets_drop = !accept;
     end
   end
 
-  wire can_start = pending && state == IDLE && rest_count >= REST_CLOCKS[3:0];
-  wire phase_busy = pending || state != IDLE;
-  wire enable_taken = enable_rise && !pending && (state == IDLE || active_fall_seen);
+  wire rested = rest_count >= REST_CLOCKS[3:0];
+  wire can_start = first_valid && state == IDLE && rested && !sampling;
+  wire phase_busy = first_valid || state != IDLE;
+
+  // A rise is a new phase only once the ENABLE before it has fallen.
+  wire last_fallen = second_valid ? second_fall_seen
+                   : first_valid ? first_fall_seen
+                   : (state == IDLE || active_fall_seen);
+  wire enable_taken = enable_rise && !second_valid && last_fallen;
+
+  // A falling ENABLE belongs to the latest phase whose ENABLE is still high,
+  // also on the clock on which that phase moves up or starts.
+  wire fall_to_second = enable_fall && second_valid && !second_fall_seen;
+  wire fall_to_first = enable_fall && !fall_to_second && first_valid && !first_fall_seen;
+  wire fall_to_active = enable_fall && !fall_to_second && !fall_to_first && state != IDLE && !active_fall_seen;
+  wire opening_taken = enable_taken && accept && !pulse_open;
+  wire phase_taken = enable_taken && accept;
+
+  // The pulse in progress ends on the clock after the loop of its closing
+  // phase is disabled, unless the next pulse has already been accepted.
+  wire pulse_release = in_pulse && closing_off[1] && !pulse_open && !phase_busy;
 
   // A phase accepted on the same clock as a SAMPLE edge wins, and the sample
-  // waits until the pulse is closed.
-  wire start_sample = (sample_rise || sample_pending) && !sampling && !pulse_open && !phase_busy
-                      && !(enable_taken && accept);
+  // waits until the pulse is over.
+  wire start_sample = (sample_rise || sample_pending) && !sampling && !in_pulse && !phase_taken;
+  wire age_due = sample_valid && sample_age >= REFRESH_AGE_CLOCKS[13:0] && !in_pulse && !phase_busy;
+  wire start_refresh = (pulse_release || age_due) && sample_valid && !sampling
+                       && !sample_pending && !sample_rise && !phase_taken;
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  // SEQUENCE STEPS
+  wire [4:0] tick_pos = sample_step[4:0] - 5'd1;
+  wire [9:0] cycles_end = refreshing ? 10'(REFRESH_CYCLES * CYCLE_CLOCKS) : 10'(CYCLES * CYCLE_CLOCKS);
+  wire [9:0] last_step = refreshing ? REFRESH_LAST[9:0] : SAMPLE_LAST[9:0];
+  wire in_cycles = sampling && sample_step >= 10'd1 && sample_step <= cycles_end;
+  wire phi1_next = in_cycles && tick_pos < PHI1_CLOCKS[4:0];
+  wire phi2_next = in_cycles && tick_pos > PHI1_CLOCKS[4:0]
+                   && tick_pos <= 5'(PHI1_CLOCKS + PHI2_CLOCKS);
+
+  // A refresh with a phase waiting ends as soon as its current phi phase is
+  // over, because the holds already carry the latched code.
+  wire refresh_cut = refreshing && first_valid && !phi1_next && !phi2_next;
+  wire sequence_done = sampling && (sample_step >= last_step || refresh_cut);
+
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
       sampling <= 1'b0;
+      refreshing <= 1'b0;
       sample_pending <= 1'b0;
       sample_valid <= 1'b0;
       sampled_once <= 1'b0;
@@ -134,42 +194,63 @@ module stim_ctrl #(
       dac_code <= '0;
       state <= IDLE;
       active_polarity <= 1'b0;
+      active_closing <= 1'b0;
       active_fall_seen <= 1'b0;
       active_timer <= '0;
       active_since_fall <= '0;
       active_defer <= '0;
-      pending <= 1'b0;
-      pending_polarity <= 1'b0;
-      pending_fall_seen <= 1'b0;
-      pending_defer <= '0;
-      pending_since_fall <= '0;
+      first_valid <= 1'b0;
+      first_polarity <= 1'b0;
+      first_closing <= 1'b0;
+      first_fall_seen <= 1'b0;
+      first_defer <= '0;
+      first_since_fall <= '0;
+      second_valid <= 1'b0;
+      second_polarity <= 1'b0;
+      second_closing <= 1'b0;
+      second_fall_seen <= 1'b0;
+      second_defer <= '0;
+      second_since_fall <= '0;
       pulse_open <= 1'b0;
       open_polarity <= 1'b0;
+      in_pulse <= 1'b0;
       drop_pending <= 1'b0;
       drop_polarity <= 1'b0;
       rest_count <= REST_CLOCKS[3:0];
+      closing_off <= '0;
     end else begin
 
-      // SAMPLE SEQUENCE
+      // SAMPLE AND REFRESH SEQUENCES
       if (start_sample) begin
         sampling <= 1'b1;
+        refreshing <= 1'b0;
         sample_pending <= 1'b0;
         sampled_once <= 1'b1;
         sample_step <= '0;
         dac_code <= code_sync;
       end else begin
         if (sample_rise) sample_pending <= 1'b1;
-        if (sampling) begin
-          if (sample_step == SAMPLE_CLOCKS[9:0] - 10'd1) begin
-            sampling <= 1'b0;
+        if (start_refresh) begin
+          sampling <= 1'b1;
+          refreshing <= 1'b1;
+          sample_step <= '0;
+        end else if (sequence_done) begin
+          sampling <= 1'b0;
+          refreshing <= 1'b0;
+          if (!refresh_cut) begin
             sample_valid <= 1'b1;
             sample_age <= '0;
-          end else begin
-            sample_step <= sample_step + 10'd1;
           end
+        end else if (sampling) begin
+          sample_step <= sample_step + 10'd1;
         end
       end
       if (!sampling && sample_valid && sample_age_ok) sample_age <= sample_age + 14'd1;
+
+      // PULSE IN PROGRESS
+      closing_off <= {closing_off[0], state == UNSTEER && active_closing};
+      if (pulse_release) in_pulse <= 1'b0;
+      if (opening_taken) in_pulse <= 1'b1;
 
       // ENABLE EDGES
       // The pulse is closed when its closing phase is accepted, not when that
@@ -178,52 +259,84 @@ module stim_ctrl #(
       if (enable_taken) begin
         if (drop_consumed) drop_pending <= 1'b0;
         if (accept) begin
-          pending <= 1'b1;
-          pending_polarity <= polarity;
-          pending_fall_seen <= 1'b0;
-          pending_defer <= '0;
-          pending_since_fall <= '0;
           pulse_open <= !pulse_open;
           open_polarity <= polarity;
         end else if (refuse_sets_drop) begin
           drop_pending <= 1'b1;
           drop_polarity <= polarity;
         end
-      end else if (enable_fall) begin
-        if (pending && !pending_fall_seen) begin
-          pending_fall_seen <= 1'b1;
-          pending_since_fall <= '0;
-        end else if (state != IDLE && !active_fall_seen) begin
-          active_fall_seen <= 1'b1;
-          active_since_fall <= '0;
-        end
       end
 
-      // WAITING PHASE
+      // WAITING PHASES
       // The wait is counted and added to the phase end, so a phase that had to
-      // wait for the previous loop keeps the width of its ENABLE.
-      if (pending && !can_start) begin
-        pending_defer <= pending_defer + 11'd1;
-        if (pending_fall_seen) pending_since_fall <= pending_since_fall + 11'd1;
+      // wait for the other loop or a refresh keeps the width of its ENABLE.
+      if (first_valid && !can_start) begin
+        first_defer <= first_defer + 11'd1;
+        if (first_fall_seen) first_since_fall <= first_since_fall + 11'd1;
+      end
+      if (second_valid) begin
+        second_defer <= second_defer + 11'd1;
+        if (second_fall_seen) second_since_fall <= second_since_fall + 11'd1;
       end
       if (active_fall_seen && state != IDLE) active_since_fall <= active_since_fall + 11'd1;
+
+      if (fall_to_second) begin
+        second_fall_seen <= 1'b1;
+        second_since_fall <= '0;
+      end
+      if (fall_to_first) begin
+        first_fall_seen <= 1'b1;
+        first_since_fall <= '0;
+      end
+      if (fall_to_active) begin
+        active_fall_seen <= 1'b1;
+        active_since_fall <= '0;
+      end
+
+      if (can_start) begin
+        first_valid <= second_valid;
+        first_polarity <= second_polarity;
+        first_closing <= second_closing;
+        first_fall_seen <= second_fall_seen || fall_to_second;
+        first_defer <= second_defer + 11'd1;
+        first_since_fall <= second_fall_seen ? second_since_fall + 11'd1 : 11'd0;
+        second_valid <= 1'b0;
+      end
+
+      if (phase_taken) begin
+        if (first_valid && !can_start) begin
+          second_valid <= 1'b1;
+          second_polarity <= polarity;
+          second_closing <= pulse_open;
+          second_fall_seen <= 1'b0;
+          second_defer <= '0;
+          second_since_fall <= '0;
+        end else begin
+          first_valid <= 1'b1;
+          first_polarity <= polarity;
+          first_closing <= pulse_open;
+          first_fall_seen <= 1'b0;
+          first_defer <= '0;
+          first_since_fall <= '0;
+        end
+      end
 
       // PHASE SEQUENCE
       case (state)
         IDLE: begin
-          if (rest_count < REST_CLOCKS[3:0]) rest_count <= rest_count + 4'd1;
+          if (!rested) rest_count <= rest_count + 4'd1;
           if (can_start) begin
             state <= DUMP;
-            pending <= 1'b0;
-            active_polarity <= pending_polarity;
-            active_fall_seen <= pending_fall_seen;
-            active_since_fall <= pending_since_fall + (pending_fall_seen ? 11'd1 : 11'd0);
-            active_defer <= pending_defer;
+            active_polarity <= first_polarity;
+            active_closing <= first_closing;
+            active_fall_seen <= first_fall_seen || fall_to_first;
+            active_since_fall <= first_fall_seen ? first_since_fall + 11'd1 : 11'd0;
+            active_defer <= first_defer;
             active_timer <= '0;
           end
         end
         DUMP: begin
-          if (active_timer == DUMP_CLOCKS[10:0] - 11'd1) begin
+          if (active_timer >= DUMP_CLOCKS[10:0] - 11'd1) begin
             state <= STEER;
             active_timer <= '0;
           end else begin
@@ -233,7 +346,7 @@ module stim_ctrl #(
         STEER: begin
           active_timer <= active_timer + 11'd1;
           if ((active_fall_seen && active_since_fall >= DUMP_CLOCKS[10:0] + active_defer)
-              || active_timer == MAX_CONTACT_CLOCKS[10:0] - 11'd1)
+              || active_timer >= MAX_CONTACT_CLOCKS[10:0] - 11'd1)
             state <= UNSTEER;
         end
         UNSTEER: begin
@@ -247,18 +360,15 @@ module stim_ctrl #(
   end
 
   // OUTPUTS
-  wire [4:0] tick_pos = sample_step[4:0] - 5'd1;
-  wire in_cycles = sampling && sample_step >= 10'd1 && sample_step <= 10'(CYCLES * CYCLE_CLOCKS);
-  wire phi1_next = in_cycles && tick_pos < PHI1_CLOCKS[4:0];
-  wire phi2_next = in_cycles && tick_pos > PHI1_CLOCKS[4:0]
-                   && tick_pos <= 5'(PHI1_CLOCKS + PHI2_CLOCKS);
   wire loop_on = state != IDLE;
   wire sink_side = loop_on && !active_polarity;
   wire source_side = loop_on && active_polarity;
   wire in_dump = state == DUMP || state == UNSTEER;
+  wire ready_next = sample_valid && sample_age_ok && !sampling && !sample_pending && !in_pulse
+                    && !drop_pending && !phase_busy && rested;
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
       trk <= 1'b0;
       phi1 <= 1'b0;
       phi2 <= 1'b0;
@@ -271,6 +381,7 @@ module stim_ctrl #(
       srl <= 1'b0;
       da <= 1'b0;
       dc <= 1'b0;
+      ready <= 1'b0;
     end else begin
       trk <= sampling;
       phi1 <= phi1_next && !phi2_next;
@@ -286,6 +397,7 @@ module stim_ctrl #(
         srh <= !active_polarity;
         srl <= active_polarity;
       end
+      ready <= ready_next;
     end
   end
 

@@ -122,14 +122,14 @@ def convert(netlist, top, delay_ns):
         *(f".model logic_{model[2:]} {model}(rise_delay={delay} fall_delay={delay})"
           for model in sorted({m for m, _ in GATES.values()})),
         f".model logic_dff d_dff(clk_delay={delay} set_delay={delay} reset_delay={delay}"
-        f" rise_delay={delay} fall_delay={delay})",
+        f" rise_delay={delay} fall_delay={delay} ic={{flop_start}})",
         ".model logic_low d_pulldown",
         ".model logic_high d_pullup",
     ]
     header = [
         f"* {top} as XSPICE gates, written by scripts/gate_netlist.py from the Yosys netlist",
         f"* {gates} gates, {flops} flip-flops",
-        f".subckt {top} {' '.join(label for label, _, _ in ports)}",
+        f".subckt {top} {' '.join(label for label, _, _ in ports)} params: flop_start=0",
     ]
     return "\n".join(header + models + lines + [f".ends {top}", ""])
 

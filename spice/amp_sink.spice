@@ -7,17 +7,17 @@ xtail tail IB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 m=2 ad=2.9 as=2.9 pd
 xfeed clamp IB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * INPUT PAIR
-* 784 um2 each, 0.43 mV of offset at 1 sigma with the kit's 12 mV um, 5 uA
-* at gm/ID 8 (gm/ID table, L 4, ID/W scaled by L). Bodies sit at VDD so the
-* body effect lifts the tail node and keeps the pair saturated with the
-* inputs a few mV above VSS.
+* 784 um2 each, so the kit's 12 mV um gives the pair 0.61 mV of offset at
+* 1 sigma. 5 uA at gm/ID 8 (gm/ID table, L 4, ID/W scaled by L). Bodies sit
+* at VDD so the body effect lifts the tail node and keeps the pair saturated
+* with the inputs a few mV above VSS.
 xin1 x1 INP tail VDD sky130_fd_pr__pfet_g5v0d10v5 w=56 l=14 nf=4 ad=16.24 as=16.24 pd=113.16 ps=113.16
 xin2 d2 gfb tail VDD sky130_fd_pr__pfet_g5v0d10v5 w=56 l=14 nf=4 ad=16.24 as=16.24 pd=113.16 ps=113.16
 
 * MIRROR LOAD
 * 5 uA at gm/ID 6, ID/W 0.25 uA/um (gm/ID table, L 4, ID/W scaled by L).
-* 400 um2 each, because the load's offset reaches the input at 3/4 and the
-* kit draws two threshold terms for this NMOS.
+* 400 um2 each, because the load's offset reaches the input at 3/4. With
+* the kit's 8.2 mV um it adds 0.43 mV, 0.75 mV at 1 sigma with the pair.
 xld1 d2 d2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=20 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 xld2 x1 d2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=20 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 

@@ -7,8 +7,8 @@ xtail tail IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 m=2 ad=1.16 as=1.16 p
 xfeed clamp IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * INPUT PAIR
-* 800 um2 each, 0.41 mV of offset at 1 sigma with the kit's two threshold
-* terms of 8.2 mV um, 5 uA at gm/ID 8 (gm/ID table, L 4, ID/W scaled by L).
+* 800 um2 each, so the kit's 8.2 mV um gives the pair 0.41 mV of offset at
+* 1 sigma. 5 uA at gm/ID 8 (gm/ID table, L 4, ID/W scaled by L).
 * The body effect at VSS keeps the pair saturated with the inputs a few mV
 * below VDD.
 xin1 x1 INP tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=20 nf=4 ad=11.6 as=11.6 pd=81.16 ps=81.16
@@ -17,6 +17,7 @@ xin2 d2 gfb tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=20 nf=4 ad=11.6 as=11.6
 * MIRROR LOAD
 * 5 uA at gm/ID 7.5, ID/W 0.125 uA/um (gm/ID table, L 4, ID/W scaled by L).
 * 400 um2 each, because the load's offset reaches the input almost whole.
+* With the kit's 12 mV um it adds 0.80 mV, 0.89 mV at 1 sigma with the pair.
 * A larger load puts its mirror pole near the loop's crossover.
 xld1 d2 d2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=10 nf=4 ad=11.6 as=11.6 pd=81.16 ps=81.16
 xld2 x1 d2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=10 nf=4 ad=11.6 as=11.6 pd=81.16 ps=81.16

@@ -9,7 +9,7 @@
 .include bias.spice
 
 .subckt felstim VDD VSS VDDL VREF IBIAS E_STIM E_RET B0 B1 B2 B3 B4 TRK TRKB
-+ PHI1 PHI2 PRE_N EN_SNK EN_SRC SA SC SRH SRL DA DC
++ PHI1 PHI2 PRE_N EN_SNK EN_SRC SA SC SRH SRL DA DC SUPPLY_OK
 
 * REFERENCE AND HOLDS
 * The Kelvin taps VSSS and VDDS are the sense resistor ends. In the schematic
@@ -27,7 +27,8 @@ Xbridge SRC SNK E_STIM E_RET SA_H SAB_H SC_H SCB_H SRH_H SRHB_H SRL_H SRLB_H
 
 * 5 V CONTROLS
 * PRE_N enters the shifter so that its forced state (OUT low) asserts PRE.
-Xguard VDDL VDD VSS GRST GRSTB supply_guard
+* SUPPLY_OK holds the sequencer in reset with the shifters.
+Xguard VDDL VDD VSS GRST GRSTB SUPPLY_OK supply_guard
 Xshift_phi1 PHI1 GRST PHI1_H PHI1B_H VDDL VDD VSS level_shift
 Xshift_phi2 PHI2 GRST PHI2_H PHI2B_H VDDL VDD VSS level_shift
 Xshift_pre PRE_N GRST PREB_H PRE_H VDDL VDD VSS level_shift
@@ -48,4 +49,5 @@ Cw_snk SNK VSS 60f
 Cw_src SRC VSS 60f
 Cw_estim E_STIM VSS 200f
 Cw_eret E_RET VSS 200f
+Cw_ok SUPPLY_OK VSS 20f
 .ends felstim

@@ -1,4 +1,4 @@
-.subckt supply_guard VDDL VDD VSS RST RSTB
+.subckt supply_guard VDDL VDD VSS RST RSTB OKL
 
 * PULL-UP
 * A stack of long PMOS with gates on VDDL sets about 0.2 uA at the trip
@@ -32,5 +32,12 @@ xorn RST n1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.
 xorp RST n1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xobn RSTB n2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xobp RSTB n2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* RELEASE ON VDDL
+* Thick-oxide inverter on VDDL, so that RST at 5 V can drive it. Its PMOS
+* has at most VDDL of gate drive, and its gate sits up to 3.9 V above its
+* source while RST is high, within the 5 V oxide.
+xokn OKL RST VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xokp OKL RST VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .ends supply_guard

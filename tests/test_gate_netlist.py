@@ -17,7 +17,7 @@ def load(name):
 def test_and_gate_feeds_a_reset_flop():
     text = gate_netlist.convert(load("gate_and_flop.json"), "pair", 1.0)
     lines = text.splitlines()
-    assert ".subckt pair clk rst_n a0 a1 q echo" in lines
+    assert ".subckt pair clk rst_n a0 a1 q echo params: flop_start=0" in lines
     assert "a0g [a0 a1] n7 logic_and" in lines
     # active-low reset reaches the active-high reset port through an inverter
     assert "a0i rst_n nasync0 logic_inverter" in lines
@@ -32,6 +32,13 @@ def test_output_on_an_input_net_gets_a_buffer():
 def test_delay_reaches_the_models():
     text = gate_netlist.convert(load("gate_and_flop.json"), "pair", 2.5)
     assert ".model logic_and d_and(rise_delay=2.5e-9 fall_delay=2.5e-9)" in text
+
+
+def test_flop_start_state_is_a_parameter():
+    # A power-up bench sets every flip-flop to 1 through flop_start.
+    text = gate_netlist.convert(load("gate_and_flop.json"), "pair", 1.0)
+    model = next(line for line in text.splitlines() if line.startswith(".model logic_dff"))
+    assert model.endswith(" ic={flop_start})")
 
 
 def test_preset_flop_uses_the_set_port():
