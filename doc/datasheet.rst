@@ -6,13 +6,13 @@ It delivers up to 1.5 mA in 31 steps of about 48 uA, cathodic or anodic, into an
 
 Each polarity is a voltage-to-current converter.
 A two-stage Miller amplifier forces a held DAC voltage across a sense resistor of 206.7 ohm in the source of the output device, so the current is the held voltage over the resistor.
-The loop keeps regulating while the output device enters triode near the rail, so the current holds within a few ppm from 0.7 V to VDD-0.7 V, where a cascode mirror would lose its output impedance.
+The loop keeps regulating while the output device enters triode near the rail, so the current holds within 30 ppm from 0.7 V to VDD-0.7 V, where a cascode mirror would lose its output impedance.
 This follows the high-compliance output stage of V. Valente, A. Demosthenous and R. Bayford, "Output Stage of a Current-Steering Multipolar and Multisite Deep Brain Stimulator" (IEEE, 2013), Section II.
 
 One 5-bit R-2R DAC in res_high_po serves both sides from a 320 mV reference.
 The sink side holds its voltage on a MIM capacitor referred to VSS, and a flying capacitor re-references the same voltage to VDD for the source side in 16 counted cycles.
 Each loop first regulates into a dump switch for 5 us and is then steered onto the contact on one clock edge, so no loop runs without a current path.
-A synthesised sequencer turns the 1.8 V pins into the sample and phase sequences and interlocks the switches.
+A synthesised sequencer turns the 1.8 V pins into the sample and phase sequences, interlocks the switches, and refreshes both holds from the latched code after every pulse, so a train of pulses on one sample keeps its amplitude.
 
 Block diagram
 -------------
@@ -39,13 +39,16 @@ Pins
    "VREF", "320 mV", "DAC reference, 10 mV a code"
    "IBIAS", "10 uA into the pin", "bias of the amplifier tails"
    "CLK, RST_N", "1.8 V", "10 MHz sequencer clock, active-low reset"
-   "CODE[4:0]", "1.8 V", "amplitude, latched at the start of a sample sequence"
+   "CODE[4:0]", "1.8 V", "amplitude, latched at the start of a sample sequence, see the timing below"
    "SAMPLE", "1.8 V", "a rising edge requests a sample sequence, served while no pulse is open"
    "PHASE", "1.8 V", "polarity taken at the rising ENABLE, 0 cathodic (sink), 1 anodic (source)"
    "ENABLE", "1.8 V", "its width is the width of the phase on the contact, 5 us later"
+   "READY", "1.8 V output", "high while an opening ENABLE would start its dump without waiting"
    "E_STIM, E_RET", "0 to VDD", "the contact pair"
 
-CODE, SAMPLE, PHASE and ENABLE are asynchronous and pass through two-flop synchronisers.
+CODE, SAMPLE, PHASE and ENABLE are asynchronous and pass through two-flop synchronisers, and SAMPLE through two more.
+CODE is taken two clocks after SAMPLE is first seen, so CODE may change together with the rising SAMPLE and up to 100 ns after it, and must then stay until TRK rises (0.5 to 0.6 us after SAMPLE, or later when the sample waits for a pulse).
+A CODE written at the same time as SAMPLE is therefore taken whole, never half old and half new.
 
 Operating conditions
 --------------------
@@ -65,6 +68,12 @@ Operation
 A rising SAMPLE latches CODE into the DAC, lets the sink hold track, and runs 16 flying-capacitor cycles whatever the width of SAMPLE: PHI1 for 2 us, one clock apart, PHI2 for 1 us, one clock apart.
 The sink hold opens 2 us after the last PHI1, about 52 us after the sequence starts.
 
+Both holds are refreshed from the latched code on the clock after the loop of a closing phase is disabled, and again whenever the last sample or refresh is 0.8 ms old while no pulse is in progress.
+A refresh is the sample sequence with 4 flying-capacitor cycles in place of 16, and takes 13.6 us.
+It starts within a fraction of a percent of its target, and each cycle leaves a fifth of the error on CH, so the held voltages are back to the latched code within about 3e-5 of full scale.
+A pulse is in progress from the clock that accepts its opening phase to the clock after the loop of its closing phase is disabled.
+READY is low while a pulse is in progress, during every sample and refresh sequence, during the rest time after a phase, while a refused phase's partner is expected, and while no fresh sample exists.
+
 A rising ENABLE starts a phase of the polarity that PHASE has at that edge.
 The loop of that polarity regulates into its dump for 5 us, and is then steered onto E_STIM while the return contact E_RET is switched to the opposite rail.
 The falling ENABLE acts with the same latency, so the width of ENABLE is the width of the phase on the contact.
@@ -74,11 +83,14 @@ The sequencer applies these rules to keep each pulse balanced and its contacts w
 
 * A phase stays on the contact for at most 100 us, the time constant of the 1 kohm access resistance with the 100 nF electrode capacitance, so a longer ENABLE is cut there.
 * An opening phase needs a sample sequence that has finished after the last reset, and no more than 1 ms before its ENABLE. Otherwise it is refused together with the closing phase that follows it.
-* An opening ENABLE that rises while a sample sequence runs or waits is refused in the same way. On the clock where a SAMPLE edge and an accepted ENABLE meet, the phase wins and the sample waits until the pulse is closed.
+* An opening ENABLE that rises while a sample sequence runs or waits is refused in the same way. On the clock where a SAMPLE edge and an accepted ENABLE meet, the phase wins and the sample waits until the pulse is over.
+* An opening ENABLE that rises during a refresh is served. The refresh ends when its current PHI phase is over, so the phase waits at most about 2.3 us, and the wait is added to its end. A refresh cut this way does not restart the sample age.
+* A closing ENABLE that rises while its opening phase still waits is kept behind it and keeps its own width.
+* A SAMPLE that arrives while a pulse is in progress, a phase waiting included, waits until the pulse is over and then replaces the refresh.
 * A pulse is closed on the clock that accepts its closing phase, so an ENABLE during the tail of that phase is judged as the opening phase of the next pulse.
 * An ENABLE that rises less than 6 us after the last fall waits for the other loop to stop, and its phase still keeps the width of the ENABLE.
 * PHASE changes while ENABLE is high are ignored.
-* Reset, or a VDDL below about 1.2 V, opens every switch, disables both loops and presets the flying hold.
+* Reset, or a VDDL below about 1.2 V, opens every switch, disables both loops and presets the flying hold. The supply guard also holds the sequencer itself in reset through a VDDL-domain signal, so a VDDL that rises with RST_N high finds every flip-flop cleared.
 
 Electrical characteristics
 --------------------------

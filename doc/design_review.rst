@@ -5,6 +5,7 @@ Two reviews of the plan, by reviewers with no part in it, worked concrete cases 
 The first review gave nine findings, which the plan already answers.
 The second gave six cases on the operation of the sequencer and the loops.
 A review of the first landing of the whole circuit gave five more, on the benches themselves.
+A review of the built design gave findings 10 to 14, and a review of the plan's extension to pulse trains and eight contacts gave findings 15 to 19.
 Each row names the test or run that covers it today, or says plainly that nothing covers it yet.
 The figures come from the whole `signoff run signoff/felstim.toml` of 2026-12-23 recorded in the README, with the drawn driver core extracted and every other block on its schematic, and rows are those of signoff/felstim.toml.
 The sequencer testbench runs the RTL in Icarus (row logic_bench) and again on the synthesised gates that the whole-circuit benches use (row logic_gates).
@@ -30,7 +31,7 @@ First review
      - Power-up with VDDL absent: the shifters start in random states, so both returns or both flying-capacitor phases can close.
      - high
      - supply_guard holds every shifter in its safe state while VDDL is below about 1.2 V, and the 5 V domain repeats the interlocks.
-     - powerup bench, VDDL 100 us after VDD, rows powerup_contact (1 uA) and powerup_supply (1 mA). At tt the contact peak is 0.026 uA and the VDD peak 0.019 mA.
+     - powerup bench, VDDL 100 us after VDD, rows powerup_contact (1 uA) and powerup_supply (1 mA, the VDD current averaged over 100 ns). RESULT_POWERUP_FIRST
    * - 3
      - Flying hold from reset at code 31 with CF equal to CH and eight short cycles leaves several percent of error.
      - high
@@ -60,7 +61,7 @@ First review
      - A whole-circuit linearity record of 32 codes and 10 samples needs far more than CI's 30 minutes.
      - medium
      - Linearity and mismatch run on the DAC, both holds, the core and the bridge with bench controls. The model gives the full record.
-     - The linearity bench counts through the 32 codes twice, with one loop held on in each pass, so only the DAC, hold and flying-capacitor edges recur. Its CPU time a sample is in signoff/pending while it exceeds 120 s. The model is not built yet.
+     - The linearity bench counts through the 32 codes twice, with one loop held on in each pass, so only the DAC, hold and flying-capacitor edges recur. Its CPU time a sample is in signoff/pending while it exceeds 120 s. The model bench fits the Python model at each corner, and `make record` gives the 32 codes of each side through it (doc/model_record.rst).
    * - 9
      - Sense resistors of 1800 um2 give a 1.2% ratio at 3 sigma, which leaves the mismatch row no margin.
      - medium
@@ -108,7 +109,7 @@ Second review
      - A pulse long after its sample runs on a held voltage that has drifted, differently on each side.
      - medium
      - The sequencer refuses an opening phase more than 1 ms after the end of the last sample. The droop rows show 1.20 mV and 0.022 mV in that time at 85 C (ff_hot).
-     - Sequencer testbench, pulses 0.5 ms and 0.999 ms after the sample are served, and one 1.001 ms after it is refused. Row logic_bench. The droop bench covers the drift itself.
+     - Sequencer testbench, pulses 0.5 ms and 0.999 ms after the sample are served, and so is one 1.001 ms after it, because the holds are refreshed at 0.8 ms of age. A pulse held open past 1 ms leaves no room for that refresh, and the opening phase that then meets the refresh after it is refused. Row logic_bench. The droop bench covers the drift itself, and the hold refresh keeps a train of pulses on its sample (train rows).
 
 Review of the first landing
 ---------------------------
@@ -148,3 +149,83 @@ Review of the first landing
      - The droop bench lists both names in as_printed.
      - droop bench, rows droop_sink and droop_source.
 
+
+Review of the built design
+--------------------------
+
+A review of the landed netlists, benches, RTL, layout script and model reran the long-phase bench in the other phase order on a copy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 10
+     - The long-phase bench runs only cathodic first. Anodic first, the contact reaches 0.136 V above VDD at tt and 0.144 V at ff_hot.
+     - medium
+     - The bench runs both orders and prints each.
+     - long_phase bench at every corner, rows long_phase_low, long_phase_high and long_phase_end on both orders. RESULT_LONG_PHASE
+   * - 11
+     - At VDD 5.5 V the overshoot puts 5.64 V between gate and source of the on PMOS of SC, beyond the 5.5 V taken for the 5 V oxide, and the 0.3 V contact rows would accept 5.8 V.
+     - high
+     - The pulse and long-phase benches print the largest gate-source voltage of the bridge switches, held to 5.5 V at every corner, and the closing edge is mended.
+     - RESULT_VGS
+   * - 12
+     - CODE and SAMPLE pass two flops each, and CODE is taken on the clock that first sees SAMPLE, so a CODE written with SAMPLE (15 to 16) can latch 31 or 0.
+     - high
+     - SAMPLE passes two more flops, so CODE is taken two clocks after SAMPLE is seen. The datasheet gives CODE's setup against SAMPLE.
+     - Sequencer testbench, cases "CODE changed with SAMPLE", "CODE changed 47 ns after SAMPLE" and "CODE changed 88 ns after SAMPLE" at three clock phases, each taking the new code. Rows logic_bench and logic_gates.
+   * - 13
+     - VDDL rising with RST_N high releases the shifters onto random flop states, and the 100 us cut is an equality test that a counter powered up beyond it passes by.
+     - high
+     - The supply guard drives a VDDL-domain release (SUPPLY_OK) that holds stim_ctrl in reset with RST_N, released on the clock. Every count limit of stim_ctrl is a comparison of at least.
+     - Sequencer testbench, power-up with RST_N high and the guard's release unknown and then low: every output at 0, no unknown output. powerup bench, second case with RST_N tied to VDDL and every flip-flop of the sequencer's gates starting at 1, rows powerup_contact and powerup_supply. RESULT_POWERUP
+   * - 14
+     - VSSS and VDDS are the current straps, so the DAC ground and the hold references share rail metal with the output current (1 ohm is 0.48% of full scale), and the printed 0.037 ohm counts one strap at the kit's lowest sheet resistance.
+     - medium
+     - Current ports VSSP and VDDP apart from the Kelvin taps, references on the taps only, both straps printed at the highest sheet resistance.
+     - Not built yet. It comes with the one redraw of the core for the eight-contact work, which also brings out the gate ports, and stands in signoff/pending.
+
+Review of the extension
+-----------------------
+
+A review of the plan's extension to pulse trains and eight contacts, with the built RTL and netlists, worked cases by hand (clock counts, charges, time constants). Nothing was simulated in that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 15
+     - An opening phase that waits for a whole sample sequence drops a closing ENABLE that rises during the wait, so the host and the driver stay a phase out of step. A SAMPLE during a refresh could also move a waiting phase onto a new program.
+     - high
+     - An opening ENABLE ends a refresh with its current PHI phase (a wait of at most about 2.3 us), and is refused during a sample sequence as before. A closing ENABLE that rises while its opening phase waits is kept in a second waiting slot with its own counts. A waiting phase counts as pulse in progress, so a SAMPLE waits for the pulse to end.
+     - Sequencer testbench, cases "opening ENABLE 1 us into the refresh after a pulse", "5 us pulse with 2 us interphase 1.5 us into the refresh after a pulse", "closing ENABLE while its opening phase waits for the rest time", "SAMPLE while a phase waits for the rest time" and "30 us pulse with 10 us interphase 1 us after a SAMPLE", and the mixed sequence, whose second pulses meet the rest time or a refresh. Rows logic_bench and logic_gates. The refresh fault (refresh_after_pulse_left_out) fails logic_bench.
+   * - 16
+     - DIS on all nine contacts of an idle driver while a neighbouring driver pulses shorts the case between the rails or takes the neighbour's current.
+     - high
+     - DIS on the last pulse's contacts only, for 5,000 clocks, dropped while BUSY_IN is high, and BUSY_OUT exported.
+     - Not built yet. It comes with the eight-contact work (row neighbour_pc), listed in signoff/pending.
+   * - 17
+     - DIS judged from the open pulse gives one clock of DIS between the phases of an anodic-first pulse, and the age refresh could start inside a closing phase the same way.
+     - medium to high
+     - One pulse-in-progress flag, cleared on the clock after the closing loop is disabled. Refresh and DIS need it low, and SRH and SRL are released then, with DIS a clock later.
+     - The flag and the refresh are built. The testbench expects every refresh two clocks after the closing loop is disabled and never inside a pulse, and the clocked monitor flags any sequence with a loop enabled. DIS and the release of the return come with the eight-contact work (row discharge_mv), listed in signoff/pending.
+   * - 18
+     - Nine contact cells that repeat the chains of hbridge in every locked bench put linearity and mismatch past 30 minutes on 8 cores, and the train past its own budget.
+     - high
+     - Shared chains, cells of at most 40 gate transistors, idle cells as bare switches in the block benches, and a CPU table for the whole of CI.
+     - The CPU table holds for the present circuit: RESULT_CPU. The cells come with the eight-contact work.
+   * - 19
+     - The mask-refusal row asked for ERROR on an early ENABLE and no closed switch while DIS was high from reset.
+     - medium
+     - The row asks for ERROR only for the mask cases, and every switch control and DIS low.
+     - Not built yet. It comes with the masks of the eight-contact work, listed in signoff/pending.

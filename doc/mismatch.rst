@@ -8,7 +8,7 @@ We therefore repeat instances where matching matters, and checked that every dev
 Draw of each device class
 -------------------------
 
-benches/mismatch_classes.sp holds the circuit of the mismatch bench and prints the resistance of two DAC unit resistors and of one segment of each sense resistor, and the threshold of both input devices of the sink amplifier, at three seeded samples.
+benches/mismatch_classes.sp holds the circuit of the mismatch bench and prints the body resistance of two DAC unit resistors (the res_high_po body, without its heads), the resistance of one segment of each sense resistor, and the threshold of both input devices of the sink amplifier, at three seeded samples.
 The run was `make mismatch-classes` (`signoff sim analysis/felstim_analysis.toml mismatch_classes --corner tt --samples 3 --schematic`) on 2026-12-22, at tt.
 It needs the schematic, because the extracted core renames its devices.
 
@@ -20,12 +20,12 @@ It needs the schematic, because the extracted core renames its devices.
      - Sample 1
      - Sample 2
      - Sample 3
-   * - DAC unit XRL0A, res_high_po (ohm)
+   * - Body of DAC unit XRL0A, res_high_po (ohm)
      - 4785.5
      - 4791.2
      - 4785.2
      - 4777.1
-   * - DAC unit XRL0B, res_high_po (ohm)
+   * - Body of DAC unit XRL0B, res_high_po (ohm)
      - 4785.5
      - 4796.6
      - 4769.5

@@ -25,7 +25,7 @@ In the whole-circuit benches it runs as its synthesised gates in the XSPICE even
 
 ## Results
 
-The driver core is drawn, and every figure below comes from runs in which its extracted netlist (capacitance only) replaces its schematic, while the other blocks are transistors on their schematics with estimated wire loads.
+The driver core is drawn, and every figure below from a bench that holds the core comes from runs in which its extracted netlist (capacitance only) replaces its schematic, while the other blocks are transistors on their schematics with estimated wire loads.
 The figures come from one whole `signoff run signoff/felstim.toml` on 2026-12-23 (commit 9d60ebf), over tt (5 V, 27 C), ss_cold (4.5 V, -20 C) and ff_hot (5.5 V, 85 C).
 The tt column gives the worst value at tt, and the worst column the worst over the three corners with its corner.
 The linearity and mismatch rows come from their mismatch samples at tt in single-bench runs of 2026-12-23 (`signoff sim signoff/felstim.toml linearity --corner tt`, and the same for mismatch), made after the solver settings of those two benches changed. Their INL and DNL figures are the same as in the whole run.
@@ -75,7 +75,7 @@ The input pairs are common-centroid in the order ABBAABBA, and the mirror loads 
 MN sits in an isolated p-well in deep n-well, tied to its source.
 RSN and RSP are four segments each, interleaved as n1 n2 p1 p2 p3 p4 n3 n4 between two dummies, with the Kelvin taps at the centre of each head strap and the output current on separate wide straps.
 The script prints the metal that each sense path shares with the output current: 0.037 ohm on each side, against 0.2 ohm in the plan.
-Every bench of signoff/felstim.toml simulates the extracted core (capacitance only) in place of its schematic.
+Every bench of signoff/felstim.toml that holds the core simulates its extracted netlist (capacitance only) in place of its schematic. The bridge and powerup benches hold no core.
 The plot is made by `python3 scripts/plot_layout.py build/layout/driver_core.gds doc/images/driver_core_layout.png`.
 
 | Check, `signoff run signoff/driver_core.toml` | Result |
