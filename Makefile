@@ -12,7 +12,7 @@ rtl: build/rtl/stim_ctrl_tb.vvp
 
 build/rtl/stim_ctrl_tb.vvp: rtl/stim_ctrl.sv benches/stim_ctrl_tb.sv
 	mkdir -p build/rtl
-	iverilog -g2012 -Wall -o $@ $^
+	iverilog -g2012 -Wall -DRTL_COUNTERS -o $@ $^
 
 # GATE NETLIST
 # The whole-circuit benches run the synthesised sequencer as XSPICE gates.

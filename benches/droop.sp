@@ -41,7 +41,8 @@ XSF vin vhp phi1 phi1b phi2 phi2b pre preb vdd 0 vdd 0 sh_flying
 
 * NEXT STAGE, BOTH LOOPS IDLE
 * The holds see the amplifier inputs of the core with both loops disabled, as
-* between pulses, and the core sees the bridge with every switch open.
+* between pulses, and the core sees the bridge with its contact and return
+* switches open and both loop nodes parked in their dumps.
 Ibias vdd ibias 10u
 Xbias ibias ibn ibp vdd 0 bias
 Vhigh high 0 {vdd}

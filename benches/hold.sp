@@ -4,7 +4,8 @@
 
 * NEXT STAGE, BOTH LOOPS IDLE
 * The holds see the amplifier inputs of the core with both loops disabled, as
-* between pulses, and the core sees the bridge with every switch open.
+* between pulses, and the core sees the bridge with its contact and return
+* switches open and both loop nodes parked in their dumps.
 Ibias vdd ibias 10u
 Xbias ibias ibn ibp vdd 0 bias
 Vhigh high 0 {vdd}

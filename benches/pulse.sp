@@ -60,7 +60,7 @@ Vstep_cat2_off step_cat2_off 0 PULSE(0 1 505.55u 0.2n 0.2n 0 0.4n 50)
 .option xtrtol=7 method=gear klu
 .control
 set num_threads=1
-save v(e_stim) v(e_ret) v(vdd) v(vddl) i(vsense) v(phi1) v(sa) v(sc)
+save v(e_stim) v(e_ret) v(xdut.snk) v(xdut.src) v(vdd) v(vddl) i(vsense) v(phi1) v(sa) v(sc)
 tran 20n 510u 0 200n
 
 * ORDER 1, cathodic then anodic
@@ -90,6 +90,14 @@ meas tran stim_high2 max v(e_stim) from=290u to=510u
 meas tran ret_high2 max v(e_ret) from=290u to=510u
 meas tran imax2 max i(vsense) from=290u to=510u
 meas tran imin2 min i(vsense) from=290u to=510u
+* Every switch gate sits on a rail, so its worst gate-source voltage is the
+* furthest that a contact or loop node gets from the opposite rail.
+let node_high = max(max(v(e_stim), v(e_ret)), max(v(xdut.snk), v(xdut.src)))
+let node_low = min(min(v(e_stim), v(e_ret)), min(v(xdut.snk), v(xdut.src)))
+meas tran node_high1 max node_high from=0 to=290u
+meas tran node_low1 min node_low from=0 to=290u
+meas tran node_high2 max node_high from=290u to=510u
+meas tran node_low2 min node_low from=290u to=510u
 
 meas tran supply find v(vdd) at=1u
 
@@ -172,6 +180,9 @@ let contact_low[1] = vecmin(low2)
 let high_margin = vector(2)
 let high_margin[0] = supply - vecmax(high1)
 let high_margin[1] = supply - vecmax(high2)
+compose node_highs values node_high1 node_high2
+compose node_lows values node_low1 node_low2
+let switch_vgs = max(node_highs, supply - node_lows)
 let peak = vector(2)
 let peak[0] = 1000*vecmax(abs(peak1))
 let peak[1] = 1000*vecmax(abs(peak2))
@@ -207,6 +218,8 @@ while index < 2
   echo "contact_high_margin_v = $&value"
   let value = peak[index]
   echo "peak_ma = $&value"
+  let value = switch_vgs[index]
+  echo "switch_vgs_v = $&value"
   let index = index + 1
 end
 

@@ -1226,6 +1226,41 @@ module stim_ctrl_tb;
 
     mixed_sequence(24);
 
+`ifdef RTL_COUNTERS
+    // Counters forced beyond their limits, as a power-up could leave them, must still end
+    // their sequence on the next clocks. The gates have no such names, so this is RTL only.
+    sample_case("sample before the counter cases", 5'd31);
+    begin_case("contact timer beyond the 100 us cut");
+    model_on = 1'b0;
+    phase = 1'b0;
+    #(1.0 * US) enable = 1'b1;
+    #(20.0 * US);
+    @(negedge clk) force dut.active_timer = 11'd1500;
+    @(negedge clk) release dut.active_timer;
+    #(3 * CLOCK);
+    check(sc === 1'b0 && sa === 1'b0, $sformatf("%s: contact still closed three clocks after the timer passed its limit", case_name));
+    #(1.0 * US) enable = 1'b0;
+    #(20.0 * US);
+    resync();
+    begin_case("sample step beyond its last step");
+    model_on = 1'b0;
+    request_sample(5'd12);
+    #(10.0 * US);
+    @(negedge clk) force dut.sample_step = 10'd900;
+    @(negedge clk) release dut.sample_step;
+    #(3 * CLOCK);
+    check(trk === 1'b0, $sformatf("%s: sink hold still tracking three clocks after the step passed its last", case_name));
+    #(20.0 * US);
+    begin_case("sample age beyond both of its limits");
+    @(negedge clk) force dut.sample_age = 14'd12000;
+    @(negedge clk) release dut.sample_age;
+    #(3 * CLOCK);
+    check(trk === 1'b1 && ready === 1'b0,
+          $sformatf("%s: no refresh under way three clocks after the age passed 0.8 ms, or READY high", case_name));
+    #(20.0 * US);
+    resync();
+`endif
+
     // next pulse less than 6 us after the closing ENABLE falls
     sample_case("sample before back-to-back pulses", 5'd31);
     begin_case("opening phase 1 us after a closing phase");

@@ -90,7 +90,7 @@ The sequencer applies these rules to keep each pulse balanced and its contacts w
 * A pulse is closed on the clock that accepts its closing phase, so an ENABLE during the tail of that phase is judged as the opening phase of the next pulse.
 * An ENABLE that rises less than 6 us after the last fall waits for the other loop to stop, and its phase still keeps the width of the ENABLE.
 * PHASE changes while ENABLE is high are ignored.
-* Reset, or a VDDL below about 1.2 V, opens every switch, disables both loops and presets the flying hold. The supply guard also holds the sequencer itself in reset through a VDDL-domain signal, so a VDDL that rises with RST_N high finds every flip-flop cleared.
+* Reset, or a VDDL below about 1.2 V, opens every contact and return switch, parks both loop nodes in their dumps, disables both loops and presets the flying hold. The supply guard also holds the sequencer itself in reset through a VDDL-domain signal, so a VDDL that rises with RST_N high finds every flip-flop cleared.
 
 Electrical characteristics
 --------------------------

@@ -47,22 +47,63 @@ xnor xb xn req vdd vss hb_nor2
 xinvr req reqb vdd vss hb_inv
 .ends hb_request
 
-* SWITCH DRIVERS
-* Contact and dump switches turn on at once and off after two delays, so the
-* current always has a path when it is steered between dump and contact.
-* The sequencer swaps the return on the same clock edge as it steers, so the
-* dump must also outlast the single delay before the new return switch closes.
-.subckt hb_drive_slowoff raw onb vdd vss
-xdly1 raw rawm vdd vss hb_delay
-xdly2 rawm rawd vdd vss hb_delay
-xnor raw rawd onb vdd vss hb_nor2
-.ends hb_drive_slowoff
+* Release is the valid off state of a pair, as held by the shifters in reset.
+.subckt hb_release x xb rel vdd vss
+xinv xb xbn vdd vss hb_inv
+xnor x xbn rel vdd vss hb_nor2
+.ends hb_release
 
-* Return switches turn off at once and on after the delay.
-.subckt hb_drive_slowon raw onb vdd vss
-xdly raw rawd vdd vss hb_delay
-xnand raw rawd onb vdd vss hb_nand2
-.ends hb_drive_slowon
+* SWITCH DRIVERS
+* A contact switch closes once its main dump is seen off and opens after two
+* delays, so the loop current always has a path through the soft dump.
+.subckt hb_drive_contact raw dumpoff onb vdd vss
+xgate raw dumpoff gaten vdd vss hb_nand2
+xgatei gaten gated vdd vss hb_inv
+xdly1 gated gatedm vdd vss hb_delay
+xdly2 gatedm gatedd vdd vss hb_delay
+xnor gated gatedd onb vdd vss hb_nor2
+.ends hb_drive_contact
+
+* The soft dump holds while the loop is dumped or parked and until two
+* delays after its contact is seen on. The main dump closes one delay after
+* the contact is seen off and opens at once.
+.subckt hb_drive_dump dump contacton contactoff softb mainb vdd vss
+xcd1 contacton cond1 vdd vss hb_delay
+xcd2 cond1 cond2 vdd vss hb_delay
+xcd2i cond2 cond2n vdd vss hb_inv
+xsoft dump cond2n softb vdd vss hb_nor2
+xmainon mainb mainon vdd vss hb_inv
+xhold contactoff mainon holdn vdd vss hb_nor2
+xdumpn dump dumpn vdd vss hb_inv
+xready holdn dumpn ready vdd vss hb_nor2
+xdly ready readyd vdd vss hb_delay
+xmain dump readyd mainb vdd vss hb_nand2
+.ends hb_drive_dump
+
+* Return switches open after a lag of four inverters. The soft return closes
+* one delay after its request once a contact is seen on, and the main return
+* one delay after the soft dump of the loop is seen off. Both then hold until
+* the return is released.
+.subckt hb_drive_return raw contacton dumpoff softb mainb vdd vss
+* lag
+xlag1 raw lag1 vdd vss hb_inv
+xlag2 lag1 lag2 vdd vss hb_inv
+xlag3 lag2 lag3 vdd vss hb_inv
+xlag4 lag3 rawl vdd vss hb_inv
+xdly1 raw rawd1 vdd vss hb_delay
+xrawd1n rawd1 rawd1n vdd vss hb_inv
+xsofton softb softon vdd vss hb_inv
+xshold contacton softon sholdn vdd vss hb_nor2
+xsready sholdn rawd1n sready vdd vss hb_nor2
+xsoft rawl sready softb vdd vss hb_nand2
+xmainon mainb mainon vdd vss hb_inv
+xhold dumpoff mainon holdn vdd vss hb_nor2
+xsoftbi softb softbn vdd vss hb_inv
+xsoftn softbn softoffb vdd vss hb_inv
+xready holdn softoffb ready vdd vss hb_nor2
+xdly2 ready readyd vdd vss hb_delay
+xmain rawl readyd mainb vdd vss hb_nand2
+.ends hb_drive_return
 
 * H-BRIDGE
 .subckt hbridge SRC SNK E_STIM E_RET SA SAB SC SCB SRH SRHB SRL SRLB DA DAB DC DCB VDD VSS
@@ -74,6 +115,16 @@ xreqh SRH SRHB reqh reqhn VDD VSS hb_request
 xreql SRL SRLB reql reqln VDD VSS hb_request
 xreqda DA DAB reqda reqdan VDD VSS hb_request
 xreqdc DC DCB reqdc reqdcn VDD VSS hb_request
+xrela SA SAB rela VDD VSS hb_release
+xrelc SC SCB relc VDD VSS hb_release
+
+* parking
+* A loop whose contact switch is released stays in its dump, so the loop
+* node never floats at a rail where the switching edges could kick it past.
+xparka reqda rela parkan VDD VSS hb_nor2
+xparkai parkan dumpa VDD VSS hb_inv
+xparkc reqdc relc parkcn VDD VSS hb_nor2
+xparkci parkcn dumpc VDD VSS hb_inv
 
 * contact interlock
 * Each contact switch needs its own request, no request on the other one and
@@ -82,20 +133,32 @@ xila reqa reqcn offc rawan VDD VSS hb_nand3
 xinva rawan rawa VDD VSS hb_inv
 xilc reqc reqan offa rawcn VDD VSS hb_nand3
 xinvc rawcn rawc VDD VSS hb_inv
+xona offa ona VDD VSS hb_inv
+xonc offc onc VDD VSS hb_inv
+xcon offa offc conn VDD VSS hb_nand2
+xconi conn conin VDD VSS hb_inv
 
 * return interlock
+* A return that is being swapped stays closed until the new contact switch
+* is seen on, so the return is never left floating on its rail.
 xilh reqh reqln offl rawhn VDD VSS hb_nand3
-xinvh rawhn rawh VDD VSS hb_inv
+xinvh rawhn rawhr VDD VSS hb_inv
 xill reql reqhn offh rawln VDD VSS hb_nand3
-xinvl rawln rawl VDD VSS hb_inv
+xinvl rawln rawlr VDD VSS hb_inv
+xholdh onh conin holdhn VDD VSS hb_nand2
+xrawhr rawhr rawhrn VDD VSS hb_inv
+xrawh rawhrn holdhn rawh VDD VSS hb_nand2
+xholdl onl conin holdln VDD VSS hb_nand2
+xrawlr rawlr rawlrn VDD VSS hb_inv
+xrawl rawlrn holdln rawl VDD VSS hb_nand2
 
 * timing
-xtima rawa onan VDD VSS hb_drive_slowoff
-xtimc rawc oncn VDD VSS hb_drive_slowoff
-xtimda reqda ondan VDD VSS hb_drive_slowoff
-xtimdc reqdc ondcn VDD VSS hb_drive_slowoff
-xtimh rawh onhn VDD VSS hb_drive_slowon
-xtiml rawl onln VDD VSS hb_drive_slowon
+xtima rawa offdas onan VDD VSS hb_drive_contact
+xtimc rawc offdcs oncn VDD VSS hb_drive_contact
+xtimda dumpa ona offas ondasn ondan VDD VSS hb_drive_dump
+xtimdc dumpc onc offcs ondcsn ondcn VDD VSS hb_drive_dump
+xtimh rawh conn offdcso onhsn onhn VDD VSS hb_drive_return
+xtiml rawl conn offdaso onlsn onln VDD VSS hb_drive_return
 
 * SA gate drive and off sense
 xga onan gan VDD VSS hb_inv wn=4 wp=8
@@ -117,20 +180,65 @@ xgcp2p gcp gcpm VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=
 xsc1 gcp gcpn VDD VSS hb_inv
 xsc2 gcn gcpn offc VDD VSS hb_nor2
 
+* strict contact off sense
+* Skewed inverters see a contact gate only near its far rail. The PMOS gate
+* of SC is sensed by a replica against an L 8 pull-down, which trips about
+* 1 V below VDD, so the main dump cannot pull SNK to VDD through a PMOS that
+* is still turning off.
+xsans gan sanoff VDD VSS hb_inv wn=4 wp=0.42
+xsansi sanoff sanoffn VDD VSS hb_inv
+xsaps gap sapoffn VDD VSS hb_inv wn=0.42 wp=8
+xsas sanoffn sapoffn offas VDD VSS hb_nor2
+xscns gcn scnoff VDD VSS hb_inv wn=4 wp=0.42
+xscnsi scnoff scnoffn VDD VSS hb_inv
+xscpsp scpoffn gcp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xscpsn scpoffn gcp VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xscs scnoffn scpoffn offcs VDD VSS hb_nor2
+
 * SRH gate drive, low is on
+* The return switches open over 1 to 2 ns through narrow pull-ups and
+* pull-downs, so their gate charge leaves through the contact that is by then
+* closed instead of kicking E_RET past its rail.
 xgh1 onhn ghm VDD VSS hb_inv wn=1 wp=2
-xgh2 ghm gh VDD VSS hb_inv wn=8 wp=16
-xsh1 gh ghi VDD VSS hb_inv
-xsh2 ghi offh VDD VSS hb_inv
+xgh2n gh ghm VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xgh2p gh ghm VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xghs1 onhsn ghsm VDD VSS hb_inv
+xghs2n ghs ghsm VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xghs2p ghs ghsm VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsh1 gh ghs offhn VDD VSS hb_nand2
+xsh2 offhn offh VDD VSS hb_inv
+xonh offh onh VDD VSS hb_inv
 
 * SRL gate drive, high is on
-xgl onln gl VDD VSS hb_inv wn=4 wp=8
-xsl gl offl VDD VSS hb_inv
+xglp gl onln VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xgln gl onln VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xglsp gls onlsn VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xglsn gls onlsn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsl gl gls offl VDD VSS hb_nor2
+xonl offl onl VDD VSS hb_inv
 
 * dump gate drive
-xgda ondan gda VDD VSS hb_inv wn=4 wp=8
+* The main dumps open over 5 to 7 ns and close over 7 to 12 ns through L 2
+* devices (ID/W 0.07 and 0.23 mA/um, gm/ID tables), so the loop node moves
+* slowly and does not kick a floating contact past the rail.
+xgdap gda ondan VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgdan gda ondan VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xgdc1 ondcn gdcm VDD VSS hb_inv wn=1 wp=2
-xgdc2 gdcm gdc VDD VSS hb_inv wn=8 wp=16
+xgdcn gdc gdcm VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xgdcp gdc gdcm VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xgdas ondasn gdas VDD VSS hb_inv wn=2 wp=4
+xgdcs1 ondcsn gdcsm VDD VSS hb_inv
+xgdcs2 gdcsm gdcs VDD VSS hb_inv wn=2 wp=4
+
+* dump off sense
+* Main dumps are seen off near the far rail, where they have stopped
+* conducting, and the soft dumps at mid-rail.
+xsda gda offdas VDD VSS hb_inv wn=4 wp=0.42
+xsdc gdc offdcn VDD VSS hb_inv wn=0.42 wp=8
+xsdci offdcn offdcs VDD VSS hb_inv
+xsdas gdas offdaso VDD VSS hb_inv
+xsdcs gdcs offdcson VDD VSS hb_inv
+xsdcsi offdcson offdcso VDD VSS hb_inv
 
 * SWITCHES
 * Triode ron is about 1.8 kohm um for the NMOS and 5.4 kohm um for the PMOS
@@ -150,6 +258,26 @@ xscp E_STIM gcp SNK VDD sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 nf=20 ad=58 as=
 * SRH and SRL, E_RET to the rails
 xsrh E_RET gh VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=150 l=0.5 nf=15 ad=43.5 as=43.5 pd=308.7 ps=308.7
 xsrl E_RET gl VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=60 l=0.5 nf=6 ad=17.4 as=17.4 pd=123.48 ps=123.48
+
+* SOFT RETURNS AND DUMPS
+* Each is a 20 um PMOS or 10 um NMOS in series with 29 squares of generic
+* poly, 1.6 kohm in all. At a closing edge the electrode holds up to 1.65 V
+* against the new return, so at 1.6 mA the contact ends within 20 mV of that
+* rail. The loop reaches the contact through its soft dump and the soft
+* return first, and the contact approaches that level from inside the rails.
+* At a phase end the soft dump takes the loop current without driving the
+* electrode backwards, which needs more than the electrode voltage over the
+* loop current, about 1.0 kohm. At 1.6 kohm the loop node stays above 1.7 V
+* at ss_cold while the soft dump carries the whole loop current.
+xsrhs rhs ghs VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+xrhs E_RET rhs sky130_fd_pr__res_generic_po w=2 l=58
+xsrls rls gls VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrls E_RET rls sky130_fd_pr__res_generic_po w=2 l=58
+
+xdas rdas gdas VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrdas SRC rdas sky130_fd_pr__res_generic_po w=2 l=58
+xdcs rdcs gdcs VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+xrdcs SNK rdcs sky130_fd_pr__res_generic_po w=2 l=58
 
 * DA and DC dumps
 xda SRC gda VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=60 l=0.5 nf=6 ad=17.4 as=17.4 pd=123.48 ps=123.48
