@@ -223,6 +223,27 @@ module stim_ctrl_tb;
     return -1;
   endfunction
 
+  // An edge seen before the release of the last pulse stops its refresh (returns 1), and
+  // one seen after it finds the refresh under way. An edge at the start of an age refresh
+  // has no defined result either.
+  task automatic meet_refresh(input realtime now, input realtime sync_low, input realtime sync_high,
+                              input string what, output bit stopped);
+    stopped = 1'b0;
+    if (m_refresh_due) begin
+      if (now + sync_high < m_due_low - CLOCK - GUARD) begin
+        m_refresh_due = 1'b0;
+        stopped = 1'b1;
+      end else if (now + sync_low > m_due_high - CLOCK + GUARD) begin
+        settle_model(m_due_high + 2 * GUARD);
+      end else begin
+        model_fault({what, " at the release of a pulse"});
+      end
+    end
+    if (m_valid && m_basis_known && !m_in_pulse && !m_refresh_due
+        && overlaps(now + sync_low, now + sync_high, m_basis_low + REFRESH_AGE, m_basis_high + REFRESH_AGE + 2 * CLOCK))
+      model_fault({what, " at the start of an age refresh"});
+  endtask
+
   task automatic model_sample_request(input realtime now);
     bit after_close;
     settle_model(now);
@@ -237,22 +258,8 @@ module stim_ctrl_tb;
       m_request_code = code;
     end else begin
       // A SAMPLE either stops the refresh due after a pulse or waits for its end.
-      after_close = 1'b0;
-      if (m_refresh_due) begin
-        if (now + SAMPLE_SYNC_MAX < m_due_low - CLOCK - GUARD) begin
-          m_refresh_due = 1'b0;
-          m_in_pulse = 1'b0;
-          after_close = 1'b1;
-        end else if (now + SAMPLE_SYNC_MIN > m_due_high - CLOCK + GUARD) begin
-          settle_model(m_due_high + 2 * GUARD);
-        end else begin
-          model_fault("SAMPLE at the release of a pulse");
-        end
-      end
-      if (m_valid && m_basis_known && !m_in_pulse && !m_refresh_due
-          && overlaps(now + SAMPLE_SYNC_MIN, now + SAMPLE_SYNC_MAX,
-                      m_basis_low + REFRESH_AGE, m_basis_high + REFRESH_AGE + 2 * CLOCK))
-        model_fault("SAMPLE at the start of an age refresh");
+      meet_refresh(now, SAMPLE_SYNC_MIN, SAMPLE_SYNC_MAX, "SAMPLE", after_close);
+      if (after_close) m_in_pulse = 1'b0;
       if (after_close)
         schedule_sequence(later(now + SAMPLE_SYNC_MIN, m_close_low + 2 * CLOCK),
                           later(now + SAMPLE_SYNC_MAX, m_close_high + 4 * CLOCK), code, 1'b0);
@@ -269,6 +276,7 @@ module stim_ctrl_tb;
     bit served = 1'b0;
     bit closing = 1'b0;
     bit cuts = 1'b0;
+    bit stopped;
     bit ready_seen = ready;
     int verdict = 1;
     realtime low, high;
@@ -288,20 +296,7 @@ module stim_ctrl_tb;
     end else begin
       m_drop = 1'b0;
 
-      // An opening phase accepted before the release of the last pulse takes
-      // its place, and one after it finds the refresh under way.
-      if (m_refresh_due) begin
-        if (now + SYNC_MAX < m_due_low - CLOCK - GUARD) begin
-          m_refresh_due = 1'b0;
-        end else if (now + SYNC_MIN > m_due_high - CLOCK + GUARD) begin
-          settle_model(m_due_high + 2 * GUARD);
-        end else begin
-          model_fault("opening ENABLE at the release of a pulse");
-        end
-      end
-      if (m_valid && m_basis_known && !m_in_pulse && !m_refresh_due
-          && overlaps(now + SYNC_MIN, now + SYNC_MAX, m_basis_low + REFRESH_AGE, m_basis_high + REFRESH_AGE + 2 * CLOCK))
-        model_fault("opening ENABLE at the start of an age refresh");
+      meet_refresh(now, SYNC_MIN, SYNC_MAX, "opening ENABLE", stopped);
 
       verdict = opening_verdict(now);
       if (verdict < 0) model_fault("opening ENABLE at the end of a sequence or at the age limit");
@@ -891,6 +886,19 @@ module stim_ctrl_tb;
     pulse(first, 60.0 * US, 2.0 * US);
   endtask
 
+  // SAMPLE after lead, and CODE moved from old_code to new_code at lag behind the SAMPLE rise
+  task automatic code_change_case(input string name, input logic [4:0] old_code, input logic [4:0] new_code,
+                                  input realtime lead, input realtime lag);
+    begin_case(name);
+    code = old_code;
+    #(lead) sample = 1'b1;
+    last_request = $realtime;
+    #(lag) code = new_code;
+    #(1.0 * US - lag) sample = 1'b0;
+    #(55.0 * US);
+    expect_case();
+  endtask
+
   task automatic sample_case(input string name, input logic [4:0] value);
     begin_case(name);
     request_sample(value);
@@ -1179,30 +1187,9 @@ module stim_ctrl_tb;
     expect_case();
 
     // CODE taken two clocks after SAMPLE is seen, at three clock phases
-    begin_case("CODE changed with SAMPLE");
-    code = 5'd15;
-    #(5.013 * US) code = 5'd16;
-    sample = 1'b1;
-    last_request = $realtime;
-    #(1.0 * US) sample = 1'b0;
-    #(55.0 * US);
-    expect_case();
-    begin_case("CODE changed 47 ns after SAMPLE");
-    code = 5'd15;
-    #(5.0 * US) sample = 1'b1;
-    last_request = $realtime;
-    #47 code = 5'd16;
-    #(1.0 * US) sample = 1'b0;
-    #(55.0 * US);
-    expect_case();
-    begin_case("CODE changed 88 ns after SAMPLE");
-    code = 5'd16;
-    #(5.053 * US) sample = 1'b1;
-    last_request = $realtime;
-    #88 code = 5'd15;
-    #(1.0 * US) sample = 1'b0;
-    #(55.0 * US);
-    expect_case();
+    code_change_case("CODE changed with SAMPLE", 5'd15, 5'd16, 5.013 * US, 0.0);
+    code_change_case("CODE changed 47 ns after SAMPLE", 5'd15, 5'd16, 5.0 * US, 47.0);
+    code_change_case("CODE changed 88 ns after SAMPLE", 5'd16, 5'd15, 5.053 * US, 88.0);
 
     // reset inside a phase, then refusal until a new sample
     sample_case("sample before the reset", 5'd27);

@@ -300,3 +300,24 @@ With the sequencer's gates in the power-up bench, the XSPICE events forced fine 
 A run of the old bench at a 1 ns step gave the same 1.9 mA, so the old figure came from a 200 ns step that stepped over the edge.
 The peak lasts about 2 ns at the guard's release (107.8 us) and carries about 4 pC, drawn by the eleven shifters (0.1 mA each) and the guard's output inverters as they switch.
 The row guards against a crowbar through the bridge, which would last, so its figure is now the largest VDD current averaged over 100 ns, 0.13 mA at tt, and the instantaneous peak is printed beside it (powerup, tt).
+
+Contact beyond VDD at the closing cathodic edge
+-----------------------------------------------
+
+At the start of the closing cathodic phase of an anodic-first pulse, the contact reached 5.66 V at ff_hot (long_phase, anodic first, with VDD at 5.5 V), which puts 5.66 V between gate and source of the on PMOS of SC.
+Before that edge E_STIM floats 1.65 V above E_RET on the electrode capacitor, and at 1.6 mA the contact then settles only 17 mV inside VDD.
+The old bridge closed SC while DC still held SNK at VDD, so E_STIM was lifted to VDD and sat there while SRH drove the electrode current back through SC, and the fast turn-off of DC then kicked the contact by a further 0.1 V.
+Three smaller excursions added to it: DC closing at a phase end while SC was still on, the outgoing return opening about 0.2 ns before the contact conducted, and the idle loop nodes floating, so that SNK went to -0.09 V at the switching edges.
+
+The bridge now moves each loop onto the contact through a soft dump and a soft return, each a small switch in series with 1.6 kohm of generic poly.
+The main dump opens over 5 to 7 ns, the contact closes once the main dump is seen off, the old return stays closed until the contact is seen on, and the main return closes once the soft dump has let go.
+At a phase end the soft dump takes the loop current at once and the main dump closes after the contact is seen off, and an idle loop stays parked in its dump.
+The contact now approaches the rail from inside, and in three attempts at ff_hot the largest switch gate-source voltage (long_phase, both orders) went from 5.597 and 5.661 V to:
+
+* soft returns and a slow release of the main dump: 5.600 and 5.590 V,
+* with soft dumps at the phase end and a slow release of the return: 5.594 and 5.533 V,
+* with the contact closing on the main dump seen off, the old return held until the contact is on, and the loops parked: 5.5035 and 5.5022 V.
+
+What remains is 1 to 3.5 mV of gate-edge coupling onto E_RET and the parked loop nodes while they sit on a rail with no current through them, so switch_gate_source and long_phase_gate_source stand in signoff/pending.
+The switch gates themselves overshoot their rails by up to about 0.15 V at their own edges (the PMOS of SA, seen in a diagnostic copy with probes), which no row judges yet.
+The bridge costs about 40% more CPU in the pulse bench and twice as much in the long-phase bench, and the switch resistances, steering charge, phase width and end-of-phase rows still hold at ff_hot.

@@ -13,14 +13,17 @@ The converter and the shared R-2R DAC with held inputs follow the high-complianc
            │            ▲ PHI1/PHI2       └──────────────▲───────────────────────┘        │
  CODE SAMPLE PHASE      │                                │ loop enables          hbridge ├─► E_STIM
  ENABLE CLK RST_N ─► stim_ctrl ─► level_shift x11 ───────┴──────────────────────►        ├─► E_RET
- 1.8 V               (RTL)        ▲ reset      IBIAS ─► bias ─► amplifier tails           │ dumps
-                     supply_guard ┘ (VDDL good)
+ 1.8 V   READY ◄──   (RTL)        ▲ reset      IBIAS ─► bias ─► amplifier tails           │ dumps
+                       ▲ SUPPLY_OK│
+                       └─ supply_guard (VDDL good)
 ```
 
 A 5-bit R-2R ladder in res_high_po gives 10 mV steps from the 320 mV reference.
 The sink hold keeps this voltage on a MIM capacitor referred to VSS, and the flying-capacitor hold carries it up to VDD in 16 counted cycles.
 Each loop first regulates into a dump switch for 5 us and is then steered onto E_STIM on one clock edge, so no loop ever runs without a current path.
 The sequencer `stim_ctrl` turns the 1.8 V pins into the sample and phase sequences.
+After every pulse, and whenever the last sample or refresh is 0.8 ms old, it refreshes both holds from the latched code with 4 flying-capacitor cycles, so a train of pulses on one sample keeps its amplitude although each loop cycle moves its held voltage by a few mV.
+READY tells the host when an opening phase would start at once, and the supply guard holds the sequencer in reset until VDDL is good.
 In the whole-circuit benches it runs as its synthesised gates in the XSPICE event simulator, for the reason given in the design failures note on the sequencer in analog runs.
 
 ## Results
@@ -97,6 +100,7 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 | sense_bar_short | the bottom bar of RSP drawn from segment n2, which joins the middle nodes of RSN and RSP | LVS of the drawn core |
 | flying_caps_swapped | CF and CH of the flying hold drawn with each other's sizes, so each cycle closes a fifth of the gap and the source side starts about 3% low (the model's source hold error moves with it) | row function_typical (pulse bench) |
 | phase_end_ignores_wait | the end of a phase on the contact no longer adds the clocks that the phase waited for the other loop | row logic_bench (sequencer testbench) |
+| refresh_after_pulse_left_out | the holds are refreshed on their age only, not when a pulse is over | row logic_bench (sequencer testbench) |
 
 ## Pins and timing
 
