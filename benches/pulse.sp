@@ -155,7 +155,7 @@ let points = length(phi1_high)
 let phi1_rising = (phi1_high[1,points-1] - phi1_high[0,points-2]) gt 0.5
 let rise_time = time[1,points-1]
 let in_sample = rise_time lt 60u
-let in_refresh = (rise_time gt 266u) * (rise_time lt 300u)
+let in_refresh = (rise_time gt 261u) * (rise_time lt 300u)
 let phi1_pulses = mean(phi1_rising*in_sample)*(points-1)
 let refresh_phi1_pulses = mean(phi1_rising*in_refresh)*(points-1)
 

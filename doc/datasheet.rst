@@ -95,55 +95,61 @@ The sequencer applies these rules to keep each pulse balanced and its contacts w
 Electrical characteristics
 --------------------------
 
-All figures come from one whole ``signoff run signoff/felstim.toml`` of 2026-12-23 at commit 9d60ebf, over tt (5 V, 27 C), ss_cold (4.5 V, -20 C, high R and C) and ff_hot (5.5 V, 85 C, low R and C).
+All figures come from one whole ``signoff run signoff/felstim.toml`` of 2026-12-23, run by .ci/run on a fresh clone of commit 4982a0c, over tt (5 V, 27 C), ss_cold (4.5 V, -20 C, high R and C) and ff_hot (5.5 V, 85 C, low R and C).
 In every run the driver core is its extracted layout (capacitance only), and the other blocks are transistors on their schematics with estimated wire loads.
 Min and max are over the three corners unless the Run column names one corner, and the typical value is the worst at tt.
-The mismatch row comes from a single-bench run of the same day (``signoff sim signoff/felstim.toml mismatch --corner tt``), made after the bench's truncation tolerance changed.
 Model figures come from the Python model fitted at that corner, and noise figures are an estimate from .noise.
 
 .. csv-table::
    :header: "Parameter", "Min", "Typ", "Max", "Unit", "Run"
 
    "Full-scale current, code 31, contact at mid-swing", "1.348", "1.494", "1.623", "mA", "model bench, whole chain on transistors"
-   "Full-scale error of each phase against 1.5 mA", "0.32", "", "1.46", "%", "pulse, tt, both pulses"
-   "Charge imbalance of a biphasic pulse", "0.075", "0.87", "1.51", "%", "pulse"
+   "Full-scale error of each phase against 1.5 mA", "0.31", "", "0.41", "%", "pulse, tt, both pulses"
+   "Charge imbalance of a biphasic pulse", "0.012", "0.089", "0.12", "%", "pulse"
    "Current at the end of a 90 us phase, 4.5 V", "", "", "0.008", "%", "pulse, worst ff_hot"
-   "Compliance, 0.7 V to VDD-0.7 V, sink", "0.0002", "0.0002", "0.0003", "%", "compliance"
-   "Compliance, 0.7 V to VDD-0.7 V, source", "0.0006", "0.0009", "0.0026", "%", "compliance"
+   "Compliance, 0.7 V to VDD-0.7 V, sink", "0.0002", "0.0002", "0.0005", "%", "compliance"
+   "Compliance, 0.7 V to VDD-0.7 V, source", "0.0006", "0.0009", "0.0024", "%", "compliance"
    "Headroom at the knee, sink", "0.350", "0.358", "0.369", "V", "model, triode fit of the converter sweep"
    "Headroom at the knee, source", "0.386", "0.398", "0.411", "V", "model, triode fit of the converter sweep"
-   "Output impedance, sink", "1276", "2972", "", "Mohm", "zout"
-   "Output impedance, source", "181", "530", "", "Mohm", "zout"
+   "Output impedance, sink", "477", "2766", "", "Mohm", "zout"
+   "Output impedance, source", "241", "536", "", "Mohm", "zout"
    "Loop phase margin, sink", "58.5", "61.0", "81.5", "deg", "loop, codes 1, 8, 31, three contact voltages"
    "Loop phase margin, source", "63.2", "64.3", "82.4", "deg", "loop, codes 1, 8, 31, three contact voltages"
-   "Settling to 1%, sink", "0.52", "1.39", "1.62", "us", "settle"
-   "Settling to 1%, source", "0.49", "2.58", "3.15", "us", "settle"
+   "Settling to 1%, sink", "0.52", "1.42", "1.69", "us", "settle"
+   "Settling to 1%, source", "0.50", "2.95", "3.70", "us", "settle"
    "INL, sink and source, endpoint fit", "", "", "0.13, 0.14", "LSB", "linearity, tt, 10 mismatch samples"
    "DNL, sink and source", "", "", "0.11, 0.11", "LSB", "linearity, tt, 10 mismatch samples"
    "INL of the ladder without mismatch", "", "0.033", "0.036", "LSB", "model"
-   "Anodic-to-cathodic mismatch, 3 sigma", "-1.46", "", "+1.28", "%", "mismatch, tt, 30 samples, single-bench run"
+   "Anodic-to-cathodic mismatch, 3 sigma", "-1.47", "", "+1.28", "%", "mismatch, tt, 30 samples"
    "Gain error against 310 mV / 206.7 ohm", "-9.9", "-0.15", "+8.6", "%", "model, set by the sense resistor corner"
-   "Quiescent VDD current, one loop at full scale", "104", "", "110", "uA", "iq, tt, each loop"
-   "Phase width on the contact against ENABLE", "-13.6", "", "-3.5", "ns", "pulse"
-   "Contact below VSS, both phase orders", "", "", "0.111", "V", "pulse"
-   "Contact above VDD, both phase orders", "", "", "0.136", "V", "pulse"
-   "Contact charge at a steering edge", "-15.0", "", "20.0", "pC", "pulse"
-   "Bridge switch on-resistance, SA, SC, SRH, SRL", "", "", "35.9", "ohm", "bridge, worst SRH at ff_hot"
+   "Quiescent VDD current, one loop at full scale", "106", "", "112", "uA", "iq, tt, each loop"
+   "Phase width on the contact against ENABLE", "-17.8", "", "+2.3", "ns", "pulse"
+   "Contact below VSS, both phase orders", "", "", "0.0001", "V", "pulse and long_phase"
+   "Contact above VDD, both phase orders", "", "", "0.0038", "V", "pulse and long_phase"
+   "Largest gate-source voltage of a bridge switch", "", "5.004", "5.504", "V", "pulse and long_phase, worst ff_hot, against 5.5 V"
+   "Contact charge at a steering edge", "-9.1", "", "7.7", "pC", "pulse"
+   "Bridge switch on-resistance, SA, SC, SRH, SRL", "", "", "35.1", "ohm", "bridge, worst SRH at ff_hot"
    "Supply guard release, VDDL", "1.19", "1.20", "1.20", "V", "bridge"
-   "Contact current at power-up, VDDL 100 us late", "", "", "0.096", "uA", "powerup"
-   "Held-voltage droop over 1 ms at 85 C, sink", "", "", "1.20", "mV", "droop (stretch row)"
+   "Contact current at power-up, VDDL 100 us late", "", "", "0.24", "uA", "powerup, with RST_N low and with RST_N high"
+   "VDD current at power-up, averaged over 100 ns", "", "0.13", "0.25", "mA", "powerup, with RST_N low and with RST_N high"
+   "Held-voltage droop over 1 ms at 85 C, sink", "", "", "1.19", "mV", "droop (stretch row)"
+   "Train of three pulses, end of each phase against 1.5 mA", "0.32", "", "0.42", "%", "train, tt"
+   "Train, later phases against the first of their polarity", "-0.012", "", "+0.002", "%", "train"
+   "Train, charge imbalance of each pulse", "0.087", "", "0.12", "%", "train"
+   "Train, VDD current less the contact current", "", "162", "", "uA", "train, tt"
    "Output current noise, 10 Hz to 10 MHz, sink", "479", "609", "755", "nA rms", "model, estimate from .noise"
    "Output current noise, 10 Hz to 10 MHz, source", "451", "553", "668", "nA rms", "model, estimate from .noise"
    "Output current noise density at 1 kHz, sink", "292", "345", "403", "pA/rtHz", "model, estimate from .noise"
    "Output current noise density at 1 kHz, source", "226", "284", "352", "pA/rtHz", "model, estimate from .noise"
    "Sampled hold noise, sink", "81", "98", "116", "nA rms", "model, kT/C by hand"
    "Sampled hold noise, source", "105", "127", "151", "nA rms", "model, kT/C by hand"
-   "Model against transistors, full scale", "0.13", "", "0.41", "%", "model bench"
+   "Model against transistors, full scale", "0.13", "", "0.39", "%", "model bench"
 
-Two project rows are not met.
-After a whole enable and disable of a loop, the held voltage that a later pulse on the same sample finds has moved by -1.86 mV on the sink side (ss_cold) and -4.13 mV on the source side (ff_hot), against 1.55 mV.
-The second pulse of the pulse bench reuses its sample and still meets the 2% full-scale row at 1.46%.
-The design failures note on the held voltage after the loop is disabled gives the three attempts.
+Four project rows are not met.
+After a whole enable and disable of a loop, the held voltage has moved by -1.84 mV on the sink side (ss_cold) and -7.2 mV on the source side (ff_hot), against 1.55 mV.
+The refresh after every pulse restores both holds before the next pulse, so the train and the second pulse of the pulse bench meet their rows.
+The largest gate-source voltage of a bridge switch is 5.503 V at ff_hot in the pulse bench and 5.504 V in the long-phase bench, against 5.5 V, from a few mV of gate-edge coupling onto nodes that sit on a rail.
+The design failures notes on the held voltage after the loop is disabled and on the contact beyond VDD give the attempts.
 
 Curves
 ------
@@ -192,8 +198,8 @@ Sequencer
 ---------
 
 stim_ctrl is taken through the stock OpenROAD flow on sky130hd by flow/run.sh, at a 100 ns clock with the slow and fast libraries and a 5% derate (bench flow).
-In the run above it routed with no violation, with a worst setup slack of 9.39 ns (slow) and a worst hold slack of 0.19 ns (fast), in 641 cells on a die of 114 by 114 um.
-Its self-checking testbench passes 1135 checks on the RTL and on the synthesised gates that the whole-circuit benches run, with no unknown output after reset.
+In the run above it routed with no violation, with a worst setup slack of 9.39 ns (slow) and a worst hold slack of 0.15 ns (fast), in 793 cells on a die of 131 by 131 um.
+Its self-checking testbench passes 1482 checks on the RTL and 1469 on the synthesised gates that the whole-circuit benches run (the RTL run adds the cases that force its counters beyond their limits), with no unknown output after reset.
 
 Drawn core
 ----------

@@ -7,7 +7,7 @@ The second gave six cases on the operation of the sequencer and the loops.
 A review of the first landing of the whole circuit gave five more, on the benches themselves.
 A review of the built design gave findings 10 to 14, and a review of the plan's extension to pulse trains and eight contacts gave findings 15 to 19.
 Each row names the test or run that covers it today, or says plainly that nothing covers it yet.
-The figures come from the whole `signoff run signoff/felstim.toml` of 2026-12-23 recorded in the README, with the drawn driver core extracted and every other block on its schematic, and rows are those of signoff/felstim.toml.
+The figures come from the whole `signoff run signoff/felstim.toml` of 2026-12-23 recorded in the README (commit 4982a0c), with the drawn driver core extracted and every other block on its schematic, and rows are those of signoff/felstim.toml.
 The sequencer testbench runs the RTL in Icarus (row logic_bench) and again on the synthesised gates that the whole-circuit benches use (row logic_gates).
 
 First review
@@ -26,12 +26,12 @@ First review
      - Anodic start after a full-scale cathodic phase: the source loop winds up against a return still at VDD, E_RET floats and is driven 0.6 V above VDD, and the wound-up loop then delivers up to 4 mA.
      - high
      - Each loop regulates into its dump switch for 5 us, and the current is steered onto E_STIM and the return set on one clock edge, with gate-delay non-overlap in the 5 V domain.
-     - pulse bench, both phase orders, rows contact_low and contact_high (0.3 V beyond a rail) at every corner. At tt the worst is 0.13 V above VDD, at the start of the closing cathodic phase of the anodic-first pulse, after the turn-off of the SC PMOS was slowed (see the design failures). The peak contact current is printed and not yet held to a limit.
+     - pulse bench, both phase orders, rows contact_low and contact_high (0.3 V beyond a rail) at every corner. The closing cathodic edge of the anodic-first pulse reached 0.14 V above VDD until it was mended (design failures, contact beyond VDD at the closing cathodic edge), and the worst is now 3.6 mV (tt). The largest switch gate-source voltage has rows of its own (findings 10 and 11 below). The peak contact current is printed and not yet held to a limit.
    * - 2
      - Power-up with VDDL absent: the shifters start in random states, so both returns or both flying-capacitor phases can close.
      - high
      - supply_guard holds every shifter in its safe state while VDDL is below about 1.2 V, and the 5 V domain repeats the interlocks.
-     - powerup bench, VDDL 100 us after VDD, rows powerup_contact (1 uA) and powerup_supply (1 mA, the VDD current averaged over 100 ns). RESULT_POWERUP_FIRST
+     - powerup bench, VDDL 100 us after VDD, rows powerup_contact (1 uA) and powerup_supply (1 mA, the VDD current averaged over 100 ns). The contact peak is at most 0.24 uA (ss_cold) and the VDD current over 100 ns at most 0.25 mA (ff_hot). The earlier 0.019 mA was an instantaneous peak taken at a 200 ns step, and the 2 ns edge at the guard's release draws 1.9 mA (design failures).
    * - 3
      - Flying hold from reset at code 31 with CF equal to CH and eight short cycles leaves several percent of error.
      - high
@@ -41,7 +41,7 @@ First review
      - Enabling a loop moves the held voltage by 8 to 11 mV through the charge of the large input devices.
      - high
      - A disabled amplifier keeps its tail, switches its inverting input from FB to INP and clamps its output.
-     - settle bench at codes 1, 8 and 31, rows held_step_sink and held_step_source (1.55 mV, the hold share of the full-scale budget). At tt the steps are 0.59 and 0.23 mV. The rows held_cycle_sink and held_cycle_source also judge the shift after a whole enable and disable, which misses its limit on the extracted core (signoff/pending).
+     - settle bench at codes 1, 8 and 31, rows held_step_sink and held_step_source (1.55 mV, the hold share of the full-scale budget). At tt the steps are 0.59 and 1.13 mV, with each core on held nodes of the real hold sizes. The rows held_cycle_sink and held_cycle_source also judge the shift after a whole enable and disable, which misses its limit on the extracted core (signoff/pending).
    * - 5
      - Sense resistors sharing VDD and VSS with the output current: one via in the path is 1.6% of full scale.
      - medium
@@ -56,7 +56,7 @@ First review
      - ENABLE edges asynchronous to a 2 MHz clock move each phase by up to 0.5 us.
      - medium
      - 10 MHz clock, widths and dead times as counts.
-     - pulse bench with ENABLE edges 37 ns and 61 ns off the clock grid, row function (2.5%), 0.87% at tt in the pulse that reuses its sample, 0.08% in the first.
+     - pulse bench with ENABLE edges 37 ns and 61 ns off the clock grid, row function (2.5%), at most 0.089% at tt and 0.12% at ff_hot, with the holds refreshed between the two pulses.
    * - 8
      - A whole-circuit linearity record of 32 codes and 10 samples needs far more than CI's 30 minutes.
      - medium
@@ -99,7 +99,7 @@ Second review
      - Phases longer than about 105 us leave more on the electrode capacitor than the 1 kohm drop, so the contact is driven beyond the rail when the return switches.
      - medium
      - The sequencer ends any phase after 100 us on the contact, the product of the 1 kohm and 100 nF of the electrode model.
-     - Sequencer testbench, case "150 us ENABLE": both phases cut to 100 us. The long_phase bench runs a full-scale pulse of two 100 us phases on the core and bridge, rows long_phase_low, long_phase_high and long_phase_end. At tt the contacts stay within 0.071 V of the rails.
+     - Sequencer testbench, case "150 us ENABLE": both phases cut to 100 us. The long_phase bench runs a full-scale pulse of two 100 us phases on the core and bridge, rows long_phase_low, long_phase_high and long_phase_end. It now runs both phase orders, and at tt the contacts stay within 3.8 mV of the rails.
    * - 5
      - An ENABLE during the 51 us sample sequence has no defined result.
      - medium
@@ -108,7 +108,7 @@ Second review
    * - 6
      - A pulse long after its sample runs on a held voltage that has drifted, differently on each side.
      - medium
-     - The sequencer refuses an opening phase more than 1 ms after the end of the last sample. The droop rows show 1.20 mV and 0.022 mV in that time at 85 C (ff_hot).
+     - The sequencer refuses an opening phase more than 1 ms after the end of the last sample. The droop rows show 1.19 mV and 0.022 mV in that time at 85 C (ff_hot).
      - Sequencer testbench, pulses 0.5 ms and 0.999 ms after the sample are served, and so is one 1.001 ms after it, because the holds are refreshed at 0.8 ms of age. A pulse held open past 1 ms leaves no room for that refresh, and the opening phase that then meets the refresh after it is refused. Row logic_bench. The droop bench covers the drift itself, and the hold refresh keeps a train of pulses on its sample (train rows).
 
 Review of the first landing
@@ -142,7 +142,7 @@ Review of the first landing
      - At each phase end the dump closes while the contact switch is still on, and the anodic start pulls the floating contact to SRC, a few pC each edge that grow with the electrode voltage.
      - low
      - None needed at full scale, since the largest edge charge is about 0.015% of the 135 nC phase. The steering edges are now resolved at 0.2 ns in the pulse bench, because the default step control stepped over the sub-ns skew between the contact and return switches.
-     - pulse bench, figure edge_charge_pc for each of the eight steering edges, row steering_charge (67.5 pC, a quarter of the plan's 0.2% steering share of the balance budget for each edge). At tt the largest is 19.7 pC, at the end of the first cathodic phase.
+     - pulse bench, figure edge_charge_pc for each of the eight steering edges, row steering_charge (67.5 pC, a quarter of the plan's 0.2% steering share of the balance budget for each edge). At tt the largest is 8.5 pC with the mended closing edge.
    * - 5
      - The droop figures (0.11 mV and 0.014 mV) were taken by signoff for figures that lack their unit prefix.
      - low
@@ -168,12 +168,12 @@ A review of the landed netlists, benches, RTL, layout script and model reran the
      - The long-phase bench runs only cathodic first. Anodic first, the contact reaches 0.136 V above VDD at tt and 0.144 V at ff_hot.
      - medium
      - The bench runs both orders and prints each.
-     - long_phase bench at every corner, rows long_phase_low, long_phase_high and long_phase_end on both orders. RESULT_LONG_PHASE
+     - long_phase bench at every corner, rows long_phase_low, long_phase_high and long_phase_end on both orders. In the whole run of commit 4982a0c both orders stay within 3.8 mV of the rails (tt), and the current at the end of a 100 us phase at 4.5 V is within 0.037% (ff_hot).
    * - 11
      - At VDD 5.5 V the overshoot puts 5.64 V between gate and source of the on PMOS of SC, beyond the 5.5 V taken for the 5 V oxide, and the 0.3 V contact rows would accept 5.8 V.
      - high
      - The pulse and long-phase benches print the largest gate-source voltage of the bridge switches, held to 5.5 V at every corner, and the closing edge is mended.
-     - RESULT_VGS
+     - pulse and long_phase benches, rows switch_gate_source and long_phase_gate_source at every corner. The closing edge now approaches the rail from inside (design failures, contact beyond VDD at the closing cathodic edge). The figure is 5.004 V at tt and 5.503 V at ff_hot against 5.5 V, so both rows stand in signoff/pending with their three attempts.
    * - 12
      - CODE and SAMPLE pass two flops each, and CODE is taken on the clock that first sees SAMPLE, so a CODE written with SAMPLE (15 to 16) can latch 31 or 0.
      - high
@@ -183,7 +183,7 @@ A review of the landed netlists, benches, RTL, layout script and model reran the
      - VDDL rising with RST_N high releases the shifters onto random flop states, and the 100 us cut is an equality test that a counter powered up beyond it passes by.
      - high
      - The supply guard drives a VDDL-domain release (SUPPLY_OK) that holds stim_ctrl in reset with RST_N, released on the clock. Every count limit of stim_ctrl is a comparison of at least.
-     - Sequencer testbench, power-up with RST_N high and the guard's release unknown and then low: every output at 0, no unknown output. powerup bench, second case with RST_N tied to VDDL and every flip-flop of the sequencer's gates starting at 1, rows powerup_contact and powerup_supply. RESULT_POWERUP
+     - Sequencer testbench, power-up with RST_N high and the guard's release unknown and then low: every output at 0, no unknown output. powerup bench, second case with RST_N tied to VDDL and every flip-flop of the sequencer's gates starting at 1, rows powerup_contact and powerup_supply. Over both cases the contact peak is at most 0.24 uA (ss_cold) and the VDD current over 100 ns at most 0.25 mA (ff_hot).
    * - 14
      - VSSS and VDDS are the current straps, so the DAC ground and the hold references share rail metal with the output current (1 ohm is 0.48% of full scale), and the printed 0.037 ohm counts one strap at the kit's lowest sheet resistance.
      - medium
@@ -223,7 +223,7 @@ A review of the plan's extension to pulse trains and eight contacts, with the bu
      - Nine contact cells that repeat the chains of hbridge in every locked bench put linearity and mismatch past 30 minutes on 8 cores, and the train past its own budget.
      - high
      - Shared chains, cells of at most 40 gate transistors, idle cells as bare switches in the block benches, and a CPU table for the whole of CI.
-     - The CPU table holds for the present circuit: RESULT_CPU. The cells come with the eight-contact work.
+     - The CPU table holds for the present circuit: the whole of .ci/run on a fresh clone of commit 4982a0c took 3,930 s of CPU (589 s of wall time on 8 cores), and each bench stays within its line of the table at tt (design failures, CPU against the table of the whole of CI). The cells come with the eight-contact work.
    * - 19
      - The mask-refusal row asked for ERROR on an early ENABLE and no closed switch while DIS was high from reset.
      - medium

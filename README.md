@@ -29,45 +29,54 @@ In the whole-circuit benches it runs as its synthesised gates in the XSPICE even
 ## Results
 
 The driver core is drawn, and every figure below from a bench that holds the core comes from runs in which its extracted netlist (capacitance only) replaces its schematic, while the other blocks are transistors on their schematics with estimated wire loads.
-The figures come from one whole `signoff run signoff/felstim.toml` on 2026-12-23 (commit 9d60ebf), over tt (5 V, 27 C), ss_cold (4.5 V, -20 C) and ff_hot (5.5 V, 85 C).
+The figures come from one whole `signoff run signoff/felstim.toml` on 2026-12-23 in .ci/run on a fresh clone of commit 4982a0c, over tt (5 V, 27 C), ss_cold (4.5 V, -20 C) and ff_hot (5.5 V, 85 C), except the refresh row, which was printed one PHI1 pulse short by a measure window of that commit and comes from the whole run of the final commit named in the closing record.
 The tt column gives the worst value at tt, and the worst column the worst over the three corners with its corner.
-The linearity and mismatch rows come from their mismatch samples at tt in single-bench runs of 2026-12-23 (`signoff sim signoff/felstim.toml linearity --corner tt`, and the same for mismatch), made after the solver settings of those two benches changed. Their INL and DNL figures are the same as in the whole run.
+The linearity and mismatch rows come from their mismatch samples at tt in the same run.
 Rows that are not met yet are listed in signoff/pending.
 The datasheet, doc/datasheet.rst, gives minimum, typical and maximum of these figures with the main curves.
 
 | Figure | Limit | tt | Worst of three corners | Bench |
 |---|---|---|---|---|
-| Full-scale error of each phase, both pulses | 2% | 1.46% | tt only | pulse |
-| Phase width at the contact against ENABLE | 100 ns | 10 ns | 14 ns, ss_cold | pulse |
+| Full-scale error of each phase, both pulses | 2% | 0.41% | tt only | pulse |
+| Phase width at the contact against ENABLE | 100 ns | 14.6 ns | 17.8 ns, ss_cold | pulse |
 | PHI1 pulses in a sample sequence | 16 | 16 | 16 at every corner | pulse |
-| Charge imbalance of a biphasic pulse | 2.5% | 0.87% | 1.51%, ff_hot | pulse |
+| PHI1 pulses in the refresh between the two pulses | 4 | 4 | 4 at every corner | pulse |
+| Charge imbalance of a biphasic pulse | 2.5% | 0.089% | 0.12%, ff_hot | pulse |
 | Current at the end of a 90 us phase, 4.5 V | 2% | 0.004% | 0.008%, ff_hot | pulse |
-| Contact voltage beyond the rails, both phase orders | 0.3 V | 0.13 V | 0.14 V, ff_hot | pulse |
-| Contact charge at a steering edge | 67.5 pC | 19.7 pC | 20.0 pC, ss_cold | pulse |
-| Contact voltage beyond the rails, 100 us phases | 0.3 V | 0.071 V | 0.072 V, ss_cold | long_phase |
-| Compliance, sink and source | 2% | 0.0002%, 0.0009% | 0.0003%, 0.003%, ff_hot | compliance |
-| Output impedance, sink and source | 5 Mohm | 2972, 530 Mohm | 1276 Mohm ss_cold, 181 Mohm ff_hot | zout |
+| Contact voltage beyond the rails, both phase orders | 0.3 V | 3.6 mV | 3.6 mV, tt | pulse |
+| Largest gate-source voltage of a bridge switch | 5.5 V | 5.004 V | 5.503 V, ff_hot (not met) | pulse |
+| Contact charge at a steering edge | 67.5 pC | 8.5 pC | 9.1 pC, ff_hot | pulse |
+| Contact voltage beyond the rails, 100 us phases, both orders | 0.3 V | 3.8 mV | 3.8 mV, tt | long_phase |
+| Largest gate-source voltage of a bridge switch, 100 us phases | 5.5 V | 5.004 V | 5.504 V, ff_hot (not met) | long_phase |
+| Train of three pulses, each phase at its end against 1.5 mA | 2% | 0.42% | tt only | train |
+| Train, each later phase against the first of its polarity | 0.2% | 0.003% | 0.012%, ss_cold | train |
+| Train, charge imbalance of each pulse | 2.5% | 0.089% | 0.12%, ss_cold | train |
+| Train, VDD current less the contact current | 300 uA | 162 uA | tt only | train |
+| Compliance, sink and source | 2% | 0.0002%, 0.0009% | 0.0005%, 0.0024%, ff_hot | compliance |
+| Output impedance, sink and source | 5 Mohm | 2766, 536 Mohm | 477, 241 Mohm, ff_hot | zout |
 | Phase margin, sink and source | 50 deg | 61, 64 deg | 58, 63 deg, ff_hot | loop |
-| Settling to 1%, sink and source, codes 1, 8 and 31 | 5 us | 1.4, 2.6 us | 1.6, 3.1 us, ff_hot | settle |
-| Held-voltage step at loop enable | 1.55 mV | 0.59 mV | 0.82 mV, ff_hot | settle |
-| Held voltage after a whole enable and disable, sink | 1.55 mV | 1.02 mV | 1.86 mV, ss_cold (not met) | settle |
-| Held voltage after a whole enable and disable, source | 1.55 mV | 3.0 mV | 4.1 mV, ff_hot (not met) | settle |
+| Settling to 1%, sink and source, codes 1, 8 and 31 | 5 us | 1.4, 2.9 us | 1.7, 3.7 us, ff_hot | settle |
+| Held-voltage step at loop enable, sink and source | 1.55 mV | 0.59, 1.13 mV | 0.84, 1.41 mV, ff_hot | settle |
+| Held voltage after a whole enable and disable, sink | 1.55 mV | 0.97 mV | 1.84 mV, ss_cold (not met) | settle |
+| Held voltage after a whole enable and disable, source | 1.55 mV | 5.2 mV | 7.2 mV, ff_hot (not met) | settle |
 | Flying hold against sink hold from reset, code 31 | 0.3 mV | 0.18 mV | 0.23 mV, ff_hot | hold |
-| VDD current less the output current | 300 uA | 110 uA | tt only | iq |
-| Droop over 1 ms at 85 C, sink and source (stretch) | 5 mV | 0.64, 0.010 mV | 1.20, 0.022 mV, ff_hot | droop |
-| Contact current at power-up, VDDL 100 us late | 1 uA | 0.026 uA | 0.096 uA, ss_cold | powerup |
-| Bridge switch on-resistance, worst of SA, SC, SRH, SRL | 60 ohm | 34 ohm | 36 ohm, ff_hot | bridge |
+| VDD current less the output current | 300 uA | 112 uA | tt only | iq |
+| Droop over 1 ms at 85 C, sink and source (stretch) | 5 mV | 0.64, 0.010 mV | 1.19, 0.022 mV, ff_hot | droop |
+| Contact current at power-up, VDDL 100 us late, both cases | 1 uA | 0.22 uA | 0.24 uA, ss_cold | powerup |
+| VDD current at power-up over 100 ns, both cases | 1 mA | 0.13 mA | 0.25 mA, ff_hot | powerup |
+| Bridge switch on-resistance, worst of SA, SC, SRH, SRL | 60 ohm | 33 ohm | 35 ohm, ff_hot | bridge |
 | Supply guard release | 1.0 to 1.5 V | 1.20 V | 1.19 V, ss_cold | bridge |
-| Sequencer testbench with a reference model, failed checks of 1135 | 0 | 0 on the RTL and 0 on the gates | no corner | logic, gates |
+| Sequencer testbench with a reference model, failed checks | 0 | 0 of 1482 on the RTL, 0 of 1469 on the gates | no corner | logic, gates |
 | Unknown outputs after reset, Icarus | 0 | 0 | no corner | logic |
-| Sequencer setup and hold slack, slow and fast, 5% derate | 0 ns | 9.39, 0.19 ns | the flow's own corners | flow |
+| Sequencer setup and hold slack, slow and fast, 5% derate | 0 ns | 9.39, 0.15 ns | the flow's own corners | flow |
 | Sequencer routing violations | 0 | 0 | no corner | flow |
-| Model against transistors, full scale, sink and source | 1% | 0.20%, 0.31% | 0.41%, ff_hot | model |
+| Model against transistors, full scale, both sides | 1% | 0.29% | 0.39%, ff_hot | model |
 | Current INL, sink and source, 10 mismatch samples | 0.5 LSB | 0.13, 0.14 LSB | tt only | linearity |
 | Current DNL, sink and source, 10 mismatch samples | 0.5 LSB | 0.11, 0.11 LSB | tt only | linearity |
-| Anodic-to-cathodic mismatch, 30 samples, 3 sigma | 2.5% | -1.46%, +1.28% | tt only | mismatch |
+| Anodic-to-cathodic mismatch, 30 samples, 3 sigma | 2.5% | -1.47%, +1.28% | tt only | mismatch |
 
-The full-scale error and the imbalance are largest in the second pulse of the bench, which reuses the sample of the first, because of the held-voltage shift after a whole loop cycle that the two settle rows above show.
+The holds are refreshed after every pulse, so the second pulse of the pulse bench and every pulse of the train find the held voltages of a fresh sample, although each loop cycle still moves its hold by the amounts of the two held-voltage rows above.
+The whole of .ci/run took 589 s of wall time and 3,930 s of CPU on 8 cores in that run.
 
 ## Drawn core
 
