@@ -40,7 +40,7 @@ Pins
    "IBIAS", "10 uA into the pin", "bias of the amplifier tails"
    "CLK, RST_N", "1.8 V", "10 MHz sequencer clock, active-low reset"
    "CODE[4:0]", "1.8 V", "amplitude, latched at the start of a sample sequence, see the timing below"
-   "SAMPLE", "1.8 V", "a rising edge requests a sample sequence, served while no pulse is open"
+   "SAMPLE", "1.8 V", "a rising edge requests a sample sequence, served while no pulse is in progress"
    "PHASE", "1.8 V", "polarity taken at the rising ENABLE, 0 cathodic (sink), 1 anodic (source)"
    "ENABLE", "1.8 V", "its width is the width of the phase on the contact, 5 us later"
    "READY", "1.8 V output", "high while an opening ENABLE would start its dump without waiting"
@@ -95,7 +95,7 @@ The sequencer applies these rules to keep each pulse balanced and its contacts w
 Electrical characteristics
 --------------------------
 
-All figures come from one whole ``signoff run signoff/felstim.toml`` of 2026-12-23, run by .ci/run on a fresh clone of commit 4982a0c, over tt (5 V, 27 C), ss_cold (4.5 V, -20 C, high R and C) and ff_hot (5.5 V, 85 C, low R and C).
+All figures come from one whole ``signoff run signoff/felstim.toml`` of 2026-12-23, run by .ci/run on a fresh clone of commit 188b23c, over tt (5 V, 27 C), ss_cold (4.5 V, -20 C, high R and C) and ff_hot (5.5 V, 85 C, low R and C).
 In every run the driver core is its extracted layout (capacitance only), and the other blocks are transistors on their schematics with estimated wire loads.
 Min and max are over the three corners unless the Run column names one corner, and the typical value is the worst at tt.
 Model figures come from the Python model fitted at that corner, and noise figures are an estimate from .noise.
