@@ -1,14 +1,5 @@
 * VDD current less the contact current, whole circuit, each loop enabled in turn
-.include ../spice/felstim.spice
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include sequencer.inc
-
-* SUPPLIES AND REFERENCES
-VDD vdd 0 {vdd}
-VDDL vddl 0 {vddl}
-Vref vref_source 0 0.32
-Rref vref_source vref 10
-Ibias vdd ibias 10u
+.include whole_circuit.inc
 
 * PINS
 Vrst rst_source 0 PWL(0 0 2u 0 2.005u {vddl})
@@ -18,23 +9,6 @@ Vphase phase_source 0 PWL(0 0 90u 0 90.005u {vddl})
 Venable enable_source 0 PWL(0 0
 + 60.037u 0 60.042u {vddl} 80.037u {vddl} 80.042u 0
 + 100.037u 0 100.042u {vddl} 120.037u {vddl} 120.042u 0)
-Xd_rst rst_source rst_n pin_drive
-Xd_code code_source code pin_drive
-Xd_sample sample_source sample pin_drive
-Xd_phase phase_source phase pin_drive
-Xd_enable enable_source enable pin_drive
-
-* SEQUENCER
-Xctrl rst_n supply_ok code code code code code sample phase enable
-+ b4 b3 b2 b1 b0 trk trkb phi1 phi2 pre_n en_snk en_src sa sc srh srl da dc ready vddl sequencer
-
-* DRIVER AND ELECTRODE
-Xdut vdd 0 vddl vref ibias e_stim e_ret b0 b1 b2 b3 b4 trk trkb
-+ phi1 phi2 pre_n en_snk en_src sa sc srh srl da dc supply_ok felstim
-Vsense e_stim e_access 0
-Raccess e_access e_double 1k
-Rfaradaic e_double e_ret 10k
-Cdouble e_double e_ret 100n
 
 * XSPICE lowers trtol to 1 whenever A devices are present. Every A device
 * here backs up with a rejected step, so it is raised instead. The figure is a

@@ -3,38 +3,21 @@ Power-up of the bridge, its level shifters, the supply guard and the sequencer
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include sequencer.inc
 
-* SUPPLIES
-* VDD rises first, VDDL follows 100 us later.
-vdd vdd 0 pwl(0 0 10u {vdd})
-vddl vddl 0 pwl(0 0 100u 0 110u {vddl})
-
-* SUPPLY GUARD
+* POWER PATH
+* Guard, the eleven shifters with their wire loads, and the bridge, whose
+* contact stim reaches the electrode model through the bench's probe. The
+* first six shifters drive the bridge and the other five the core, which is
+* left out and loaded here by wire only.
+.subckt power_path sa_in sc_in srh_in srl_in da_in dc_in in7 in8 in9 in10 in11 okl stim electrode vddl vdd
 xguard vddl vdd 0 rst rstb okl supply_guard
 cokl okl 0 20f
 
-* LEVEL SHIFTERS
-* Every logic input is held low by the 1.8 V logic.
-vlogic lin 0 0
-rin1 lin in1 1k
-rin2 lin in2 1k
-rin3 lin in3 1k
-rin4 lin in4 1k
-rin5 lin in5 1k
-rin6 lin in6 1k
-rin7 lin in7 1k
-rin8 lin in8 1k
-rin9 lin in9 1k
-rin10 lin in10 1k
-rin11 lin in11 1k
-
-xls1 in1 rst sa sab vddl vdd 0 level_shift
-xls2 in2 rst sc scb vddl vdd 0 level_shift
-xls3 in3 rst srh srhb vddl vdd 0 level_shift
-xls4 in4 rst srl srlb vddl vdd 0 level_shift
-xls5 in5 rst da dab vddl vdd 0 level_shift
-xls6 in6 rst dc dcb vddl vdd 0 level_shift
-
-* wire from the shifters to the bridge
+xls1 sa_in rst sa sab vddl vdd 0 level_shift
+xls2 sc_in rst sc scb vddl vdd 0 level_shift
+xls3 srh_in rst srh srhb vddl vdd 0 level_shift
+xls4 srl_in rst srl srlb vddl vdd 0 level_shift
+xls5 da_in rst da dab vddl vdd 0 level_shift
+xls6 dc_in rst dc dcb vddl vdd 0 level_shift
 cwsa sa 0 20f
 cwsab sab 0 20f
 cwsc sc 0 20f
@@ -48,7 +31,6 @@ cwdab dab 0 20f
 cwdc dc 0 20f
 cwdcb dcb 0 20f
 
-* The other five shifters drive the core and are loaded here by wire only.
 xls7 in7 rst out7 outb7 vddl vdd 0 level_shift
 xls8 in8 rst out8 outb8 vddl vdd 0 level_shift
 xls9 in9 rst out9 outb9 vddl vdd 0 level_shift
@@ -65,23 +47,42 @@ coutb10 outb10 0 20f
 cout11 out11 0 20f
 coutb11 outb11 0 20f
 
-* BRIDGE AND ELECTRODE
 xbridge src snk stim ret sa sab sc scb srh srhb srl srlb da dab dc dcb vdd 0 hbridge
 csrc src 0 2p
 csnk snk 0 2p
-vprobe stim stimp 0
-rseries stimp mid 1k
+rseries electrode mid 1k
 rtissue mid ret 10k
 cdl mid ret 100n
+.ends power_path
 
-* RST_N HIGH THROUGH THE RAMP
-* A second bridge is driven by the sequencer's gates with RST_N tied to VDDL,
-* so that only the supply guard's release holds the logic in reset. Every
-* flip-flop of the sequencer starts at 1.
+* SUPPLIES
+* VDD rises first, VDDL follows 100 us later.
+vdd vdd 0 pwl(0 0 10u {vdd})
+vddl vddl 0 pwl(0 0 100u 0 110u {vddl})
 vdd_seq vdd_seq 0 pwl(0 0 10u {vdd})
 vddl_seq vddl_seq 0 pwl(0 0 100u 0 110u {vddl})
-xguard_seq vddl_seq vdd_seq 0 rst_seq rstb_seq ok_seq supply_guard
-cok_seq ok_seq 0 20f
+
+* LOGIC INPUTS HELD LOW
+* Every logic input is held low by the 1.8 V logic.
+vlogic lin 0 0
+rin1 lin in1 1k
+rin2 lin in2 1k
+rin3 lin in3 1k
+rin4 lin in4 1k
+rin5 lin in5 1k
+rin6 lin in6 1k
+rin7 lin in7 1k
+rin8 lin in8 1k
+rin9 lin in9 1k
+rin10 lin in10 1k
+rin11 lin in11 1k
+xpath in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 okl stim stimp vddl vdd power_path
+vprobe stim stimp 0
+
+* RST_N HIGH THROUGH THE RAMP
+* A second path is driven by the sequencer's gates with RST_N tied to VDDL,
+* so that only the supply guard's release holds the logic in reset. Every
+* flip-flop of the sequencer starts at 1.
 vpins pins_low 0 0
 rpin_rst vddl_seq rst_n_seq 1k
 rpin_sample pins_low sample_seq 1k
@@ -91,26 +92,9 @@ rpin_code pins_low code_seq 1k
 xctrl_seq rst_n_seq ok_seq code_seq code_seq code_seq code_seq code_seq sample_seq phase_seq enable_seq
 + b4_seq b3_seq b2_seq b1_seq b0_seq trk_seq trkb_seq phi1_seq phi2_seq pre_n_seq en_snk_seq en_src_seq
 + sa_seq sc_seq srh_seq srl_seq da_seq dc_seq ready_seq vddl_seq sequencer flop_start=1
-
-xls_seq1 sa_seq rst_seq sah_seq sabh_seq vddl_seq vdd_seq 0 level_shift
-xls_seq2 sc_seq rst_seq sch_seq scbh_seq vddl_seq vdd_seq 0 level_shift
-xls_seq3 srh_seq rst_seq srhh_seq srhbh_seq vddl_seq vdd_seq 0 level_shift
-xls_seq4 srl_seq rst_seq srlh_seq srlbh_seq vddl_seq vdd_seq 0 level_shift
-xls_seq5 da_seq rst_seq dah_seq dabh_seq vddl_seq vdd_seq 0 level_shift
-xls_seq6 dc_seq rst_seq dch_seq dcbh_seq vddl_seq vdd_seq 0 level_shift
-xls_seq7 phi1_seq rst_seq phi1h_seq phi1bh_seq vddl_seq vdd_seq 0 level_shift
-xls_seq8 phi2_seq rst_seq phi2h_seq phi2bh_seq vddl_seq vdd_seq 0 level_shift
-xls_seq9 pre_n_seq rst_seq preh_seq prebh_seq vddl_seq vdd_seq 0 level_shift
-xls_seq10 en_snk_seq rst_seq ensnkh_seq ensnkbh_seq vddl_seq vdd_seq 0 level_shift
-xls_seq11 en_src_seq rst_seq ensrch_seq ensrcbh_seq vddl_seq vdd_seq 0 level_shift
-xbridge_seq src_seq snk_seq stim_seq ret_seq sah_seq sabh_seq sch_seq scbh_seq srhh_seq srhbh_seq
-+ srlh_seq srlbh_seq dah_seq dabh_seq dch_seq dcbh_seq vdd_seq 0 hbridge
-csrc_seq src_seq 0 2p
-csnk_seq snk_seq 0 2p
+xpath_seq sa_seq sc_seq srh_seq srl_seq da_seq dc_seq phi1_seq phi2_seq pre_n_seq en_snk_seq en_src_seq
++ ok_seq stim_seq stimp_seq vddl_seq vdd_seq power_path
 vprobe_seq stim_seq stimp_seq 0
-rseries_seq stimp_seq mid_seq 1k
-rtissue_seq mid_seq ret_seq 10k
-cdl_seq mid_seq ret_seq 100n
 
 .control
 set num_threads=1

@@ -1,14 +1,5 @@
 * Full-scale biphasic pulse, whole circuit with the sequencer, both phase orders
-.include ../spice/felstim.spice
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include sequencer.inc
-
-* SUPPLIES AND REFERENCES
-VDD vdd 0 {vdd}
-VDDL vddl 0 {vddl}
-Vref vref_source 0 0.32
-Rref vref_source vref 10
-Ibias vdd ibias 10u
+.include whole_circuit.inc
 
 * PINS
 * ENABLE edges sit 37 ns and 61 ns off the 100 ns clock grid.
@@ -21,23 +12,6 @@ Venable enable_source 0 PWL(0 0
 + 170.037u 0 170.042u {vddl} 260.037u {vddl} 260.042u 0
 + 300.061u 0 300.066u {vddl} 390.061u {vddl} 390.066u 0
 + 410.061u 0 410.066u {vddl} 500.061u {vddl} 500.066u 0)
-Xd_rst rst_source rst_n pin_drive
-Xd_code code_source code pin_drive
-Xd_sample sample_source sample pin_drive
-Xd_phase phase_source phase pin_drive
-Xd_enable enable_source enable pin_drive
-
-* SEQUENCER
-Xctrl rst_n supply_ok code code code code code sample phase enable
-+ b4 b3 b2 b1 b0 trk trkb phi1 phi2 pre_n en_snk en_src sa sc srh srl da dc ready vddl sequencer
-
-* DRIVER AND ELECTRODE
-Xdut vdd 0 vddl vref ibias e_stim e_ret b0 b1 b2 b3 b4 trk trkb
-+ phi1 phi2 pre_n en_snk en_src sa sc srh srl da dc supply_ok felstim
-Vsense e_stim e_access 0
-Raccess e_access e_double 1k
-Rfaradaic e_double e_ret 10k
-Cdouble e_double e_ret 100n
 
 * STEERING EDGES
 * Each steering edge is stepped at 0.2 ns for 20 ns from its clock edge. The
