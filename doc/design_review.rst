@@ -7,7 +7,7 @@ The second gave six cases on the operation of the sequencer and the loops.
 A review of the first landing of the whole circuit gave five more, on the benches themselves.
 A review of the built design gave findings 10 to 14, and a review of the plan's extension to pulse trains and eight contacts gave findings 15 to 19.
 Each row names the test or run that covers it today, or says plainly that nothing covers it yet.
-The figures come from the whole `signoff run signoff/felstim.toml` of 2026-12-23 recorded in the README (commit 188b23c), with the drawn driver core extracted and every other block on its schematic, and rows are those of signoff/felstim.toml.
+The figures come from the whole `signoff run signoff/felstim.toml` of 2026-12-23 recorded in the README (commit 2e4d496), with the drawn driver core extracted and every other block on its schematic, and rows are those of signoff/felstim.toml.
 The sequencer testbench runs the RTL in Icarus (row logic_bench) and again on the synthesised gates that the whole-circuit benches use (row logic_gates).
 
 First review
@@ -168,7 +168,7 @@ A review of the landed netlists, benches, RTL, layout script and model reran the
      - The long-phase bench runs only cathodic first. Anodic first, the contact reaches 0.136 V above VDD at tt and 0.144 V at ff_hot.
      - medium
      - The bench runs both orders and prints each.
-     - long_phase bench at every corner, rows long_phase_low, long_phase_high and long_phase_end on both orders. In the whole run of commit 188b23c both orders stay within 3.8 mV of the rails (tt), and the current at the end of a 100 us phase at 4.5 V is within 0.037% (ff_hot).
+     - long_phase bench at every corner, rows long_phase_low, long_phase_high and long_phase_end on both orders. In the whole run of commit 2e4d496 both orders stay within 3.8 mV of the rails (tt), and the current at the end of a 100 us phase at 4.5 V is within 0.037% (ff_hot).
    * - 11
      - At VDD 5.5 V the overshoot puts 5.64 V between gate and source of the on PMOS of SC, beyond the 5.5 V taken for the 5 V oxide, and the 0.3 V contact rows would accept 5.8 V.
      - high
@@ -223,7 +223,7 @@ A review of the plan's extension to pulse trains and eight contacts, with the bu
      - Nine contact cells that repeat the chains of hbridge in every locked bench put linearity and mismatch past 30 minutes on 8 cores, and the train past its own budget.
      - high
      - Shared chains, cells of at most 40 gate transistors, idle cells as bare switches in the block benches, and a CPU table for the whole of CI.
-     - The CPU table holds for the present circuit: the whole of .ci/run on a fresh clone of commit 188b23c took 3,670 s of CPU (551 s of wall time on 8 cores), and each bench stays within its line of the table at tt (design failures, CPU against the table of the whole of CI). The cells come with the eight-contact work.
+     - The CPU table holds for the present circuit: the whole of .ci/run on a fresh clone of commit 2e4d496 took 3,660 s of CPU (549 s of wall time on 8 cores), and each bench stays within its line of the table at tt (design failures, CPU against the table of the whole of CI). The cells come with the eight-contact work.
    * - 19
      - The mask-refusal row asked for ERROR on an early ENABLE and no closed switch while DIS was high from reset.
      - medium

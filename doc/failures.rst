@@ -328,4 +328,4 @@ CPU against the table of the whole of CI
 The plan now budgets the whole of CI at 10,000 CPU seconds, with 250 s a run for the pulse bench, 400 s for the train, 60 s for iq and powerup, 200 s a sample for linearity and 55 s a sample for mismatch.
 Timed with `/usr/bin/time` around `signoff sim signoff/felstim.toml BENCH --corner tt` on 2026-12-23, with up to four such runs side by side, the benches took 147 s for the two pulse runs at tt (5 V and 4.5 V), 108 s for the train, 26 s for iq, 22 s for powerup, 49 s for the two long-phase runs, 156 s for two linearity samples and 35 s for two mismatch samples (`--samples 2`).
 The linearity and mismatch samples take less than half of their earlier figures. The cause was not studied, and their INL and DNL figures match those of the whole run of commit 9d60ebf to the second decimal, with an_cat_mismatch 0.01 %-points apart. The older budget rows of signoff/pending are met and were removed.
-The whole of .ci/run on a fresh clone of commit 188b23c took 3,670 s of CPU and 551 s of wall time on 8 cores.
+The whole of .ci/run on a fresh clone of commit 2e4d496 took 3,660 s of CPU and 549 s of wall time on 8 cores.

@@ -29,7 +29,7 @@ In the whole-circuit benches it runs as its synthesised gates in the XSPICE even
 ## Results
 
 The driver core is drawn, and every figure below from a bench that holds the core comes from runs in which its extracted netlist (capacitance only) replaces its schematic, while the other blocks are transistors on their schematics with estimated wire loads.
-The figures come from one whole `signoff run signoff/felstim.toml` on 2026-12-23 in .ci/run on a fresh clone of commit 188b23c, over tt (5 V, 27 C), ss_cold (4.5 V, -20 C) and ff_hot (5.5 V, 85 C).
+The figures come from one whole `signoff run signoff/felstim.toml` on 2026-12-23 in .ci/run on a fresh clone of commit 2e4d496, over tt (5 V, 27 C), ss_cold (4.5 V, -20 C) and ff_hot (5.5 V, 85 C).
 The commits after it change only the documents.
 The tt column gives the worst value at tt, and the worst column the worst over the three corners with its corner.
 The linearity and mismatch rows come from their mismatch samples at tt in the same run.
@@ -77,7 +77,7 @@ The datasheet, doc/datasheet.rst, gives minimum, typical and maximum of these fi
 | Anodic-to-cathodic mismatch, 30 samples, 3 sigma | 2.5% | -1.47%, +1.28% | tt only | mismatch |
 
 The holds are refreshed after every pulse, so the second pulse of the pulse bench and every pulse of the train find the held voltages of a fresh sample, although each loop cycle still moves its hold by the amounts of the two held-voltage rows above.
-The whole of .ci/run took 551 s of wall time and 3,670 s of CPU on 8 cores in that run.
+The whole of .ci/run took 549 s of wall time and 3,660 s of CPU on 8 cores in that run.
 
 ## Drawn core
 
