@@ -1,99 +1,318 @@
-Bridge switch resistance, level shifter delay and supply guard threshold
+Contact matrix switch resistance and leakage
+.include ../spice/contact_matrix.spice
 
 * SUPPLIES
 vdd vdd 0 {vdd}
-vddl vddl 0 {vddl}
 vhi hi 0 {vdd}
-vhalf half 0 {vdd/2}
-vhalfl halfl 0 {vddl/2}
+vlo lo 0 0
 
-* BRIDGE WITH SA, SRL AND DC CLOSED
-xon1 src1 snk1 stim1 ret1 sa1 sab1 sc1 scb1 srh1 srhb1 srl1 srlb1 da1 dab1 dc1 dcb1 vdd 0 hbridge
-rsa1 hi sa1 1k
-rsab1 0 sab1 1k
-rsc1 0 sc1 1k
-rscb1 hi scb1 1k
-rsrh1 0 srh1 1k
-rsrhb1 hi srhb1 1k
-rsrl1 hi srl1 1k
-rsrlb1 0 srlb1 1k
-rda1 0 da1 1k
-rdab1 hi dab1 1k
-rdc1 hi dc1 1k
-rdcb1 0 dcb1 1k
+* SA OF EVERY CONTACT, RL OF THE CASE AND DC CLOSED
+* The eight contacts share 12 mA, 1.5 mA each, at VDD-0.7 V and at 0.7 V.
+xsah src_sah snk_sah e0_sah e1_sah e2_sah e3_sah e4_sah e5_sah e6_sah e7_sah
++ case_sah hi lo lo hi lo hi hi lo lo hi hi lo lo hi hi hi hi hi hi hi hi hi lo lo
++ lo lo lo lo lo lo hi hi hi hi hi hi hi hi lo vdd 0 contact_matrix
+isrc_sah 0 src_sah 12m
+v0_sah e0_sah 0 {vdd-0.7}
+v1_sah e1_sah 0 {vdd-0.7}
+v2_sah e2_sah 0 {vdd-0.7}
+v3_sah e3_sah 0 {vdd-0.7}
+v4_sah e4_sah 0 {vdd-0.7}
+v5_sah e5_sah 0 {vdd-0.7}
+v6_sah e6_sah 0 {vdd-0.7}
+v7_sah e7_sah 0 {vdd-0.7}
+icase_sah 0 case_sah 1.5m
+isnk_sah snk_sah 0 1.5m
+xsal src_sal snk_sal e0_sal e1_sal e2_sal e3_sal e4_sal e5_sal e6_sal e7_sal
++ case_sal hi lo lo hi lo hi hi lo lo hi hi lo lo hi hi hi hi hi hi hi hi hi lo lo
++ lo lo lo lo lo lo hi hi hi hi hi hi hi hi lo vdd 0 contact_matrix
+isrc_sal 0 src_sal 12m
+v0_sal e0_sal 0 0.7
+v1_sal e1_sal 0 0.7
+v2_sal e2_sal 0 0.7
+v3_sal e3_sal 0 0.7
+v4_sal e4_sal 0 0.7
+v5_sal e5_sal 0 0.7
+v6_sal e6_sal 0 0.7
+v7_sal e7_sal 0 0.7
+icase_sal 0 case_sal 1.5m
+isnk_sal snk_sal 0 1.5m
 
-* full-scale current at the worst voltage of each switch
-isa 0 src1 1.5m
-vstim1 stim1 0 {vdd-0.7}
-isrl 0 ret1 1.5m
-idc snk1 0 1.5m
+* SC OF EVERY CONTACT, RH OF THE CASE AND DA CLOSED
+xscl src_scl snk_scl e0_scl e1_scl e2_scl e3_scl e4_scl e5_scl e6_scl e7_scl
++ case_scl lo hi hi lo hi lo lo hi hi lo lo hi lo hi hi hi hi hi hi hi hi hi lo lo
++ lo lo lo lo lo lo hi hi hi hi hi hi hi hi lo vdd 0 contact_matrix
+isnk_scl snk_scl 0 12m
+v0_scl e0_scl 0 0.7
+v1_scl e1_scl 0 0.7
+v2_scl e2_scl 0 0.7
+v3_scl e3_scl 0 0.7
+v4_scl e4_scl 0 0.7
+v5_scl e5_scl 0 0.7
+v6_scl e6_scl 0 0.7
+v7_scl e7_scl 0 0.7
+icase_scl case_scl 0 1.5m
+isrc_scl 0 src_scl 1.5m
+xsch src_sch snk_sch e0_sch e1_sch e2_sch e3_sch e4_sch e5_sch e6_sch e7_sch
++ case_sch lo hi hi lo hi lo lo hi hi lo lo hi lo hi hi hi hi hi hi hi hi hi lo lo
++ lo lo lo lo lo lo hi hi hi hi hi hi hi hi lo vdd 0 contact_matrix
+isnk_sch snk_sch 0 12m
+v0_sch e0_sch 0 {vdd-0.7}
+v1_sch e1_sch 0 {vdd-0.7}
+v2_sch e2_sch 0 {vdd-0.7}
+v3_sch e3_sch 0 {vdd-0.7}
+v4_sch e4_sch 0 {vdd-0.7}
+v5_sch e5_sch 0 {vdd-0.7}
+v6_sch e6_sch 0 {vdd-0.7}
+v7_sch e7_sch 0 {vdd-0.7}
+icase_sch case_sch 0 1.5m
+isrc_sch 0 src_sch 1.5m
 
-* BRIDGE WITH SC, SRH AND DA CLOSED
-xon2 src2 snk2 stim2 ret2 sa2 sab2 sc2 scb2 srh2 srhb2 srl2 srlb2 da2 dab2 dc2 dcb2 vdd 0 hbridge
-rsa2 0 sa2 1k
-rsab2 hi sab2 1k
-rsc2 hi sc2 1k
-rscb2 0 scb2 1k
-rsrh2 hi srh2 1k
-rsrhb2 0 srhb2 1k
-rsrl2 0 srl2 1k
-rsrlb2 hi srlb2 1k
-rda2 hi da2 1k
-rdab2 0 dab2 1k
-rdc2 0 dc2 1k
-rdcb2 hi dcb2 1k
+* RL OF E1 TO E7 AND THE CASE
+* SA is requested, because the main returns wait for the soft dump of the
+* loop to open. E0 is set in both STIM and RET and held at 2.5 V, and the
+* cell must keep it off its returns whatever the masks.
+xrl src_rl snk_rl e0_rl e1_rl e2_rl e3_rl e4_rl e5_rl e6_rl e7_rl case_rl hi lo lo
++ hi lo hi hi lo lo hi hi lo lo hi hi lo lo lo lo lo lo lo lo hi hi hi hi hi hi hi
++ lo lo lo lo lo lo lo lo lo vdd 0 contact_matrix
+v0_bothl e0_rl 0 2.5
+i_e1_rl 0 e1_rl 1.5m
+i_e2_rl 0 e2_rl 1.5m
+i_e3_rl 0 e3_rl 1.5m
+i_e4_rl 0 e4_rl 1.5m
+i_e5_rl 0 e5_rl 1.5m
+i_e6_rl 0 e6_rl 1.5m
+i_e7_rl 0 e7_rl 1.5m
+i_case_rl 0 case_rl 1.5m
+rsrc_rl src_rl 0 1meg
+isnk_rl snk_rl 0 1.5m
 
-isc snk2 0 1.5m
-vstim2 stim2 0 0.7
-isrh ret2 0 1.5m
-ida 0 src2 1.5m
+* RH OF E1 TO E7 AND THE CASE, E0 IN STIM AND RET
+xrh src_rh snk_rh e0_rh e1_rh e2_rh e3_rh e4_rh e5_rh e6_rh e7_rh case_rh lo hi hi
++ lo hi lo lo hi hi lo lo hi lo hi hi lo lo lo lo lo lo lo lo hi hi hi hi hi hi hi
++ lo lo lo lo lo lo lo lo lo vdd 0 contact_matrix
+v0_bothh e0_rh 0 2.5
+i_e1_rh e1_rh 0 1.5m
+i_e2_rh e2_rh 0 1.5m
+i_e3_rh e3_rh 0 1.5m
+i_e4_rh e4_rh 0 1.5m
+i_e5_rh e5_rh 0 1.5m
+i_e6_rh e6_rh 0 1.5m
+i_e7_rh e7_rh 0 1.5m
+i_case_rh case_rh 0 1.5m
+rsnk_rh snk_rh vdd 1meg
+isrc_rh 0 src_rh 1.5m
 
-* LEVEL SHIFTER INTO A BRIDGE INPUT
-vin in0 0 pwl(0 0 20n 0 25n {vddl})
-rin in0 lsin 1k
-rrst 0 lsrst 1k
-xls lsin lsrst lsout lsoutb vddl vdd 0 level_shift
-cwout lsout 0 20f
-cwoutb lsoutb 0 20f
-xload 0 0 0 0 lsout lsoutb lo3 hi3 lo3 hi3 lo3 hi3 lo3 hi3 lo3 hi3 vdd 0 hbridge
-rlo3 0 lo3 1k
-rhi3 hi hi3 1k
-
-* SUPPLY GUARD ON A SLOW VDDL RAMP
-* One shifter reset input and a capacitor for the other ten.
-vramp vddlr 0 pwl(0 0 1m {vddl} 1.2m {vddl})
-xguard vddlr vdd 0 grst grstb okl supply_guard
-cokl okl 0 20f
-rgin 0 gin 1k
-xgls gin grst gout goutb vddlr vdd 0 level_shift
-cgrst grst 0 100f
+* IDLE, E0 IN STIM AND THE CASE IN RET
+* Both loop nodes are parked on their rails, so each open switch of an
+* unselected contact holds 2.5 V.
+xidle src_idle snk_idle e0_idle e1_idle e2_idle e3_idle e4_idle e5_idle e6_idle
++ e7_idle case_idle lo hi lo hi lo hi lo hi lo hi lo hi lo hi hi lo lo lo lo lo lo
++ lo lo hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi lo vdd 0 contact_matrix
+v_e0_idle e0_idle 0 2.5
+v_e1_idle e1_idle 0 2.5
+v_e2_idle e2_idle 0 2.5
+v_e3_idle e3_idle 0 2.5
+v_e4_idle e4_idle 0 2.5
+v_e5_idle e5_idle 0 2.5
+v_e6_idle e6_idle 0 2.5
+v_e7_idle e7_idle 0 2.5
+v_case_idle case_idle 0 2.5
 
 .control
 set num_threads=1
-save v(src1) v(stim1) v(ret1) v(snk1) v(src2) v(stim2) v(ret2) v(snk2) v(half) v(halfl) v(lsin) v(lsout) v(vdd) v(vddlr) v(grst)
-tran 0.02n 200n 0 0.1n
-let vh = v(half)[0]
-let vhl = v(halfl)[0]
-let rsa = (v(src1) - v(stim1)) / 1.5m
-let rsrl = v(ret1) / 1.5m
-let rdc = (v(vdd) - v(snk1)) / 1.5m
-let rsc = (v(stim2) - v(snk2)) / 1.5m
-let rsrh = (v(vdd) - v(ret2)) / 1.5m
-let rda = v(src2) / 1.5m
-meas tran sa_ohm find rsa at=190n
-meas tran sc_ohm find rsc at=190n
-meas tran srh_ohm find rsrh at=190n
-meas tran srl_ohm find rsrl at=190n
-meas tran da_ohm find rda at=190n
-meas tran dc_ohm find rdc at=190n
-meas tran shift_delay_s trig v(lsin) val=$&vhl rise=1 targ v(lsout) val=$&vh rise=1
-let shift_delay_ns = shift_delay_s * 1e9
-echo "shift_delay_ns = $&shift_delay_ns"
+op
+* E0 and the case at their worst voltages
+let rsa = (v(src_sah) - v(e0_sah)) / i(v0_sah)
+let rsc = (v(e0_scl) - v(snk_scl)) / -i(v0_scl)
+let rsrh = (v(vdd) - v(case_scl)) / 1.5m
+let rsrl = v(case_sah) / 1.5m
+let rda = v(src_scl) / 1.5m
+let rdc = (v(vdd) - v(snk_sah)) / 1.5m
+let value = rsa
+echo "sa_ohm = $&value"
+let value = rsc
+echo "sc_ohm = $&value"
+let value = rsrh
+echo "srh_ohm = $&value"
+let value = rsrl
+echo "srl_ohm = $&value"
+let value = rda
+echo "da_ohm = $&value"
+let value = rdc
+echo "dc_ohm = $&value"
+* every switch
+let ron = (v(src_sah) - v(e0_sah)) / i(v0_sah)
+let value = ron
+echo "matrix_ron_ohm = $&value"
+let ron = (v(src_sah) - v(e1_sah)) / i(v1_sah)
+let value = ron
+echo "matrix_ron_ohm = $&value"
+let ron = (v(src_sah) - v(e2_sah)) / i(v2_sah)
+let value = ron
+echo "matrix_ron_ohm = $&value"
+let ron = (v(src_sah) - v(e3_sah)) / i(v3_sah)
+let value = ron
+echo "matrix_ron_ohm = $&value"
+let ron = (v(src_sah) - v(e4_sah)) / i(v4_sah)
+let value = ron
+echo "matrix_ron_ohm = $&value"
+let ron = (v(src_sah) - v(e5_sah)) / i(v5_sah)
+let value = ron
+echo "matrix_ron_ohm = $&value"
+let ron = (v(src_sah) - v(e6_sah)) / i(v6_sah)
+let value = ron
+echo "matrix_ron_ohm = $&value"
+let ron = (v(src_sah) - v(e7_sah)) / i(v7_sah)
+let value = ron
+echo "matrix_ron_ohm = $&value"
+let ron = (v(src_sal) - v(e0_sal)) / i(v0_sal)
+let value = ron
+echo "matrix_ron_ohm = $&value"
+let ron = (v(src_sal) - v(e1_sal)) / i(v1_sal)
+let value = ron
+echo "matrix_ron_ohm = $&value"
+let ron = (v(src_sal) - v(e2_sal)) / i(v2_sal)
+let value = ron
+echo "matrix_ron_ohm = $&value"
+let ron = (v(src_sal) - v(e3_sal)) / i(v3_sal)
+let value = ron
+echo "matrix_ron_ohm = $&value"
+let ron = (v(src_sal) - v(e4_sal)) / i(v4_sal)
+let value = ron
+echo "matrix_ron_ohm = $&value"
+let ron = (v(src_sal) - v(e5_sal)) / i(v5_sal)
+let value = ron
+echo "matrix_ron_ohm = $&value"
+let ron = (v(src_sal) - v(e6_sal)) / i(v6_sal)
+let value = ron
+echo "matrix_ron_ohm = $&value"
+let ron = (v(src_sal) - v(e7_sal)) / i(v7_sal)
+let value = ron
+echo "matrix_ron_ohm = $&value"
+let ron = (v(e0_scl) - v(snk_scl)) / -i(v0_scl)
+let value = ron
+echo "matrix_ron_ohm = $&value"
+let ron = (v(e1_scl) - v(snk_scl)) / -i(v1_scl)
+let value = ron
+echo "matrix_ron_ohm = $&value"
+let ron = (v(e2_scl) - v(snk_scl)) / -i(v2_scl)
+let value = ron
+echo "matrix_ron_ohm = $&value"
+let ron = (v(e3_scl) - v(snk_scl)) / -i(v3_scl)
+let value = ron
+echo "matrix_ron_ohm = $&value"
+let ron = (v(e4_scl) - v(snk_scl)) / -i(v4_scl)
+let value = ron
+echo "matrix_ron_ohm = $&value"
+let ron = (v(e5_scl) - v(snk_scl)) / -i(v5_scl)
+let value = ron
+echo "matrix_ron_ohm = $&value"
+let ron = (v(e6_scl) - v(snk_scl)) / -i(v6_scl)
+let value = ron
+echo "matrix_ron_ohm = $&value"
+let ron = (v(e7_scl) - v(snk_scl)) / -i(v7_scl)
+let value = ron
+echo "matrix_ron_ohm = $&value"
+let ron = (v(e0_sch) - v(snk_sch)) / -i(v0_sch)
+let value = ron
+echo "matrix_ron_ohm = $&value"
+let ron = (v(e1_sch) - v(snk_sch)) / -i(v1_sch)
+let value = ron
+echo "matrix_ron_ohm = $&value"
+let ron = (v(e2_sch) - v(snk_sch)) / -i(v2_sch)
+let value = ron
+echo "matrix_ron_ohm = $&value"
+let ron = (v(e3_sch) - v(snk_sch)) / -i(v3_sch)
+let value = ron
+echo "matrix_ron_ohm = $&value"
+let ron = (v(e4_sch) - v(snk_sch)) / -i(v4_sch)
+let value = ron
+echo "matrix_ron_ohm = $&value"
+let ron = (v(e5_sch) - v(snk_sch)) / -i(v5_sch)
+let value = ron
+echo "matrix_ron_ohm = $&value"
+let ron = (v(e6_sch) - v(snk_sch)) / -i(v6_sch)
+let value = ron
+echo "matrix_ron_ohm = $&value"
+let ron = (v(e7_sch) - v(snk_sch)) / -i(v7_sch)
+let value = ron
+echo "matrix_ron_ohm = $&value"
+let ron = v(e1_rl) / 1.5m
+let value = ron
+echo "matrix_ron_ohm = $&value"
+let ron = v(e2_rl) / 1.5m
+let value = ron
+echo "matrix_ron_ohm = $&value"
+let ron = v(e3_rl) / 1.5m
+let value = ron
+echo "matrix_ron_ohm = $&value"
+let ron = v(e4_rl) / 1.5m
+let value = ron
+echo "matrix_ron_ohm = $&value"
+let ron = v(e5_rl) / 1.5m
+let value = ron
+echo "matrix_ron_ohm = $&value"
+let ron = v(e6_rl) / 1.5m
+let value = ron
+echo "matrix_ron_ohm = $&value"
+let ron = v(e7_rl) / 1.5m
+let value = ron
+echo "matrix_ron_ohm = $&value"
+let ron = v(case_rl) / 1.5m
+let value = ron
+echo "matrix_ron_ohm = $&value"
+let ron = (v(vdd) - v(e1_rh)) / 1.5m
+let value = ron
+echo "matrix_ron_ohm = $&value"
+let ron = (v(vdd) - v(e2_rh)) / 1.5m
+let value = ron
+echo "matrix_ron_ohm = $&value"
+let ron = (v(vdd) - v(e3_rh)) / 1.5m
+let value = ron
+echo "matrix_ron_ohm = $&value"
+let ron = (v(vdd) - v(e4_rh)) / 1.5m
+let value = ron
+echo "matrix_ron_ohm = $&value"
+let ron = (v(vdd) - v(e5_rh)) / 1.5m
+let value = ron
+echo "matrix_ron_ohm = $&value"
+let ron = (v(vdd) - v(e6_rh)) / 1.5m
+let value = ron
+echo "matrix_ron_ohm = $&value"
+let ron = (v(vdd) - v(e7_rh)) / 1.5m
+let value = ron
+echo "matrix_ron_ohm = $&value"
+let ron = (v(vdd) - v(case_rh)) / 1.5m
+let value = ron
+echo "matrix_ron_ohm = $&value"
+* return current of a contact in STIM and RET
+let value = 1e6 * abs(i(v0_bothl))
+echo "stim_return_ua = $&value"
+let value = 1e6 * abs(i(v0_bothh))
+echo "stim_return_ua = $&value"
+* leakage of each unselected contact
+let leak = 1e9 * abs(i(v_e1_idle))
+let value = leak
+echo "unselected_leak_na = $&value"
+let leak = 1e9 * abs(i(v_e2_idle))
+let value = leak
+echo "unselected_leak_na = $&value"
+let leak = 1e9 * abs(i(v_e3_idle))
+let value = leak
+echo "unselected_leak_na = $&value"
+let leak = 1e9 * abs(i(v_e4_idle))
+let value = leak
+echo "unselected_leak_na = $&value"
+let leak = 1e9 * abs(i(v_e5_idle))
+let value = leak
+echo "unselected_leak_na = $&value"
+let leak = 1e9 * abs(i(v_e6_idle))
+let value = leak
+echo "unselected_leak_na = $&value"
+let leak = 1e9 * abs(i(v_e7_idle))
+let value = leak
+echo "unselected_leak_na = $&value"
 
-* The bridges stay static over the slow ramp.
-tran 0.5u 1.2m 0 1u
-let vh = v(half)[0]
-meas tran guard_threshold_v find v(vddlr) when v(grst)=$&vh fall=1
 .endc
 
 .end

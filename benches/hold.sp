@@ -1,18 +1,22 @@
 * Flying hold error against the sink hold after one sample sequence at code 31
+.include matrix_block.inc
+.include contacts.inc
 
 .include code31_sample.inc
 
 * NEXT STAGE, BOTH LOOPS IDLE
 * The holds see the amplifier inputs of the core with both loops disabled, as
-* between pulses, and the core sees the bridge with its contact and return
-* switches open and both loop nodes parked in their dumps.
+* between pulses, and the core sees the contact matrix with every contact
+* and return switch open and both loop nodes parked in their dumps.
 Ibias vdd ibias 10u
 Xbias ibias ibn ibp vdd 0 bias
 Vhigh high 0 {vdd}
 Roff 0 off 1k
 Ron high offb 1k
 Xcore vhn vhp snk src off offb off offb ibn ibp vdd 0 vdd 0 snsn snsn snsp snsp driver_core
-Xbridge src snk e_stim e_ret off offb off offb off offb off offb off offb off offb vdd 0 hbridge
+Xmatrix src snk e_stim e1 e2 e3 e4 e5 e6 e7 e_ret
++ offb offb off off offb off offb off offb off offb off offb off vdd 0 matrix_block
+Xothers e1 e2 e3 e4 e5 e6 e7 e_ret other_contacts
 Raccess e_stim e_double 1k
 Rfaradaic e_double e_ret 10k
 Cdouble e_double e_ret 100n

@@ -1,4 +1,6 @@
-* Sink and source current against code, DAC, holds, core and bridge, 32 codes
+* Sink and source current against code, DAC, holds, core and contact matrix, 32 codes
+.include matrix_block.inc
+.include contacts.inc
 * The code counts up twice in windows of 7.5 us. In the first pass the sink
 * loop stays on the contact and the sink hold tracks each code. In the second
 * the source loop stays on the contact and three flying-capacitor cycles carry
@@ -72,10 +74,12 @@ Xhold_source vdac vhp phi1 phi1b phi2 phi2b pre preb vdd 0 vdd 0 sh_flying
 Xbias ibias ibn ibp vdd 0 bias
 Xcore vhn vhp snk src sink sinkb src_on src_onb ibn ibp vdd 0 vdd 0
 + snsn snsn snsp snsp driver_core
-Xbridge src snk e_stim e_ret src_on src_onb sink sinkb off offb off offb off offb off offb
-+ vdd 0 hbridge
+* Each loop sits in its dump while its contact switch is open.
+Xmatrix src snk e_stim e1 e2 e3 e4 e5 e6 e7 e_ret
++ src_onb sinkb off off offb off src_onb sink src_onb sink offb off offb off vdd 0 matrix_block
+Xothers e1 e2 e3 e4 e5 e6 e7 e_ret other_contacts
 Vprobe contact e_stim 0
-Rreturn e_ret contact 1meg
+Xload contact e_ret electrode
 
 * Gear, because trapezoidal integration rings on the switched capacitors.
 * A truncation-error tolerance of 20 in place of 7 takes 40% fewer steps at

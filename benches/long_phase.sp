@@ -1,4 +1,6 @@
-* Full-scale biphasic pulses at the 100 us width limit of the sequencer, core and bridge, both phase orders
+* Full-scale biphasic pulses at the 100 us width limit of the sequencer, core and contact matrix, both phase orders
+.include ../spice/contact_matrix.spice
+.include contacts.inc
 
 * SUPPLIES AND BIAS
 VDD vdd 0 {vdd}
@@ -19,9 +21,9 @@ xchp vhp vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 * CONTROLS
 * The sequence of the sequencer outputs: loop into its dump at enable, steer
 * and set the return 5 us later, back into the dump 100 us after the steer,
-* loop off one clock later. The return stays where the last steer set it.
-* Cathodic first from 1 us, anodic from 127 us. Anodic first from 251 us,
-* which keeps SRL closed from the pulse before, cathodic from 377 us.
+* loop off one clock later. The return holds between the two phases of a
+* pulse. Cathodic first from 1 us, anodic from 127 us. Anodic first from
+* 251 us, cathodic from 377 us.
 .param edge=10n
 Ven_snk en_snk_source 0 PWL(0 0 1u 0 {1u+edge} {vdd} 107u {vdd} {107u+edge} 0
 + 377u 0 {377u+edge} {vdd} 483u {vdd} {483u+edge} 0)
@@ -40,9 +42,9 @@ Vsc sc_source 0 PWL(0 0 6u 0 {6u+edge} {vdd} 106u {vdd} {106u+edge} 0
 Vscb scb_source 0 PWL(0 {vdd} 6u {vdd} {6u+edge} 0 106u 0 {106u+edge} {vdd}
 + 382u {vdd} {382u+edge} 0 482u 0 {482u+edge} {vdd})
 Vsrh srh_source 0 PWL(0 0 6u 0 {6u+edge} {vdd} 132u {vdd} {132u+edge} 0
-+ 382u 0 {382u+edge} {vdd})
++ 382u 0 {382u+edge} {vdd} 483.1u {vdd} {483.1u+edge} 0)
 Vsrhb srhb_source 0 PWL(0 {vdd} 6u {vdd} {6u+edge} 0 132u 0 {132u+edge} {vdd}
-+ 382u {vdd} {382u+edge} 0)
++ 382u {vdd} {382u+edge} 0 483.1u 0 {483.1u+edge} {vdd})
 Ven_src en_src_source 0 PWL(0 0 127u 0 {127u+edge} {vdd} 233u {vdd} {233u+edge} 0
 + 251u 0 {251u+edge} {vdd} 357u {vdd} {357u+edge} 0)
 Ven_srcb en_srcb_source 0 PWL(0 {vdd} 127u {vdd} {127u+edge} 0 233u 0 {233u+edge} {vdd}
@@ -59,8 +61,23 @@ Vsa sa_source 0 PWL(0 0 132u 0 {132u+edge} {vdd} 232u {vdd} {232u+edge} 0
 + 256u 0 {256u+edge} {vdd} 356u {vdd} {356u+edge} 0)
 Vsab sab_source 0 PWL(0 {vdd} 132u {vdd} {132u+edge} 0 232u 0 {232u+edge} {vdd}
 + 256u {vdd} {256u+edge} 0 356u 0 {356u+edge} {vdd})
-Vsrl srl_source 0 PWL(0 0 132u 0 {132u+edge} {vdd} 382u {vdd} {382u+edge} 0)
-Vsrlb srlb_source 0 PWL(0 {vdd} 132u {vdd} {132u+edge} 0 382u 0 {382u+edge} {vdd})
+Vsrl srl_source 0 PWL(0 0 132u 0 {132u+edge} {vdd} 233.1u {vdd} {233.1u+edge} 0
++ 256u 0 {256u+edge} {vdd} 382u {vdd} {382u+edge} 0)
+Vsrlb srlb_source 0 PWL(0 {vdd} 132u {vdd} {132u+edge} 0 233.1u 0 {233.1u+edge} {vdd}
++ 256u {vdd} {256u+edge} 0 382u 0 {382u+edge} {vdd})
+
+* DISCHARGE
+* The returns are released one clock after the closing loop is disabled and
+* DIS closes RL of E0 and the case one clock later, until the next opening
+* ENABLE is taken. The masks show only that discharge set meanwhile.
+Vdis dis_source 0 PWL(0 0 233.2u 0 {233.2u+edge} {vdd} 250.9u {vdd} {250.9u+edge} 0
++ 483.2u 0 {483.2u+edge} {vdd})
+Vdisb disb_source 0 PWL(0 {vdd} 233.2u {vdd} {233.2u+edge} 0 250.9u 0 {250.9u+edge} {vdd}
++ 483.2u {vdd} {483.2u+edge} 0)
+Vstim stim_source 0 PWL(0 {vdd} 233.2u {vdd} {233.2u+edge} 0 251u 0 {251u+edge} {vdd}
++ 483.2u {vdd} {483.2u+edge} 0)
+Vstimb stimb_source 0 PWL(0 0 233.2u 0 {233.2u+edge} {vdd} 251u {vdd} {251u+edge} 0
++ 483.2u 0 {483.2u+edge} {vdd})
 
 * SOURCE IMPEDANCES OF THE SHIFTER OUTPUTS
 Ren_snk en_snk_source en_snk 1k
@@ -79,11 +96,20 @@ Rda da_source da 1k
 Rdab dab_source dab 1k
 Rdc dc_source dc 1k
 Rdcb dcb_source dcb 1k
+Rdis dis_source dis 1k
+Rdisb disb_source disb 1k
+Rstim stim_source stim0 1k
+Rstimb stimb_source stimb0 1k
+Rretb0 stim_source retb0 1k
 
-* CORE, BRIDGE AND ELECTRODE
+* CORE, CONTACT MATRIX AND ELECTRODES
+* E0 in STIM and the case in RET.
 xcore vhn vhp snk src en_snk en_snkb en_src en_srcb ibn ibp vdd 0 vdd 0
 + snsn snsn snsp snsp driver_core
-xbridge src snk e_stim e_ret sa sab sc scb srh srhb srl srlb da dab dc dcb vdd 0 hbridge
+xmatrix src snk e_stim e1 e2 e3 e4 e5 e6 e7 e_ret sa sab sc scb srh srhb srl srlb
++ da dab dc dcb dis disb stim0 0 0 0 0 0 0 0 stimb0 high high high high high high high
++ retb0 high high high high high high high 0 vdd 0 contact_matrix
+Xothers e1 e2 e3 e4 e5 e6 e7 e_ret other_contacts
 Cw_estim e_stim 0 200f
 Cw_eret e_ret 0 200f
 Vsense e_stim e_access 0

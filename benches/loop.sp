@@ -1,4 +1,6 @@
 * Sink and source loop gain at codes 1, 8 and 31 and three contact voltages
+.include matrix_block.inc
+.include contacts.inc
 
 * SUPPLIES AND BIAS
 VDD vdd 0 {vdd}
@@ -16,47 +18,31 @@ Vheldp heldp 0 {vdd-0.31}
 Rheldp heldp vhp 10k
 xchp vhp vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
-* SINK LOOP, SC ON
+* SINK LOOP, SC OF E0 ON
 Ren1 high en_snk1 1k
 Ren2 0 en_snkb1 1k
 Ren3 0 en_src1 1k
 Ren4 high en_srcb1 1k
 xcoren vhn vhp snkn srcn en_snk1 en_snkb1 en_src1 en_srcb1 ibnn ibpn vdd 0 vdd 0
 + snsn fbn snsp1 snsp1 driver_core
-xbridgen srcn snkn estimn eretn
-+ sa0 sab0 sc1 scb1 srh0 srhb0 srl0 srlb0 da0 dab0 dc0 dcb0 vdd 0 hbridge
+xmatrixn srcn snkn estimn e1n e2n e3n e4n e5n e6n e7n casen
++ high 0 0 0 high 0 high high high high high 0 high 0 vdd 0 matrix_block
+xothersn e1n e2n e3n e4n e5n e6n e7n casen other_contacts
+xloadn estimn casen electrode
 Vcontactn estimn 0 2.5
-Reretn eretn 0 1g
 
-* SOURCE LOOP, SA ON
+* SOURCE LOOP, SA OF E0 ON
 Ren5 0 en_snk2 1k
 Ren6 high en_snkb2 1k
 Ren7 high en_src2 1k
 Ren8 0 en_srcb2 1k
 xcorep vhn vhp snkp srcp en_snk2 en_snkb2 en_src2 en_srcb2 ibnp ibpp vdd 0 vdd 0
 + snsn2 snsn2 snsp fbp driver_core
-xbridgep srcp snkp estimp eretp
-+ sa1 sab1 sc0 scb0 srh0 srhb0 srl0 srlb0 da0 dab0 dc0 dcb0 vdd 0 hbridge
+xmatrixp srcp snkp estimp e1p e2p e3p e4p e5p e6p e7p casep
++ 0 high 0 0 high 0 0 0 0 0 high 0 high 0 vdd 0 matrix_block
+xothersp e1p e2p e3p e4p e5p e6p e7p casep other_contacts
+xloadp estimp casep electrode
 Vcontactp estimp 0 2.5
-Reretp eretp 0 1g
-
-* SWITCH CONTROLS
-Rsa0 0 sa0 1k
-Rsab0 high sab0 1k
-Rsa1 high sa1 1k
-Rsab1 0 sab1 1k
-Rsc0 0 sc0 1k
-Rscb0 high scb0 1k
-Rsc1 high sc1 1k
-Rscb1 0 scb1 1k
-Rsrh0 0 srh0 1k
-Rsrhb0 high srhb0 1k
-Rsrl0 0 srl0 1k
-Rsrlb0 high srlb0 1k
-Rda0 0 da0 1k
-Rdab0 high dab0 1k
-Rdc0 0 dc0 1k
-Rdcb0 high dcb0 1k
 
 * LOOP BREAKS
 * Closed at DC through the inductor, driven from the test source above a

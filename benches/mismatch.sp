@@ -1,4 +1,6 @@
 * Anodic-to-cathodic current mismatch at full scale, DAC, holds, core and bridge
+.include matrix_block.inc
+.include contacts.inc
 * One sample sequence at code 31 from the preset, then the sink loop and the
 * source loop each regulate onto the contact for 8 us.
 
@@ -55,10 +57,12 @@ Xhold_source vdac vhp phi1 phi1b phi2 phi2b pre preb vdd 0 vdd 0 sh_flying
 Xbias ibias ibn ibp vdd 0 bias
 Xcore vhn vhp snk src sink sinkb src_on src_onb ibn ibp vdd 0 vdd 0
 + snsn snsn snsp snsp driver_core
-Xbridge src snk e_stim e_ret src_on src_onb sink sinkb off offb off offb off offb off offb
-+ vdd 0 hbridge
+* Each loop sits in its dump while its contact switch is open.
+Xmatrix src snk e_stim e1 e2 e3 e4 e5 e6 e7 e_ret
++ src_onb sinkb off off offb off src_onb sink src_onb sink offb off offb off vdd 0 matrix_block
+Xothers e1 e2 e3 e4 e5 e6 e7 e_ret other_contacts
 Vprobe contact e_stim 0
-Rreturn e_ret contact 1meg
+Xload contact e_ret electrode
 
 * Gear, because trapezoidal integration rings on the switched capacitors.
 * A truncation-error tolerance of 20 in place of 7 takes a third fewer steps

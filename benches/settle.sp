@@ -1,4 +1,6 @@
 * Sink and source settling from enable into the dump, then steered onto the electrode
+.include matrix_block.inc
+.include contacts.inc
 
 * SUPPLIES AND BIAS
 VDD vdd 0 {vdd}
@@ -36,10 +38,17 @@ Cwirep_source vhp_source 0 20f
 * 10.2 us and disable at 10.3 us, as at the end of a phase.
 Ven en 0 PWL(0 0 1u 0 1.01u {vdd} 10.3u {vdd} 10.31u 0)
 Venb enb 0 PWL(0 {vdd} 1u {vdd} 1.01u 0 10.3u 0 10.31u {vdd})
-Vsteer steer 0 PWL(0 0 6u 0 6.01u {vdd} 10.2u {vdd} 10.21u 0)
-Vsteerb steerb 0 PWL(0 {vdd} 6u {vdd} 6.01u 0 10.2u 0 10.21u {vdd})
+* The main dump opens 20 ns before the contact switch closes and the soft
+* dump 20 ns after it, and at the end the contact opens with the soft dump
+* closed and the main dump closes 20 ns later, as the shared chains of the
+* contact matrix order them.
+Vsteerb steerb 0 PWL(0 {vdd} 6.02u {vdd} 6.03u 0 10.2u 0 10.21u {vdd})
+Vdump dump 0 PWL(0 {vdd} 6u {vdd} 6.01u 0 10.22u 0 10.23u {vdd})
+Vdumpb dumpb 0 PWL(0 0 6u 0 6.01u {vdd} 10.22u {vdd} 10.23u 0)
+Vsoft soft 0 PWL(0 {vdd} 6.04u {vdd} 6.05u 0 10.19u 0 10.2u {vdd})
+Vsoftb softb 0 PWL(0 0 6.04u 0 6.05u {vdd} 10.19u {vdd} 10.2u 0)
 
-* SINK, DC THEN SC, SRH ON
+* SINK, DC THEN SC OF E0, RH OF THE CASE ON
 Ren1 en en_snk1 1k
 Ren2 enb en_snkb1 1k
 Ren3 0 en_src1 1k
@@ -47,13 +56,14 @@ Ren4 high en_srcb1 1k
 xcoren vhn_sink vhp_sink snkn srcn en_snk1 en_snkb1 en_src1 en_srcb1 ibnn ibpn vdd 0 vdd 0
 + snsn snsn snsp1 snsp1 driver_core
 Vprobe snkn snkn_bridge 0
-xbridgen srcn snkn_bridge estimn eretn
-+ sa0 sab0 sc1 scb1 srh1 srhb1 srl0 srlb0 da0 dab0 dc1 dcb1 vdd 0 hbridge
+xmatrixn srcn snkn_bridge estimn e1n e2n e3n e4n e5n e6n e7n eretn
++ high steerb high 0 0 0 high dumpb high softb high 0 high 0 vdd 0 matrix_block
+xothersn e1n e2n e3n e4n e5n e6n e7n eretn other_contacts
 Raccessn estimn doublen 1k
 Rfaradaicn doublen eretn 10k
 Cdoublen doublen eretn 100n
 
-* SOURCE, DA THEN SA, SRL ON
+* SOURCE, DA THEN SA OF E0, RL OF THE CASE ON
 Ren5 0 en_snk2 1k
 Ren6 high en_snkb2 1k
 Ren7 en en_src2 1k
@@ -61,37 +71,12 @@ Ren8 enb en_srcb2 1k
 xcorep vhn_source vhp_source snkp srcp en_snk2 en_snkb2 en_src2 en_srcb2 ibnp ibpp vdd 0 vdd 0
 + snsn2 snsn2 snsp snsp driver_core
 Vprobep srcp_bridge srcp 0
-xbridgep srcp_bridge snkp estimp eretp
-+ sa1 sab1 sc0 scb0 srh0 srhb0 srl1 srlb1 da1 dab1 dc0 dcb0 vdd 0 hbridge
+xmatrixp srcp_bridge snkp estimp e1p e2p e3p e4p e5p e6p e7p eretp
++ steerb high 0 high high high dump 0 soft 0 high 0 high 0 vdd 0 matrix_block
+xothersp e1p e2p e3p e4p e5p e6p e7p eretp other_contacts
 Raccessp estimp doublep 1k
 Rfaradaicp doublep eretp 10k
 Cdoublep doublep eretp 100n
-
-* SWITCH CONTROLS
-Rsa0 0 sa0 1k
-Rsab0 high sab0 1k
-Rsa1 steer sa1 1k
-Rsab1 steerb sab1 1k
-Rsc0 0 sc0 1k
-Rscb0 high scb0 1k
-Rsc1 steer sc1 1k
-Rscb1 steerb scb1 1k
-Rsrh0 0 srh0 1k
-Rsrhb0 high srhb0 1k
-Rsrh1 high srh1 1k
-Rsrhb1 0 srhb1 1k
-Rsrl0 0 srl0 1k
-Rsrlb0 high srlb0 1k
-Rsrl1 high srl1 1k
-Rsrlb1 0 srlb1 1k
-Rda0 0 da0 1k
-Rdab0 high dab0 1k
-Rda1 steerb da1 1k
-Rdab1 steer dab1 1k
-Rdc0 0 dc0 1k
-Rdcb0 high dcb0 1k
-Rdc1 steerb dc1 1k
-Rdcb1 steer dcb1 1k
 
 * Gear integration, because the trapezoidal rule rings on the probe currents
 * once the electrode capacitor is switched in.

@@ -1,6 +1,9 @@
 * Both loops at full scale, each steered onto its own contact node (contactn,
 * contactp), with the held voltages vhn and vhp from the including deck
 
+.include ../../benches/matrix_block.inc
+.include ../../benches/contacts.inc
+
 * SUPPLIES AND BIAS
 VDD vdd 0 {vdd}
 Vhigh high 0 {vdd}
@@ -15,16 +18,18 @@ Ronb 0 onb 1k
 Roff 0 off 1k
 Roffb high offb 1k
 
-* SINK LOOP ON THE CONTACT
+* SINK LOOP ON E0
 xcoren vhn vhp snkn srcn on onb off offb ibnn ibpn vdd 0 vdd 0
 + snsn snsn snsp1 snsp1 driver_core
-xbridgen srcn snkn contactn eretn
-+ off offb on onb off offb off offb off offb off offb vdd 0 hbridge
-Reretn eretn 0 1g
+xmatrixn srcn snkn contactn e1n e2n e3n e4n e5n e6n e7n casen
++ offb onb off off offb off offb offb offb offb on onb offb off vdd 0 matrix_block
+xothersn e1n e2n e3n e4n e5n e6n e7n casen other_contacts
+xloadn contactn casen electrode
 
-* SOURCE LOOP ON THE CONTACT
+* SOURCE LOOP ON E0
 xcorep vhn vhp snkp srcp off offb on onb ibnp ibpp vdd 0 vdd 0
 + snsn2 snsn2 snsp snsp driver_core
-xbridgep srcp snkp contactp eretp
-+ on onb off offb off offb off offb off offb off offb vdd 0 hbridge
-Reretp eretp 0 1g
+xmatrixp srcp snkp contactp e1p e2p e3p e4p e5p e6p e7p casep
++ onb offb off off offb off off off off off on onb offb off vdd 0 matrix_block
+xothersp e1p e2p e3p e4p e5p e6p e7p casep other_contacts
+xloadp contactp casep electrode
