@@ -22,6 +22,10 @@ module stim_ctrl_tb;
   localparam realtime RESUME = 6.0 * US;
   localparam realtime WIDTH_LIMIT = 100.0 * US;
   localparam realtime AGE_LIMIT = 1.0 * MS;
+  localparam int DISCHARGE_CLOCKS = 5000;
+  localparam realtime DISCHARGE_LENGTH = DISCHARGE_CLOCKS * CLOCK;
+  localparam logic [7:0] STIM_DEFAULT = 8'h01;  // E0
+  localparam logic [8:0] RET_DEFAULT = 9'h100;  // the case
 
   // An asynchronous edge passes two flip-flops and an edge detector before it acts, so the
   // model allows two to six clocks for it. Stimulus within GUARD of a decision fails unjudged.
@@ -44,8 +48,14 @@ module stim_ctrl_tb;
   logic sample = 1'b0;
   logic phase = 1'b0;
   logic enable = 1'b0;
+  logic [7:0] stim = STIM_DEFAULT;
+  logic [8:0] ret = RET_DEFAULT;
+  logic busy_in = 1'b0;
   wire [4:0] dac_code;
   wire trk, phi1, phi2, pre_n, en_snk, en_src, sa, sc, srh, srl, da, dc, ready;
+  wire [7:0] stim_on;
+  wire [8:0] ret_on;
+  wire dis, busy_out, error;
 
   stim_ctrl dut (.*);
 
@@ -122,10 +132,35 @@ module stim_ctrl_tb;
   realtime m_last_sample = -1.0 * MS;
   realtime m_last_release = -1.0 * MS;
 
+  // contact masks: the program masks last latched and those before them, the masks of
+  // the open pulse and of a waiting SAMPLE, and ERROR
+  logic [7:0] m_stim = '0, m_stim_before = '0, m_pulse_stim, m_request_stim;
+  logic [8:0] m_ret = '0, m_ret_before = '0, m_pulse_ret, m_request_ret;
+  realtime m_masks_low = 0.0, m_masks_high = 0.0;
+  bit m_error;  // opening phases refused from a refused SAMPLE to an accepted one
+  bit m_error_out = 1'b0, m_error_before = 1'b0;
+  realtime m_error_low = 0.0, m_error_high = 0.0;
+  realtime m_refusal_high = -1.0 * MS;
+
+  // discharge windows of the released pulses, and the latest one while it may still run
+  logic [8:0] ed_set[$];
+  realtime ed_low[$], ed_high[$], ed_cut_low[$], ed_cut_high[$];
+  int ed_cut[$];  // 0 runs out, 1 ended by an opening phase, 2 by reset
+  bit m_dis_running;
+  realtime m_dis_low, m_dis_high;
+
   // Stimulus the rules leave undefined fails, so that no case passes unjudged.
   task automatic model_fault(input string what);
     check(1'b0, $sformatf("%s: stimulus the model cannot judge, %s", case_name, what));
   endtask
+
+  function automatic bit masks_valid(input logic [7:0] stim_mask, input logic [8:0] ret_mask);
+    return stim_mask != 8'd0 && ret_mask != 9'd0 && (stim_mask & ret_mask[7:0]) == 8'd0;
+  endfunction
+
+  function automatic logic [8:0] discharge_of(input logic [7:0] stim_mask, input logic [8:0] ret_mask);
+    return {ret_mask[8], stim_mask | ret_mask[7:0]};
+  endfunction
 
   function automatic realtime seq_length(input bit refresh);
     return refresh ? REFRESH_LENGTH : SAMPLE_LENGTH;
@@ -169,6 +204,52 @@ module stim_ctrl_tb;
     es_cut.push_back(1'b0);
   endtask
 
+  // A SAMPLE with valid masks starts its sequence. Any other is refused when its
+  // sequence would start, which raises ERROR one clock before TRK would rise.
+  task automatic start_or_refuse(input realtime low, input realtime high, input logic [4:0] value,
+                                 input logic [7:0] stim_mask, input logic [8:0] ret_mask);
+    m_error_before = m_error_out;
+    m_error_low = low - CLOCK;
+    m_error_high = high;
+    if (masks_valid(stim_mask, ret_mask)) begin
+      schedule_sequence(low, high, value, 1'b0);
+      m_stim_before = m_stim;
+      m_ret_before = m_ret;
+      m_stim = stim_mask;
+      m_ret = ret_mask;
+      m_masks_low = low;
+      m_masks_high = high;
+      m_error_out = 1'b0;
+    end else begin
+      m_error_out = 1'b1;
+      m_refusal_high = high;
+    end
+  endtask
+
+  // DIS rises with the TRK of the refresh that a released pulse would start.
+  task automatic push_discharge(input realtime low, input realtime high);
+    ed_set.push_back(discharge_of(m_pulse_stim, m_pulse_ret));
+    ed_low.push_back(low);
+    ed_high.push_back(high);
+    ed_cut.push_back(0);
+    ed_cut_low.push_back(0.0);
+    ed_cut_high.push_back(0.0);
+    m_dis_running = 1'b1;
+    m_dis_low = low;
+    m_dis_high = high;
+  endtask
+
+  task automatic cut_discharge(input int kind, input realtime low, input realtime high, input string what);
+    if (m_dis_running && high < m_dis_low + DISCHARGE_LENGTH - GUARD) begin
+      ed_cut[ed_cut.size() - 1] = kind;
+      ed_cut_low[ed_cut_low.size() - 1] = low;
+      ed_cut_high[ed_cut_high.size() - 1] = high;
+    end else if (m_dis_running && low < m_dis_high + DISCHARGE_LENGTH + GUARD && model_on) begin
+      model_fault({what, " at the end of a discharge window"});
+    end
+    m_dis_running = 1'b0;
+  endtask
+
   // Brings the model up to the time of an event: the refresh due after a
   // pulse, the end of the latest sequence as the start of the age, and the
   // refreshes of an idle driver at 0.8 ms of age.
@@ -176,6 +257,7 @@ module stim_ctrl_tb;
     if (m_refresh_due && now > m_due_high + GUARD) begin
       m_refresh_due = 1'b0;
       m_in_pulse = 1'b0;
+      push_discharge(m_due_low, m_due_high);
       schedule_sequence(m_due_low, m_due_high, m_code, 1'b1);
     end
     forever begin
@@ -203,6 +285,8 @@ module stim_ctrl_tb;
         && overlaps(low, high, m_basis_low + REFRESH_AGE, m_basis_high + REFRESH_AGE + 2 * CLOCK)) return 1'b1;
     if (m_valid && m_basis_known && overlaps(low, high, m_basis_low + AGE_LIMIT, m_basis_high + AGE_LIMIT))
       return 1'b1;
+    if (m_dis_running
+        && overlaps(low, high, m_dis_low + DISCHARGE_LENGTH, m_dis_high + DISCHARGE_LENGTH)) return 1'b1;
     return 1'b0;
   endfunction
 
@@ -212,7 +296,7 @@ module stim_ctrl_tb;
 
   // 1 served, 0 refused, -1 too near the end of a sequence or the age limit
   function automatic int opening_verdict(input realtime now);
-    if (m_request_waiting || !m_valid) return 0;
+    if (m_request_waiting || !m_valid || m_error) return 0;
     if (!m_seq_refresh) begin
       if (now < seq_end_low() - GUARD) return 0;
       if (now < seq_end_high() + GUARD) return -1;
@@ -250,24 +334,29 @@ module stim_ctrl_tb;
     if (now - m_last_release < GUARD) model_fault("SAMPLE right after reset");
     if (now - m_last_enable < GUARD) model_fault("SAMPLE right after an ENABLE rise");
     m_last_sample = now;
+    m_error = !masks_valid(stim, ret);
     if (m_request_waiting || (m_seq_known && !m_seq_refresh && now < seq_end_high() + GUARD))
       model_fault("SAMPLE while a sample sequence runs or waits");
     else if (m_pulse_open || m_closing_high) begin
       m_request_waiting = 1'b1;
       m_request_time = now;
       m_request_code = code;
+      m_request_stim = stim;
+      m_request_ret = ret;
     end else begin
-      // A SAMPLE either stops the refresh due after a pulse or waits for its end.
+      // A SAMPLE either stops the refresh due after a pulse or waits for its end. The
+      // pulse is released either way, so its discharge follows.
       meet_refresh(now, SAMPLE_SYNC_MIN, SAMPLE_SYNC_MAX, "SAMPLE", after_close);
-      if (after_close) m_in_pulse = 1'b0;
-      if (after_close)
-        schedule_sequence(later(now + SAMPLE_SYNC_MIN, m_close_low + 2 * CLOCK),
-                          later(now + SAMPLE_SYNC_MAX, m_close_high + 4 * CLOCK), code, 1'b0);
-      else if (m_seq_known && m_seq_refresh && now < seq_end_high() + GUARD)
-        schedule_sequence(later(now + SAMPLE_SYNC_MIN, seq_end_low() + CLOCK),
-                          later(now + SAMPLE_SYNC_MAX, seq_end_high() + 2 * CLOCK), code, 1'b0);
+      if (after_close) begin
+        m_in_pulse = 1'b0;
+        push_discharge(m_due_low, m_due_high);
+        start_or_refuse(later(now + SAMPLE_SYNC_MIN, m_close_low + 2 * CLOCK),
+                        later(now + SAMPLE_SYNC_MAX, m_close_high + 4 * CLOCK), code, stim, ret);
+      end else if (m_seq_known && m_seq_refresh && now < seq_end_high() + GUARD)
+        start_or_refuse(later(now + SAMPLE_SYNC_MIN, seq_end_low() + CLOCK),
+                        later(now + SAMPLE_SYNC_MAX, seq_end_high() + 2 * CLOCK), code, stim, ret);
       else
-        schedule_sequence(now + SAMPLE_SYNC_MIN, now + SAMPLE_SYNC_MAX, code, 1'b0);
+        start_or_refuse(now + SAMPLE_SYNC_MIN, now + SAMPLE_SYNC_MAX, code, stim, ret);
     end
   endtask
 
@@ -301,10 +390,14 @@ module stim_ctrl_tb;
       verdict = opening_verdict(now);
       if (verdict < 0) model_fault("opening ENABLE at the end of a sequence or at the age limit");
       served = verdict > 0;
+      if (stopped && !served) model_fault("refused opening ENABLE before the release of a pulse");
       if (served) begin
         m_pulse_open = 1'b1;
         m_open_polarity = polarity;
         m_in_pulse = 1'b1;
+        m_pulse_stim = m_stim;
+        m_pulse_ret = m_ret;
+        cut_discharge(1, now + SYNC_MIN, now + SYNC_MIN + CLOCK, "opening ENABLE");
         if (refresh_running(now + SYNC_MIN)) begin
           if (overlaps(now + SYNC_MIN, now + SYNC_MAX, seq_end_low(), seq_end_high()))
             model_fault("opening ENABLE at the end of a refresh");
@@ -386,9 +479,10 @@ module stim_ctrl_tb;
         if (m_request_waiting) begin
           m_request_waiting = 1'b0;
           m_in_pulse = 1'b0;
-          schedule_sequence(later(m_request_time + SAMPLE_SYNC_MIN, m_close_low + 2 * CLOCK),
-                            later(m_request_time + SAMPLE_SYNC_MAX, m_close_high + 4 * CLOCK),
-                            m_request_code, 1'b0);
+          push_discharge(m_close_low + CLOCK, m_close_high + 3 * CLOCK);
+          start_or_refuse(later(m_request_time + SAMPLE_SYNC_MIN, m_close_low + 2 * CLOCK),
+                          later(m_request_time + SAMPLE_SYNC_MAX, m_close_high + 4 * CLOCK),
+                          m_request_code, m_request_stim, m_request_ret);
         end else if (!m_pulse_open) begin
           m_refresh_due = 1'b1;
           m_due_low = m_close_low + CLOCK;
@@ -411,6 +505,19 @@ module stim_ctrl_tb;
       if (m_refresh_due || (m_seq_known && now > m_seq_low - GUARD && now < seq_end_high() + GUARD))
         model_fault("reset inside a sample or refresh sequence");
     end
+    cut_discharge(2, now, now, "reset");
+    m_stim = '0;
+    m_ret = '0;
+    m_stim_before = '0;
+    m_ret_before = '0;
+    m_masks_low = now;
+    m_masks_high = now;
+    m_error = 1'b0;
+    m_error_out = 1'b0;
+    m_error_before = 1'b0;
+    m_error_low = now;
+    m_error_high = now;
+    m_refusal_high = -1.0 * MS;
     m_pulse_open = 1'b0;
     m_drop = 1'b0;
     m_in_pulse = 1'b0;
@@ -448,6 +555,13 @@ module stim_ctrl_tb;
       model_fault("CODE changed before its sample sequence started");
   end
 
+  // STIM and RET are taken with CODE when the sequence starts, so they must hold from
+  // SAMPLE until then, or until the SAMPLE is refused.
+  always @(stim or ret)
+    if (model_on && (m_request_waiting || $realtime < m_refusal_high + CLOCK
+                     || (m_seq_known && !m_seq_refresh && $realtime < m_seq_high + CLOCK)))
+      model_fault("STIM or RET changed before its SAMPLE was taken");
+
   // OBSERVED PHASES
   bit op_polarity[$], op_reset[$];
   realtime op_loop_rise[$], op_steer_rise[$], op_steer_fall[$], op_loop_fall[$];
@@ -460,10 +574,22 @@ module stim_ctrl_tb;
   realtime loop_rise_time[2], loop_fall_time[2], steer_rise_time[2], steer_fall_time[2];
   int steer_count[2];
   logic [4:0] steer_code_on[2], steer_code_off[2];
+  int steers_since_return = 0;
+
+  // observed discharge windows, kept with the phases because a loop enable is judged against them
+  realtime return_fall_time = -1.0 * MS;
+  bit od_open = 1'b0, od_set_known;
+  realtime od_open_rise, od_open_release, od_last_fall = -1.0 * MS;
+  logic [8:0] od_open_set, od_last_set;
+  realtime od_rise[$], od_fall[$], od_release[$];
+  logic [8:0] od_set[$];
+  bit od_reset[$], od_hidden[$];
 
   for (genvar side = 0; side < 2; side++) begin : side_monitor
     always @(posedge loop_on[side]) begin
       if (loop_on[side] === 1'b1) begin
+        // DIS must fall at least one clock before a loop is enabled.
+        if (dis !== 1'b0 || od_open || $realtime - od_last_fall < CLOCK - EDGE) flag(17);
         loop_open[side] = 1'b1;
         loop_rise_time[side] = $realtime;
         steer_count[side] = 0;
@@ -475,6 +601,7 @@ module stim_ctrl_tb;
     always @(posedge steer[side]) begin
       if (steer[side] === 1'b1) begin
         steer_count[side]++;
+        steers_since_return++;
         steer_rise_time[side] = $realtime;
         steer_code_on[side] = dac_code;
       end
@@ -625,7 +752,7 @@ module stim_ctrl_tb;
 
   // CLOCKED MONITORS
   // Outputs are registered, so they are sampled at the falling clock edge.
-  localparam int MONITORS = 16;
+  localparam int MONITORS = 23;
   int monitor_clocks[MONITORS];
   realtime monitor_first[MONITORS];
   bit return_armed = 1'b0;
@@ -649,7 +776,14 @@ module stim_ctrl_tb;
       12: return "DAC code moved outside the start of a sample sequence";
       13: return "output not at 0 during reset";
       14: return "READY with a sequence or a loop running";
-      default: return "READY before the first sample";
+      15: return "READY before the first sample";
+      16: return "READY with ERROR high";
+      17: return "DIS with a switch closed or a loop enabled, or a loop enabled within a clock of DIS";
+      18: return "contact masks other than the model's program masks";
+      19: return "contact masks other than the discharge set in its window";
+      20: return "BUSY_OUT other than the loop enables";
+      21: return "ERROR other than the model's";
+      default: return "returns opened other than one clock after the loop of a closing phase is disabled";
     endcase
   endfunction
 
@@ -690,10 +824,94 @@ module stim_ctrl_tb;
     end
     dac_last = dac_code;
 
-    if (reset_request_n === 1'b0 && {trk, phi1, phi2, pre_n, en_snk, en_src, sa, sc, srh, srl, da, dc, ready} !== 13'b0)
+    if (reset_request_n === 1'b0 && {trk, phi1, phi2, pre_n, en_snk, en_src, sa, sc, srh, srl, da, dc, ready,
+                                     stim_on, ret_on, dis, busy_out, error} !== 33'b0)
       flag(13);
     if (ready && (trk || en_snk || en_src)) flag(14);
     if (model_on && reset_request_n === 1'b1 && !m_started && ready) flag(15);
+  end
+
+  // OBSERVED RETURNS AND DISCHARGES
+  // The returns open when a pulse is over, and DIS follows one clock later. BUSY_IN
+  // drops DIS inside its window, so the window ends on a DIS fall with BUSY_IN low, or,
+  // hidden by BUSY_IN, one clock before the masks return.
+
+  always @(negedge srh or negedge srl) begin : return_release
+    realtime fall;
+    fall = $realtime;
+    #(EDGE);
+    if (reset_request_n === 1'b1 && srh === 1'b0 && srl === 1'b0 && return_armed) begin
+      return_armed = 1'b0;
+      return_fall_time = fall;
+      if (loop_open[0] || loop_open[1] || steers_since_return == 0 || steers_since_return % 2 != 0
+          || !near(fall - later(loop_fall_time[0], loop_fall_time[1]), CLOCK, EDGE))
+        flag(22);
+      steers_since_return = 0;
+    end
+  end
+
+  always @(negedge reset_request_n) steers_since_return = 0;
+
+  task automatic close_window(input realtime fall, input bit by_reset, input bit hidden);
+    od_open = 1'b0;
+    od_last_fall = by_reset ? -1.0 * MS : fall;
+    od_last_set = od_open_set;
+    od_rise.push_back(od_open_rise);
+    od_fall.push_back(fall);
+    od_release.push_back(od_open_release);
+    od_set.push_back(od_set_known ? od_open_set : 9'bx);
+    od_reset.push_back(by_reset);
+    od_hidden.push_back(hidden);
+  endtask
+
+  always @(posedge dis) begin
+    if (dis === 1'b1 && !od_open) begin
+      od_open = 1'b1;
+      od_open_rise = $realtime;
+      od_open_release = return_fall_time;
+      od_set_known = 1'b0;
+      if (sa || sc || srh || srl || en_snk || en_src) flag(17);
+    end
+  end
+
+  always @(negedge dis)
+    if (dis === 1'b0 && od_open && busy_in !== 1'b1) close_window($realtime, reset_request_n === 1'b0, 1'b0);
+
+  function automatic bit masks_as_model();
+    bit as_new = {stim_on, ret_on} === {m_stim, m_ret};
+    bit as_before = {stim_on, ret_on} === {m_stim_before, m_ret_before};
+    if ($realtime > m_masks_high + EDGE) return as_new;
+    if ($realtime < m_masks_low - EDGE) return as_before;
+    return as_new || as_before;
+  endfunction
+
+  function automatic bit error_as_model();
+    if ($realtime > m_error_high + EDGE) return error === m_error_out;
+    if ($realtime < m_error_low - EDGE) return error === m_error_before;
+    return error === m_error_out || error === m_error_before;
+  endfunction
+
+  // The masks show the discharge set from the clock DIS rises to one clock after it falls.
+  always @(negedge clk) begin
+    if (ready && error) flag(16);
+    if (dis && (sa || sc || srh || srl || en_snk || en_src)) flag(17);
+    if (reset_request_n === 1'b1 && busy_out !== (en_snk || en_src)) flag(20);
+    if (model_on && reset_request_n === 1'b1 && !error_as_model()) flag(21);
+
+    if (od_open && dis === 1'b0 && busy_in === 1'b1 && stim_on !== 8'd0) close_window($realtime - 1.5 * CLOCK, 1'b0, 1'b1);
+    if (reset_request_n === 1'b1) begin
+      if (od_open) begin
+        if (!od_set_known) begin
+          od_open_set = ret_on;
+          od_set_known = 1'b1;
+        end
+        if (stim_on !== 8'd0 || ret_on !== od_open_set) flag(19);
+      end else if ($realtime - od_last_fall < CLOCK) begin
+        if (stim_on !== 8'd0 || ret_on !== od_last_set) flag(19);
+      end else if (model_on && !masks_as_model()) begin
+        flag(18);
+      end
+    end
   end
 
   // RESET STATE
@@ -701,12 +919,15 @@ module stim_ctrl_tb;
   bit reset_applied = 1'b0;
 
   task automatic count_unknown();
-    if (^{dac_code, trk, phi1, phi2, pre_n, en_snk, en_src, sa, sc, srh, srl, da, dc, ready} === 1'bx)
+    if (^{dac_code, trk, phi1, phi2, pre_n, en_snk, en_src, sa, sc, srh, srl, da, dc, ready,
+          stim_on, ret_on, dis, busy_out, error} === 1'bx)
       unknown_outputs += int'($isunknown(dac_code)) + int'($isunknown(trk)) + int'($isunknown(phi1))
                          + int'($isunknown(phi2)) + int'($isunknown(pre_n)) + int'($isunknown(en_snk))
                          + int'($isunknown(en_src)) + int'($isunknown(sa)) + int'($isunknown(sc))
                          + int'($isunknown(srh)) + int'($isunknown(srl)) + int'($isunknown(da))
-                         + int'($isunknown(dc)) + int'($isunknown(ready));
+                         + int'($isunknown(dc)) + int'($isunknown(ready)) + int'($isunknown(stim_on))
+                         + int'($isunknown(ret_on)) + int'($isunknown(dis)) + int'($isunknown(busy_out))
+                         + int'($isunknown(error));
   endtask
 
   always @(negedge reset_request_n) begin
@@ -720,6 +941,10 @@ module stim_ctrl_tb;
   end
 
   // MODEL AGAINST DUT
+  function automatic bit discharge_running(input int index);
+    return ed_cut[index] == 0 && $realtime < ed_low[index] + DISCHARGE_LENGTH;
+  endfunction
+
   task automatic clear_records();
     ep_polarity.delete();
     ep_waited.delete();
@@ -754,6 +979,31 @@ module stim_ctrl_tb;
     os_code.delete();
     os_lead.delete();
     os_code_held.delete();
+    od_rise.delete();
+    od_fall.delete();
+    od_release.delete();
+    od_set.delete();
+    od_reset.delete();
+    od_hidden.delete();
+
+    // A window still running is compared again at the end of the next case.
+    if (ed_set.size() > 0 && discharge_running(ed_set.size() - 1)) begin
+      while (ed_set.size() > 1) begin
+        void'(ed_set.pop_front());
+        void'(ed_low.pop_front());
+        void'(ed_high.pop_front());
+        void'(ed_cut.pop_front());
+        void'(ed_cut_low.pop_front());
+        void'(ed_cut_high.pop_front());
+      end
+    end else begin
+      ed_set.delete();
+      ed_low.delete();
+      ed_high.delete();
+      ed_cut.delete();
+      ed_cut_low.delete();
+      ed_cut_high.delete();
+    end
   endtask
 
   task automatic begin_case(input string name);
@@ -804,12 +1054,50 @@ module stim_ctrl_tb;
     if (m_seq_known) idle_time = later(idle_time, seq_end_high() + GUARD);
     if (idle_time > $realtime) #(idle_time - $realtime);
     settle_model($realtime);
+
+    // A case does not end at the end of a discharge window.
+    if (m_dis_running && $realtime > m_dis_low + DISCHARGE_LENGTH - GUARD
+        && $realtime < m_dis_high + DISCHARGE_LENGTH + GUARD)
+      #(m_dis_high + DISCHARGE_LENGTH + GUARD - $realtime);
+  endtask
+
+  task automatic compare_discharge(input int index, input bit ended);
+    string name = $sformatf("%s, discharge %0d", case_name, index + 1);
+    realtime rise = ended ? od_rise[index] : od_open_rise;
+    realtime release_time = ended ? od_release[index] : od_open_release;
+    logic [8:0] set = ended ? od_set[index] : od_open_set;
+    realtime fall, length;
+    string ending = "";
+
+    check(rise >= ed_low[index] - EDGE && rise <= ed_high[index] + EDGE,
+          $sformatf("%s: DIS from %0.3f us, the model expects %0.3f to %0.3f us",
+                    name, rise / US, ed_low[index] / US, ed_high[index] / US));
+    check(near(rise - release_time, CLOCK, EDGE),
+          $sformatf("%s: DIS %0.3f us after the returns open, one clock expected", name, (rise - release_time) / US));
+    check(set === ed_set[index],
+          $sformatf("%s: RET_ON %03h in the window, the model expects %03h", name, set, ed_set[index]));
+    if (!ended) return;
+
+    fall = od_fall[index];
+    length = fall - rise;
+    if (od_reset[index]) ending = " ended by reset";
+    else if (od_hidden[index]) ending = " ended under BUSY_IN";
+    case (ed_cut[index])
+      0: check(near(length, DISCHARGE_LENGTH, CLOCK) && !od_reset[index],
+               $sformatf("%s: window of %0.3f us%s, 500 us expected", name, length / US, ending));
+      1: check(fall >= ed_cut_low[index] - EDGE && fall <= ed_cut_high[index] + EDGE && !od_reset[index],
+               $sformatf("%s: window ended at %0.3f us, the opening ENABLE ends it at %0.3f to %0.3f us",
+                         name, fall / US, ed_cut_low[index] / US, ed_cut_high[index] / US));
+      default: check(od_reset[index] && near(fall, ed_cut_low[index], EDGE),
+                     $sformatf("%s: window ended at %0.3f us, reset at %0.3f us", name, fall / US, ed_cut_low[index] / US));
+    endcase
   endtask
 
   task automatic expect_case();
     int phases = op_polarity.size() < ep_polarity.size() ? op_polarity.size() : ep_polarity.size();
     int samples = os_rise.size() < es_start_low.size() ? os_rise.size() : es_start_low.size();
-    int count;
+    int count, ended;
+    bit running;
     realtime observed, expected;
 
     if (model_on) wait_idle();
@@ -840,6 +1128,16 @@ module stim_ctrl_tb;
                     case_name, os_rise.size(), es_start_low.size()));
     for (int index = 0; index < samples; index++) compare_sequence(index);
 
+    running = ed_set.size() > 0 && discharge_running(ed_set.size() - 1);
+    ended = ed_set.size() - int'(running);
+    check(od_rise.size() == ended && od_open == running,
+          $sformatf("%s: %0d discharge windows ended and %0d runs, the model expects %0d and %0d",
+                    case_name, od_rise.size(), od_open, ended, running));
+    for (int index = 0; index < od_rise.size() && index < ended; index++) compare_discharge(index, 1'b1);
+    if (running && od_open) compare_discharge(ed_set.size() - 1, 1'b0);
+    if (model_on && !m_pulse_open)
+      check({srh, srl} === 2'b0, $sformatf("%s: returns still set when the case ends", case_name));
+
     check({trk, en_snk, en_src} === 3'b0 && !m_active && !m_request_waiting,
           $sformatf("%s: a sequence is still running when the case ends", case_name));
     clear_records();
@@ -848,11 +1146,17 @@ module stim_ctrl_tb;
   // STIMULUS
   realtime last_request = -1.0 * MS;
 
-  task automatic request_sample(input logic [4:0] value);
+  task automatic request_masks(input logic [4:0] value, input logic [7:0] stim_mask, input logic [8:0] ret_mask);
     code = value;
+    stim = stim_mask;
+    ret = ret_mask;
     #(0.5 * US) sample = 1'b1;
     last_request = $realtime;
     #(1.0 * US) sample = 1'b0;
+  endtask
+
+  task automatic request_sample(input logic [4:0] value);
+    request_masks(value, STIM_DEFAULT, RET_DEFAULT);
   endtask
 
   task automatic phase_pulse(input logic polarity, input realtime width);
@@ -906,6 +1210,54 @@ module stim_ctrl_tb;
     expect_case();
   endtask
 
+  task automatic sample_masks_case(input string name, input logic [4:0] value, input logic [7:0] stim_mask,
+                                   input logic [8:0] ret_mask);
+    begin_case(name);
+    request_masks(value, stim_mask, ret_mask);
+    #(56.0 * US);
+    expect_case();
+    check(stim_on === stim_mask && ret_on === ret_mask && error === 1'b0,
+          $sformatf("%s: STIM_ON %02h, RET_ON %03h and ERROR %b, %02h, %03h and 0 expected",
+                    case_name, stim_on, ret_on, error, stim_mask, ret_mask));
+  endtask
+
+  // Switches, loops and DIS closed since the flags were cleared
+  logic [8:0] quiet_seen = '0;
+  localparam string QUIET_NAMES = "SA SC SRH SRL DA DC DIS EN_SNK EN_SRC";
+
+  always @(sa or sc or srh or srl or da or dc or dis or en_snk or en_src)
+    quiet_seen = quiet_seen | {sa, sc, srh, srl, da, dc, dis, en_snk, en_src};
+
+  // A refused SAMPLE raises ERROR, runs no sequence and keeps the code and masks, and
+  // the pulse after it is refused.
+  task automatic refusal_case(input string name, input logic [4:0] value, input logic [7:0] stim_mask,
+                              input logic [8:0] ret_mask);
+    logic [4:0] held_code = dac_code;
+    logic [7:0] held_stim = stim_on;
+    logic [8:0] held_ret = ret_on;
+    begin_case(name);
+    quiet_seen = '0;
+    request_masks(value, stim_mask, ret_mask);
+    #(10.0 * US);
+    check(error === 1'b1 && trk === 1'b0,
+          $sformatf("%s: ERROR %b and TRK %b 10 us after SAMPLE, 1 and 0 expected", case_name, error, trk));
+    pulse(1'b0, 60.0 * US, 20.0 * US);
+    check(error === 1'b1 && ready === 1'b0 && quiet_seen === 9'b0,
+          $sformatf("%s: ERROR %b, READY %b, and %b of %s closed since SAMPLE; 1, 0 and none expected",
+                    case_name, error, ready, quiet_seen, QUIET_NAMES));
+    check(dac_code === held_code && stim_on === held_stim && ret_on === held_ret,
+          $sformatf("%s: DAC code %0d, STIM_ON %02h and RET_ON %03h, the held %0d, %02h and %03h expected",
+                    case_name, dac_code, stim_on, ret_on, held_code, held_stim, held_ret));
+    expect_case();
+  endtask
+
+  // Waits until the discharge window of the last pulse is over.
+  task automatic wait_discharge();
+    settle_model($realtime);
+    if (m_dis_running && $realtime < m_dis_high + DISCHARGE_LENGTH + GUARD)
+      #(m_dis_high + DISCHARGE_LENGTH + GUARD - $realtime);
+  endtask
+
   // Reset realigns the model with the sequencer after a case in which they part.
   task automatic resync();
     #(0.37 * US) rst_n = 1'b0;
@@ -917,6 +1269,23 @@ module stim_ctrl_tb;
 
   // MIXED SEQUENCE
   int mix_seed = 20261;
+  int mask_mix_seed = 20262;
+
+  // Random masks, of which one draw in three is refused: no STIM, no RET, or the lowest
+  // stimulating contact in RET as well.
+  task automatic pick_masks(output logic [7:0] stim_mask, output logic [8:0] ret_mask);
+    stim_mask = 8'($random(mask_mix_seed));
+    ret_mask = 9'($random(mask_mix_seed));
+    if (stim_mask == 8'd0) stim_mask = 8'h10;
+    ret_mask[7:0] = ret_mask[7:0] & ~stim_mask;
+    if (ret_mask == 9'd0) ret_mask = 9'h100;
+    case ({$random(mask_mix_seed)} % 9)
+      0: stim_mask = 8'd0;
+      1: ret_mask = 9'd0;
+      2: ret_mask[7:0] = ret_mask[7:0] | (stim_mask & -stim_mask);
+      default: ;
+    endcase
+  endtask
 
   function automatic int pick(input int low, input int high);
     return low + int'({$random(mix_seed)} % (high - low + 1));
@@ -945,7 +1314,7 @@ module stim_ctrl_tb;
       #(width / 2) phase = !first;
       #(width / 2) enable = 1'b0;
     end else if (action == 2 && sample_inside && width > 6.0 * US) begin
-      #(width / 2 - 1.5 * US) request_sample(pick(1, 31));
+      #(width / 2 - 1.5 * US) request_masks(pick(1, 31), stim, ret);
       #(width / 2) enable = 1'b0;
     end else begin
       #(width) enable = 1'b0;
@@ -957,19 +1326,27 @@ module stim_ctrl_tb;
     #(second) enable = 1'b0;
   endtask
 
-  task automatic mixed_sequence(input int pulses);
+  task automatic mixed_sequence(input int pulses, input bit random_masks);
     int kind;
     logic [4:0] value;
+    logic [7:0] stim_mask;
+    logic [8:0] ret_mask;
+    string title = random_masks ? "mixed sequence with random masks" : "mixed sequence";
 
     for (int index = 0; index < pulses; index++) begin
-      begin_case($sformatf("mixed sequence, pulse %0d", index + 1));
+      begin_case($sformatf("%s, pulse %0d", title, index + 1));
       kind = pick(0, 9);
       value = pick(1, 31);
 
       // fresh sample, with the pulse inside or after its sequence
       if (kind < 7) begin
         stay_clear(0.5 * US, SAMPLE_SYNC_MIN, SAMPLE_SYNC_MAX);
-        request_sample(value);
+        if (random_masks) begin
+          pick_masks(stim_mask, ret_mask);
+          request_masks(value, stim_mask, ret_mask);
+        end else begin
+          request_sample(value);
+        end
         if (kind < 2) #(pick(3, 40) * US + pick(0, 99));
         else #(pick(55, 300) * US + pick(0, 99));
       end
@@ -996,8 +1373,9 @@ module stim_ctrl_tb;
   initial begin
     // power-up with RST_N high, the supply guard holding the reset
     #(EDGE) supply_ok = 1'b0;
-    #(EDGE) check({trk, phi1, phi2, pre_n, en_snk, en_src, sa, sc, srh, srl, da, dc, ready} === 13'b0,
-                  "power-up with RST_N high: every switch open, both loops off, CH preset and READY low 1 ns after the supply guard resets");
+    #(EDGE) check({trk, phi1, phi2, pre_n, en_snk, en_src, sa, sc, srh, srl, da, dc, ready,
+                   stim_on, ret_on, dis, busy_out, error} === 33'b0,
+                  "power-up with RST_N high: every switch open, both loops off, CH preset, READY, masks, DIS, BUSY_OUT and ERROR low 1 ns after the supply guard resets");
     #(1.0 * US) supply_ok = 1'b1;
     #(1.0 * US);
     begin_case("pulse after power-up with RST_N high");
@@ -1005,8 +1383,9 @@ module stim_ctrl_tb;
     expect_case();
 
     #10 rst_n = 1'b0;
-    #(EDGE) check({trk, phi1, phi2, pre_n, en_snk, en_src, sa, sc, srh, srl, da, dc, ready} === 13'b0,
-                  "reset: every switch open, both loops off, CH preset and READY low 1 ns after RST_N falls");
+    #(EDGE) check({trk, phi1, phi2, pre_n, en_snk, en_src, sa, sc, srh, srl, da, dc, ready,
+                   stim_on, ret_on, dis, busy_out, error} === 33'b0,
+                  "reset: every switch open, both loops off, CH preset, READY, masks, DIS, BUSY_OUT and ERROR low 1 ns after RST_N falls");
     #(1.0 * US - 11.0) rst_n = 1'b1;
     #(1.0 * US);
 
@@ -1197,8 +1576,9 @@ module stim_ctrl_tb;
     phase = 1'b0;
     #(1.0 * US) enable = 1'b1;
     #(30.0 * US) rst_n = 1'b0;
-    #(EDGE) check({trk, phi1, phi2, pre_n, en_snk, en_src, sa, sc, srh, srl, da, dc, ready} === 13'b0,
-                  "reset inside a phase: every switch open, both loops off and READY low 1 ns after RST_N falls");
+    #(EDGE) check({trk, phi1, phi2, pre_n, en_snk, en_src, sa, sc, srh, srl, da, dc, ready,
+                   stim_on, ret_on, dis, busy_out, error} === 33'b0,
+                  "reset inside a phase: every switch open, both loops off, READY, masks, DIS, BUSY_OUT and ERROR low 1 ns after RST_N falls");
     #(0.5 * US) enable = 1'b0;
     #(0.5 * US) rst_n = 1'b1;
     #(1.0 * US);
@@ -1211,7 +1591,7 @@ module stim_ctrl_tb;
     pulse(1'b0, 60.0 * US, 2.0 * US);
     expect_case();
 
-    mixed_sequence(24);
+    mixed_sequence(24, 1'b0);
 
 `ifdef RTL_COUNTERS
     // Counters forced beyond their limits, as a power-up could leave them, must still end
@@ -1244,6 +1624,19 @@ module stim_ctrl_tb;
     #(3 * CLOCK);
     check(trk === 1'b1 && ready === 1'b0,
           $sformatf("%s: no refresh under way three clocks after the age passed 0.8 ms, or READY high", case_name));
+    #(20.0 * US);
+    resync();
+    sample_case("sample before the discharge counter case", 5'd31);
+    begin_case("discharge count beyond its limit");
+    model_on = 1'b0;
+    pulse(1'b0, 60.0 * US, 20.0 * US);
+    check(dis === 1'b1, $sformatf("%s: no discharge window after the pulse", case_name));
+    @(negedge clk) force dut.discharge_count = 13'd8000;
+    @(negedge clk) release dut.discharge_count;
+    #(3 * CLOCK);
+    check(dis === 1'b0 && stim_on === STIM_DEFAULT && ret_on === RET_DEFAULT,
+          $sformatf("%s: DIS still high or the discharge set still shown three clocks after the count passed its limit",
+                    case_name));
     #(20.0 * US);
     resync();
 `endif
@@ -1299,6 +1692,136 @@ module stim_ctrl_tb;
           $sformatf("%s: sample sequence from %0.3f us inside the pulse from %0.3f to %0.3f us",
                     case_name, sample_start / US, pulse_start / US, pulse_end / US));
     resync();
+
+    // CONTACT MASKS AND DISCHARGE
+    sample_masks_case("sample on E1 and E2 with E3, E4 and the case as returns", 5'd13, 8'h06, 9'h118);
+    begin_case("discharge after a cathodic-first pulse, the case in RET");
+    pulse(1'b0, 60.0 * US, 20.0 * US);
+    check(dis === 1'b1 && stim_on === 8'h00 && ret_on === 9'h11e,
+          $sformatf("%s: DIS %b, STIM_ON %02h and RET_ON %03h 20 us after the pulse, 1, 00 and 11e expected",
+                    case_name, dis, stim_on, ret_on));
+    #(DISCHARGE_LENGTH);
+    check(dis === 1'b0 && stim_on === 8'h06 && ret_on === 9'h118,
+          $sformatf("%s: DIS %b, STIM_ON %02h and RET_ON %03h after the window, 0, 06 and 118 expected",
+                    case_name, dis, stim_on, ret_on));
+    expect_case();
+
+    sample_masks_case("sample on E5 with E6 and E7 as returns", 5'd13, 8'h20, 9'h0c0);
+    begin_case("discharge after an anodic-first pulse, the case not in RET");
+    pulse(1'b1, 60.0 * US, 20.0 * US);
+    check(dis === 1'b1 && stim_on === 8'h00 && ret_on === 9'h0e0,
+          $sformatf("%s: DIS %b, STIM_ON %02h and RET_ON %03h 20 us after the pulse, 1, 00 and 0e0 expected",
+                    case_name, dis, stim_on, ret_on));
+    #(DISCHARGE_LENGTH);
+    expect_case();
+
+    // The opening phase ends the window at once, before its loop is enabled.
+    begin_case("opening phase 100 us into the discharge window");
+    pulse(1'b0, 60.0 * US, 20.0 * US);
+    #(79.0 * US) phase = 1'b1;
+    #(1.0 * US) enable = 1'b1;
+    #(SYNC_MAX) check(dis === 1'b0, $sformatf("%s: DIS still high six clocks after the opening ENABLE", case_name));
+    wait (en_src === 1'b1);
+    check(!od_open && loop_rise_time[1] - od_last_fall >= 2 * CLOCK - EDGE && stim_on === 8'h20 && ret_on === 9'h0c0,
+          $sformatf("%s: source loop enabled %0.3f us after DIS fell with STIM_ON %02h and RET_ON %03h, two clocks, 20 and 0c0 expected",
+                    case_name, (loop_rise_time[1] - od_last_fall) / US, stim_on, ret_on));
+    #(59.0 * US) enable = 1'b0;
+    #(10.0 * US) phase = 1'b0;
+    #(10.0 * US) enable = 1'b1;
+    #(60.0 * US) enable = 1'b0;
+    #(20.0 * US + DISCHARGE_LENGTH);
+    expect_case();
+
+    sample_masks_case("sample on E2 with E3 as return", 5'd13, 8'h04, 9'h008);
+    begin_case("SAMPLE with new masks inside the discharge window");
+    pulse(1'b0, 60.0 * US, 20.0 * US);
+    request_masks(5'd21, 8'h10, 9'h120);
+    #(56.0 * US);
+    check(dis === 1'b1 && stim_on === 8'h00 && ret_on === 9'h00c && dac_code === 5'd21,
+          $sformatf("%s: DIS %b, STIM_ON %02h, RET_ON %03h and DAC code %0d after the sample, 1, 00, 00c and 21 expected",
+                    case_name, dis, stim_on, ret_on, dac_code));
+    #(DISCHARGE_LENGTH - 56.0 * US);
+    check(dis === 1'b0 && stim_on === 8'h10 && ret_on === 9'h120,
+          $sformatf("%s: DIS %b, STIM_ON %02h and RET_ON %03h after the window, 0, 10 and 120 expected",
+                    case_name, dis, stim_on, ret_on));
+    expect_case();
+
+    // BUSY_IN drops DIS without a clock, and the window runs on.
+    begin_case("BUSY_IN inside the discharge window");
+    pulse(1'b0, 60.0 * US, 20.0 * US);
+    #(100.0 * US) busy_in = 1'b1;
+    #(EDGE) check(dis === 1'b0 && stim_on === 8'h00 && ret_on === 9'h130,
+                  $sformatf("%s: DIS %b, STIM_ON %02h and RET_ON %03h 1 ns after BUSY_IN rises, 0, 00 and 130 expected",
+                            case_name, dis, stim_on, ret_on));
+    #(50.0 * US) busy_in = 1'b0;
+    #(EDGE) check(dis === 1'b1, $sformatf("%s: DIS not back 1 ns after BUSY_IN falls inside the window", case_name));
+    #(DISCHARGE_LENGTH);
+    expect_case();
+    begin_case("BUSY_IN over the end of the discharge window");
+    pulse(1'b1, 60.0 * US, 20.0 * US);
+    #(450.0 * US) busy_in = 1'b1;
+    #(EDGE) check(dis === 1'b0, $sformatf("%s: DIS still high 1 ns after BUSY_IN rises", case_name));
+    #(100.0 * US) busy_in = 1'b0;
+    #(EDGE) check(dis === 1'b0 && stim_on === 8'h10 && ret_on === 9'h120,
+                  $sformatf("%s: DIS %b, STIM_ON %02h and RET_ON %03h after BUSY_IN falls past the window, 0, 10 and 120 expected",
+                            case_name, dis, stim_on, ret_on));
+    expect_case();
+
+    begin_case("BUSY_OUT with the loop enables");
+    phase = 1'b0;
+    #(1.0 * US) enable = 1'b1;
+    #(2.0 * US) check(busy_out === 1'b1 && en_snk === 1'b1,
+                      $sformatf("%s: BUSY_OUT %b and EN_SNK %b in the dump, 1 and 1 expected", case_name, busy_out, en_snk));
+    #(58.0 * US) enable = 1'b0;
+    #(1.0 * US) phase = 1'b1;
+    #(1.0 * US) enable = 1'b1;
+    #(60.0 * US) enable = 1'b0;
+    #(20.0 * US) check(busy_out === 1'b0 && dis === 1'b1,
+                       $sformatf("%s: BUSY_OUT %b and DIS %b after the pulse, 0 and 1 expected", case_name, busy_out, dis));
+    wait_discharge();
+    expect_case();
+
+    // REFUSED MASKS
+    refusal_case("SAMPLE with an empty STIM", 5'd7, 8'h00, 9'h118);
+    refusal_case("SAMPLE with an empty RET", 5'd7, 8'h06, 9'h000);
+    refusal_case("SAMPLE with E2 in both STIM and RET", 5'd7, 8'h06, 9'h104);
+    begin_case("accepted SAMPLE after the refused ones");
+    request_masks(5'd9, 8'h80, 9'h001);
+    #(56.0 * US);
+    check(error === 1'b0 && ready === 1'b1 && dac_code === 5'd9 && stim_on === 8'h80 && ret_on === 9'h001,
+          $sformatf("%s: ERROR %b, READY %b, DAC code %0d, STIM_ON %02h and RET_ON %03h, 0, 1, 9, 80 and 001 expected",
+                    case_name, error, ready, dac_code, stim_on, ret_on));
+    expect_case();
+    begin_case("pulse after the accepted SAMPLE");
+    pulse(1'b1, 60.0 * US, 20.0 * US);
+    check(op_polarity.size() == 2 && dis === 1'b1 && ret_on === 9'h081,
+          $sformatf("%s: %0d phases on the contact, DIS %b and RET_ON %03h, 2, 1 and 081 expected",
+                    case_name, op_polarity.size(), dis, ret_on));
+    wait_idle();
+    expect_case();
+
+    begin_case("reset inside the discharge window");
+    #10 rst_n = 1'b0;
+    #(EDGE) check({trk, phi1, phi2, pre_n, en_snk, en_src, sa, sc, srh, srl, da, dc, ready,
+                   stim_on, ret_on, dis, busy_out, error} === 33'b0,
+                  "reset inside the discharge window: every output low 1 ns after RST_N falls");
+    #(1.0 * US - 11.0) rst_n = 1'b1;
+    #(1.0 * US);
+    expect_case();
+    begin_case("ENABLE before the first accepted SAMPLE");
+    quiet_seen = '0;
+    pulse(1'b0, 60.0 * US, 20.0 * US);
+    check(error === 1'b0 && quiet_seen === 9'b0 && {stim_on, ret_on, dac_code} === 22'b0,
+          $sformatf("%s: ERROR %b, STIM_ON %02h, RET_ON %03h, DAC code %0d and %b of %s closed; 0, 00, 000, 0 and none expected",
+                    case_name, error, stim_on, ret_on, dac_code, quiet_seen, QUIET_NAMES));
+    expect_case();
+    refusal_case("SAMPLE with E0 in both STIM and RET after reset", 5'd5, 8'h01, 9'h101);
+    sample_case("sample with the default masks after the refusal", 5'd31);
+    begin_case("pulse after the sample with the default masks");
+    pulse(1'b0, 60.0 * US, 20.0 * US);
+    expect_case();
+
+    mixed_sequence(24, 1'b1);
 
     // WHOLE RUN
     for (int monitor = 0; monitor < MONITORS; monitor++)

@@ -11,7 +11,8 @@ module stim_ctrl #(
     parameter int REST_CLOCKS = 9,             // loop off this long before the next loop starts
     parameter int MAX_CONTACT_CLOCKS = 1000,   // 100 us at most on the contact
     parameter int MAX_AGE_CLOCKS = 10000,      // 1 ms from the end of a sample to an opening phase
-    parameter int REFRESH_AGE_CLOCKS = 8000    // refresh of an idle driver's holds
+    parameter int REFRESH_AGE_CLOCKS = 8000,   // refresh of an idle driver's holds
+    parameter int DISCHARGE_CLOCKS = 5000      // 500 us of contacts to VSS after a pulse
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -33,7 +34,15 @@ module stim_ctrl #(
     output logic       srl,
     output logic       da,
     output logic       dc,
-    output logic       ready
+    output logic       ready,
+    input  logic [7:0] stim,       // contacts that carry the programmed current
+    input  logic [8:0] ret,        // return contacts, ret[8] is the case
+    input  logic       busy_in,    // another driver of the lead has a phase running
+    output logic [7:0] stim_on,
+    output logic [8:0] ret_on,
+    output logic       dis,        // RL switches of the contacts in ret_on closed
+    output logic       busy_out,
+    output logic       error       // the last SAMPLE was refused
 );
 
   localparam int CYCLE_CLOCKS = PHI1_CLOCKS + PHI2_CLOCKS + 2;
@@ -61,10 +70,13 @@ module stim_ctrl #(
   wire reset_n = reset_sync[1];
 
   // SYNCHRONISERS
-  // SAMPLE passes two more flops than CODE, so CODE has settled when it is taken.
+  // SAMPLE passes two more flops than CODE and the masks, so they have settled
+  // when they are taken.
   logic [3:0] sample_sync;
   logic [1:0] phase_sync, enable_sync;
   logic [4:0] code_meta, code_sync;
+  logic [7:0] stim_meta, stim_sync;
+  logic [8:0] ret_meta, ret_sync;
   logic sample_prev, enable_prev;
 
   always_ff @(posedge clk or negedge reset_n) begin
@@ -74,6 +86,10 @@ module stim_ctrl #(
       enable_sync <= '0;
       code_meta   <= '0;
       code_sync   <= '0;
+      stim_meta   <= '0;
+      stim_sync   <= '0;
+      ret_meta    <= '0;
+      ret_sync    <= '0;
       sample_prev <= 1'b0;
       enable_prev <= 1'b0;
     end else begin
@@ -82,6 +98,10 @@ module stim_ctrl #(
       enable_sync <= {enable_sync[0], enable};
       code_meta   <= code;
       code_sync   <= code_meta;
+      stim_meta   <= stim;
+      stim_sync   <= stim_meta;
+      ret_meta    <= ret;
+      ret_sync    <= ret_meta;
       sample_prev <= sample_sync[3];
       enable_prev <= enable_sync[1];
     end
@@ -91,6 +111,9 @@ module stim_ctrl #(
   wire enable_rise = enable_sync[1] & ~enable_prev;
   wire enable_fall = ~enable_sync[1] & enable_prev;
   wire polarity = phase_sync[1];  // 0 cathodic (sink), 1 anodic (source)
+
+  // A contact may not both carry the current and return it.
+  wire masks_ok = |stim_sync && |ret_sync && !(|(stim_sync & ret_sync[7:0]));
 
   // STATE
   logic sampling, refreshing, sample_pending, sample_valid, sampled_once;
@@ -113,6 +136,12 @@ module stim_ctrl #(
   logic [3:0] rest_count;
   logic [1:0] closing_off;
 
+  logic [7:0] stim_mask;
+  logic [8:0] ret_mask;
+  logic discharge_due, discharge_window;
+  logic [12:0] discharge_count;
+  logic [8:0] discharge_set;  // contacts of the last pulse, the case in bit 8
+
   wire sample_age_ok = sample_age < MAX_AGE_CLOCKS[13:0];
 
   // PHASE ACCEPTANCE
@@ -120,6 +149,7 @@ module stim_ctrl #(
   // is returned. An opening phase needs a finished sample or refresh younger
   // than the age limit, and the partner of a refused opening phase is refused
   // too. A refresh gives way to an opening phase, a sample sequence does not.
+  // After a refused SAMPLE, opening phases wait for an accepted one.
   logic accept;
   logic refuse_sets_drop;
   logic drop_consumed;
@@ -134,7 +164,7 @@ module stim_ctrl #(
       drop_consumed = 1'b1;
     end else begin
       drop_consumed = drop_pending;
-      accept = sample_valid && sample_age_ok && !(sampling && !refreshing) && !sample_pending;
+      accept = sample_valid && sample_age_ok && !(sampling && !refreshing) && !sample_pending && !error;
       refuse_sets_drop = !accept;
     end
   end
@@ -160,6 +190,7 @@ module stim_ctrl #(
   // The pulse in progress ends on the clock after the loop of its closing
   // phase is disabled, unless the next pulse has already been accepted.
   wire pulse_release = in_pulse && closing_off[1] && !pulse_open && !phase_busy;
+  wire pulse_over = pulse_release && !opening_taken;
 
   // A phase accepted on the same clock as a SAMPLE edge wins, and the sample
   // waits until the pulse is over.
@@ -182,6 +213,10 @@ module stim_ctrl #(
   wire refresh_cut = refreshing && first_valid && !phi1_next && !phi2_next;
   wire sequence_done = sampling && (sample_step >= last_step || refresh_cut);
 
+  // The discharge starts one clock after the returns open. An opening phase
+  // ends it at once, two clocks before its loop is enabled.
+  wire discharge_start = discharge_due && !opening_taken;
+
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
       sampling <= 1'b0;
@@ -192,6 +227,9 @@ module stim_ctrl #(
       sample_step <= '0;
       sample_age <= '0;
       dac_code <= '0;
+      stim_mask <= '0;
+      ret_mask <= '0;
+      error <= 1'b0;
       state <= IDLE;
       active_polarity <= 1'b0;
       active_closing <= 1'b0;
@@ -218,16 +256,27 @@ module stim_ctrl #(
       drop_polarity <= 1'b0;
       rest_count <= REST_CLOCKS[3:0];
       closing_off <= '0;
+      discharge_due <= 1'b0;
+      discharge_window <= 1'b0;
+      discharge_count <= '0;
+      discharge_set <= '0;
     end else begin
 
       // SAMPLE AND REFRESH SEQUENCES
-      if (start_sample) begin
+      // A refused SAMPLE runs no sequence and leaves the code and masks held.
+      if (start_sample && !masks_ok) begin
+        sample_pending <= 1'b0;
+        error <= 1'b1;
+      end else if (start_sample) begin
         sampling <= 1'b1;
         refreshing <= 1'b0;
         sample_pending <= 1'b0;
         sampled_once <= 1'b1;
         sample_step <= '0;
         dac_code <= code_sync;
+        stim_mask <= stim_sync;
+        ret_mask <= ret_sync;
+        error <= 1'b0;
       end else begin
         if (sample_rise) sample_pending <= 1'b1;
         if (start_refresh) begin
@@ -251,6 +300,21 @@ module stim_ctrl #(
       closing_off <= {closing_off[0], state == UNSTEER && active_closing};
       if (pulse_release) in_pulse <= 1'b0;
       if (opening_taken) in_pulse <= 1'b1;
+
+      // DISCHARGE
+      // The set is kept apart from the masks, so a SAMPLE inside the window
+      // does not move the discharge onto new contacts.
+      discharge_due <= pulse_over;
+      if (pulse_over) discharge_set <= {ret_mask[8], stim_mask | ret_mask[7:0]};
+      if (opening_taken) begin
+        discharge_window <= 1'b0;
+      end else if (discharge_start) begin
+        discharge_window <= 1'b1;
+        discharge_count <= '0;
+      end else if (discharge_window) begin
+        if (discharge_count >= DISCHARGE_CLOCKS[12:0] - 13'd1) discharge_window <= 1'b0;
+        else discharge_count <= discharge_count + 13'd1;
+      end
 
       // ENABLE EDGES
       // The pulse is closed when its closing phase is accepted, not when that
@@ -364,8 +428,14 @@ module stim_ctrl #(
   wire sink_side = loop_on && !active_polarity;
   wire source_side = loop_on && active_polarity;
   wire in_dump = state == DUMP || state == UNSTEER;
-  wire ready_next = sample_valid && sample_age_ok && !sampling && !sample_pending && !in_pulse
-                    && !drop_pending && !phase_busy && rested;
+  // READY falls on the clock that a SAMPLE is seen, so it is low by the time a
+  // refused SAMPLE raises ERROR.
+  wire ready_next = sample_valid && sample_age_ok && !sampling && !sample_rise && !sample_pending
+                    && !in_pulse && !drop_pending && !phase_busy && rested && !error;
+
+  // BUSY_IN opens the RL switches without a clock, because the other driver's
+  // phase may already be on the lead.
+  assign dis = discharge_window & ~busy_in;
 
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
@@ -382,6 +452,9 @@ module stim_ctrl #(
       da <= 1'b0;
       dc <= 1'b0;
       ready <= 1'b0;
+      stim_on <= '0;
+      ret_on <= '0;
+      busy_out <= 1'b0;
     end else begin
       trk <= sampling;
       phi1 <= phi1_next && !phi2_next;
@@ -397,7 +470,21 @@ module stim_ctrl #(
         srh <= !active_polarity;
         srl <= active_polarity;
       end
+      if (pulse_over) begin
+        srh <= 1'b0;
+        srl <= 1'b0;
+      end
       ready <= ready_next;
+      busy_out <= loop_on;
+
+      // CONTACT MASKS
+      if (discharge_start || discharge_window) begin
+        stim_on <= '0;
+        ret_on <= discharge_set;
+      end else begin
+        stim_on <= stim_mask;
+        ret_on <= ret_mask;
+      end
     end
   end
 
