@@ -17,10 +17,10 @@ set_load 0.02 [all_outputs]  ;# level shifter input and its wire
 # INPUTS
 set_input_delay 0 -clock clk $inputs
 
-# code, sample, phase and enable enter two-flop synchronisers and have no
-# phase relation to clk. Their paths keep a 10 ns bound, which holds the wire
-# to the first stage short, and get no hold check.
-set async_inputs [get_ports {code[*] sample phase enable}]
+# code, sample, phase, enable, stim and ret enter two-flop synchronisers and
+# have no phase relation to clk. Their paths keep a 10 ns bound, which holds
+# the wire to the first stage short, and get no hold check.
+set async_inputs [get_ports {code[*] sample phase enable stim[*] ret[*]}]
 set_max_delay 10 -ignore_clock_latency -from $async_inputs
 set_false_path -hold -from $async_inputs
 
@@ -30,5 +30,13 @@ set_false_path -hold -from $async_inputs
 set_false_path -from [get_ports rst_n]
 
 # OUTPUTS
-set_output_delay -clock clk -max 20 [all_outputs]
+set output_delay_max 20
+set_output_delay -clock clk -max $output_delay_max [all_outputs]
 set_output_delay -clock clk -min 0 [all_outputs]
+
+# busy_in drops dis through gates alone, so that the RL switches open as soon
+# as another driver's phase starts, with no clock between. The path gets the
+# 10 ns bound of the other asynchronous inputs and no hold check. A max delay
+# to an output port counts its output delay, so that delay is added back.
+set_max_delay [expr {10 + $output_delay_max}] -from [get_ports busy_in] -to [get_ports dis]
+set_false_path -hold -from [get_ports busy_in]
