@@ -83,7 +83,6 @@ i_e5_rl 0 e5_rl 1.5m
 i_e6_rl 0 e6_rl 1.5m
 i_e7_rl 0 e7_rl 1.5m
 i_case_rl 0 case_rl 1.5m
-rsrc_rl src_rl 0 1meg
 isnk_rl snk_rl 0 1.5m
 
 * RH OF E1 TO E7 AND THE CASE, E0 IN STIM AND RET
@@ -99,7 +98,6 @@ i_e5_rh e5_rh 0 1.5m
 i_e6_rh e6_rh 0 1.5m
 i_e7_rh e7_rh 0 1.5m
 i_case_rh case_rh 0 1.5m
-rsnk_rh snk_rh vdd 1meg
 isrc_rh 0 src_rh 1.5m
 
 * IDLE, E0 IN STIM AND THE CASE IN RET

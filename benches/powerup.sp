@@ -159,13 +159,8 @@ rin26 lin in26 1k
 rin27 lin in27 1k
 rin28 lin in28 1k
 rin29 lin in29 1k
-rin30 lin in30 1k
-rin31 lin in31 1k
-rin32 lin in32 1k
-rin33 lin in33 1k
-rin34 lin in34 1k
 xpath in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 in16 in17
-+ in18 in19 in20 in21 in22 in23 in24 in25 in26 in27 in28 in29 in30 in31 in32 in33 in34 okl vddl vdd power_path
++ in18 in19 in20 in21 in22 in23 in24 in25 in26 in27 in28 in29 okl vddl vdd power_path
 
 * RST_N HIGH THROUGH THE RAMP
 * A second path is driven by the sequencer's gates with RST_N tied to VDDL,

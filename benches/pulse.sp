@@ -41,14 +41,14 @@ tran 20n 510u 0 200n
 meas tran i_cat1 avg i(vsense) from=67u to=154u
 meas tran i_an1 avg i(vsense) from=177u to=264u
 meas tran q_cat1 integ i(vsense) from=63u to=157u
-meas tran q_an1 integ i(vsense) from=173u to=267u
+meas tran q_an1 integ i(vsense) from=173u to=265.7u
 meas tran iend_cat1 find i(vsense) at=154.8u
 meas tran iend_an1 find i(vsense) at=264.8u
 * ORDER 2, anodic then cathodic
 meas tran i_an2 avg i(vsense) from=307u to=394u
 meas tran i_cat2 avg i(vsense) from=417u to=504u
 meas tran q_an2 integ i(vsense) from=303u to=397u
-meas tran q_cat2 integ i(vsense) from=413u to=507u
+meas tran q_cat2 integ i(vsense) from=413u to=505.8u
 meas tran iend_an2 find i(vsense) at=394.8u
 meas tran iend_cat2 find i(vsense) at=504.8u
 * CONTACTS

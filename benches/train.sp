@@ -63,12 +63,12 @@ meas tran iend_an3 find i(vsense) at=765.25u
 * Each window opens in the dump before the steer and closes 0.5 us after the
 * contact opens, once the contact current has settled. The short tail keeps
 * the window out of the time between pulses, where the holds are refreshed.
-meas tran q_cat1 integ i(vsense) from=63u to=155.95u
-meas tran q_an1 integ i(vsense) from=173u to=265.95u
-meas tran q_cat2 integ i(vsense) from=313u to=405.95u
-meas tran q_an2 integ i(vsense) from=423u to=515.95u
-meas tran q_cat3 integ i(vsense) from=563u to=655.95u
-meas tran q_an3 integ i(vsense) from=673u to=765.95u
+meas tran q_cat1 integ i(vsense) from=63u to=155.75u
+meas tran q_an1 integ i(vsense) from=173u to=265.75u
+meas tran q_cat2 integ i(vsense) from=313u to=405.75u
+meas tran q_an2 integ i(vsense) from=423u to=515.75u
+meas tran q_cat3 integ i(vsense) from=563u to=655.75u
+meas tran q_an3 integ i(vsense) from=673u to=765.75u
 
 * SUPPLY
 * The window runs from the first ENABLE rise to 20 us after the last phase.

@@ -14,6 +14,9 @@ Rref vref_source vref 10
 Ibias vdd ibias 10u
 
 * PINS
+* E0 in STIM and the case in RET, no other driver on the lead.
+Vstim0 stim0 0 {vddl}
+Vret8 ret8 0 {vddl}
 Xd_rst rst_source rst_n pin_drive
 Xd_code code_source code pin_drive
 Xd_sample sample_source sample pin_drive
@@ -22,7 +25,10 @@ Xd_enable enable_source enable pin_drive
 
 * SEQUENCER
 Xctrl rst_n supply_ok code code code code code sample phase enable
-+ b4 b3 b2 b1 b0 trk trkb phi1 phi2 pre_n en_snk en_src sa sc srh srl da dc ready vddl sequencer
++ 0 0 0 0 0 0 0 stim0 ret8 0 0 0 0 0 0 0 0 0
++ b4 b3 b2 b1 b0 trk trkb phi1 phi2 pre_n en_snk en_src sa sc srh srl da dc dis
++ ston7 ston6 ston5 ston4 ston3 ston2 ston1 ston0
++ reton8 reton7 reton6 reton5 reton4 reton3 reton2 reton1 reton0 ready busy_out error vddl sequencer
 
 * DRIVER AND ELECTRODE
 Xdut vdd 0 vddl vref ibias e_stim e1 e2 e3 e4 e5 e6 e7 e_ret b0 b1 b2 b3 b4 trk trkb
@@ -30,24 +36,6 @@ Xdut vdd 0 vddl vref ibias e_stim e1 e2 e3 e4 e5 e6 e7 e_ret b0 b1 b2 b3 b4 trk 
 + ston0 ston1 ston2 ston3 ston4 ston5 ston6 ston7
 + reton0 reton1 reton2 reton3 reton4 reton5 reton6 reton7 reton8 supply_ok felstim
 Xothers e1 e2 e3 e4 e5 e6 e7 e_ret other_contacts
-Vdis dis 0 0
-Vston0 ston0 0 {vddl}
-Vston1 ston1 0 0
-Vston2 ston2 0 0
-Vston3 ston3 0 0
-Vston4 ston4 0 0
-Vston5 ston5 0 0
-Vston6 ston6 0 0
-Vston7 ston7 0 0
-Vreton0 reton0 0 0
-Vreton1 reton1 0 0
-Vreton2 reton2 0 0
-Vreton3 reton3 0 0
-Vreton4 reton4 0 0
-Vreton5 reton5 0 0
-Vreton6 reton6 0 0
-Vreton7 reton7 0 0
-Vreton8 reton8 0 {vddl}
 Vsense e_stim e_access 0
 Raccess e_access e_double 1k
 Rfaradaic e_double e_ret 10k

@@ -1,8 +1,8 @@
 FelStimDriver datasheet
 =======================
 
-FelStimDriver is the biphasic current driver of one contact pair of a deep brain stimulator with segmented electrodes, in SKY130 with the 5 V devices (g5v0d10v5).
-It delivers up to 1.5 mA in 31 steps of about 48 uA, cathodic or anodic, into an electrode model of 1 kohm in series with 10 kohm parallel to 100 nF.
+FelStimDriver is the biphasic current driver of a group of eight adjacent contacts of a segmented deep brain stimulation lead and the case, in SKY130 with the 5 V devices (g5v0d10v5).
+It delivers up to 1.5 mA in 31 steps of about 48 uA, cathodic or anodic, between the contacts selected by two masks, into an electrode model of 1 kohm in series with 10 kohm parallel to 100 nF for each contact.
 
 Each polarity is a voltage-to-current converter.
 A two-stage Miller amplifier forces a held DAC voltage across a sense resistor of 206.7 ohm in the source of the output device, so the current is the held voltage over the resistor.
@@ -11,7 +11,8 @@ This follows the high-compliance output stage of V. Valente, A. Demosthenous and
 
 One 5-bit R-2R DAC in res_high_po serves both sides from a 320 mV reference.
 The sink side holds its voltage on a MIM capacitor referred to VSS, and a flying capacitor re-references the same voltage to VDD for the source side in 16 counted cycles.
-Each loop first regulates into a dump switch for 5 us and is then steered onto the contact on one clock edge, so no loop runs without a current path.
+Each loop first regulates into a dump switch for 5 us and is then steered onto the contacts in STIM on one clock edge, while the contacts in RET are switched to the opposite rail, so no loop runs without a current path.
+After each pulse the contacts of that pulse are tied to VSS for 500 us to discharge their electrodes.
 A synthesised sequencer turns the 1.8 V pins into the sample and phase sequences, interlocks the switches, and refreshes both holds from the latched code after every pulse, so a train of pulses on one sample keeps its amplitude.
 
 Block diagram
@@ -23,10 +24,10 @@ Block diagram
     320 mV    ▲      │                       │ amp_sink ──► MN ── RSN ── VSSS/VSS   ├─► SNK ─┐
               │      └─► sh_flying ── VHP ─► │ amp_source ► MP ── RSP ── VDDS/VDD   ├─► SRC ─┤
               │            ▲ PHI1/PHI2       └──────────────▲───────────────────────┘        │
-    CODE SAMPLE PHASE      │                                │ loop enables          hbridge ├─► E_STIM
-    ENABLE CLK RST_N ─► stim_ctrl ─► level_shift x11 ───────┴──────────────────────►        ├─► E_RET
-    1.8 V               (RTL)        ▲ reset      IBIAS ─► bias ─► amplifier tails           │ dumps
-                        supply_guard ┘ (VDDL good)
+    CODE SAMPLE PHASE      │                                │ loop enables   contact_matrix ├─► E0..E7
+    ENABLE STIM RET ──► stim_ctrl ─► level_shift x29 ───────┴──────────────────────►        ├─► CASE
+    BUSY_IN CLK RST_N   (RTL)        ▲ reset      IBIAS ─► bias ─► amplifier tails           │ dumps
+    READY ERROR BUSY_OUT ◄┘          supply_guard (VDDL good)
 
 Pins
 ----
@@ -44,10 +45,15 @@ Pins
    "PHASE", "1.8 V", "polarity taken at the rising ENABLE, 0 cathodic (sink), 1 anodic (source)"
    "ENABLE", "1.8 V", "its width is the width of the phase on the contact, 5 us later"
    "READY", "1.8 V output", "high while an opening ENABLE would start its dump without waiting"
-   "E_STIM, E_RET", "0 to VDD", "the contact pair"
+   "STIM[7:0]", "1.8 V", "contacts that carry the programmed current, latched with CODE"
+   "RET[8:0]", "1.8 V", "return contacts, RET[8] the case, latched with CODE"
+   "BUSY_IN", "1.8 V", "another driver on the same lead has a phase running"
+   "BUSY_OUT", "1.8 V output", "a phase of this driver is in its dump or on its contacts"
+   "ERROR", "1.8 V output", "the last SAMPLE was refused for its masks"
+   "E0 to E7, CASE", "0 to VDD", "the contacts of the group and the case"
 
-CODE, SAMPLE, PHASE and ENABLE are asynchronous and pass through two-flop synchronisers, and SAMPLE through two more.
-CODE is taken two clocks after SAMPLE is first seen, so CODE may change together with the rising SAMPLE and up to 100 ns after it, and must then stay until TRK rises (0.5 to 0.6 us after SAMPLE, or later when the sample waits for a pulse).
+CODE, STIM, RET, SAMPLE, PHASE and ENABLE are asynchronous and pass through two-flop synchronisers, and SAMPLE through two more.
+CODE and the masks are taken two clocks after SAMPLE is first seen, so they may change together with the rising SAMPLE and up to 100 ns after it, and must then stay until TRK rises (0.5 to 0.6 us after SAMPLE, or later when the sample waits for a pulse).
 A CODE written at the same time as SAMPLE is therefore taken whole, never half old and half new.
 
 Operating conditions
@@ -75,7 +81,8 @@ A pulse is in progress from the clock that accepts its opening phase to the cloc
 READY is low while a pulse is in progress, during every sample and refresh sequence, during the rest time after a phase, while a refused phase's partner is expected, and while no fresh sample exists.
 
 A rising ENABLE starts a phase of the polarity that PHASE has at that edge.
-The loop of that polarity regulates into its dump for 5 us, and is then steered onto E_STIM while the return contact E_RET is switched to the opposite rail.
+The loop of that polarity regulates into its dump for 5 us, and is then steered onto the contacts in STIM while the contacts in RET are switched to the opposite rail.
+Several contacts in STIM share the programmed current by their impedances.
 The falling ENABLE acts with the same latency, so the width of ENABLE is the width of the phase on the contact.
 A phase of one polarity opens a pulse and a phase of the other polarity closes it.
 
@@ -90,6 +97,10 @@ The sequencer applies these rules to keep each pulse balanced and its contacts w
 * A pulse is closed on the clock that accepts its closing phase, so an ENABLE during the tail of that phase is judged as the opening phase of the next pulse.
 * An ENABLE that rises less than 6 us after the last fall waits for the other loop to stop, and its phase still keeps the width of the ENABLE.
 * PHASE changes while ENABLE is high are ignored.
+* A SAMPLE with an empty STIM, an empty RET or a contact in both is refused. ERROR rises, the previous code and masks stay held, and opening phases are refused until an accepted SAMPLE clears ERROR. After reset no SAMPLE has been accepted, so opening phases are refused with ERROR low.
+* A contact in STIM never takes a return control, whatever the masks, because each contact cell checks it again in the 5 V domain.
+* The returns hold between the two phases of a pulse and are released on the clock after the closing loop is disabled. One clock later DIS ties the contacts of that pulse (its STIM and RET, the case only when it was in RET) to VSS through their RL switches for 5,000 clocks, and the contacts are shown to the matrix as that discharge set meanwhile.
+* DIS drops at once, without a clock, while BUSY_IN is high, because a neighbouring driver on the same tissue and case would otherwise drive its current into this group or short the case between the rails. It also ends when an opening phase is accepted, before that loop enters its dump.
 * Reset, or a VDDL below about 1.2 V, opens every contact and return switch, parks both loop nodes in their dumps, disables both loops and presets the flying hold. The supply guard also holds the sequencer itself in reset through a VDDL-domain signal, so a VDDL that rises with RST_N high finds every flip-flop cleared.
 
 Electrical characteristics

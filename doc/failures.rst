@@ -329,3 +329,27 @@ The plan now budgets the whole of CI at 10,000 CPU seconds, with 250 s a run for
 Timed with `/usr/bin/time` around `signoff sim signoff/felstim.toml BENCH --corner tt` on 2026-12-23, with up to four such runs side by side, the benches took 147 s for the two pulse runs at tt (5 V and 4.5 V), 108 s for the train, 26 s for iq, 22 s for powerup, 49 s for the two long-phase runs, 156 s for two linearity samples and 35 s for two mismatch samples (`--samples 2`).
 The linearity and mismatch samples take less than half of their earlier figures. The cause was not studied, and their INL and DNL figures match those of the whole run of commit 9d60ebf to the second decimal, with an_cat_mismatch 0.01 %-points apart. The older budget rows of signoff/pending are met and were removed.
 The whole of .ci/run on a fresh clone of commit 2e4d496 took 3,660 s of CPU and 549 s of wall time on 8 cores.
+
+Gate order of the contact cells
+-------------------------------
+
+The first contact cell drove the PMOS gate of SA and SC from its interlock gate and the NMOS gate one inverter later, the reverse of the single bridge.
+At the steer of an anodic-first pulse the falling PMOS gate then reached the contact before the rising NMOS gate, and the contact went 22 mV below VSS, where the bridge had kept it within 3.8 mV (pulse, tt, the masks held at E0 and the case).
+The interlock gates now drive the NMOS gates (NOR3 of the active-low control, the STIM complement and the other switch's NMOS gate), and each PMOS gate follows through an inverter, so the two gate edges cancel on the contact as before.
+The same run then gave 0.46 mV below VSS.
+
+Return hold at a swap
+---------------------
+
+Once the sequencer releases the returns after every pulse, the bridge's hold, which kept a return closed until the new contact was seen on, would also hold a released return for good.
+The first cut held the return only while the other return was requested, which raced with the request edges at a swap, since the old request falls as the new one rises.
+At the closing anodic steer the case was left floating for a few ns and went to 5.035 V (long_phase, tt).
+The hold is now cleared once neither return has been requested for two delays, which a swap never lasts, and the case stays within 2 mV of VDD at that edge.
+
+Bridge bench CPU
+----------------
+
+The switch bench holds seven whole contact matrices, one for each set of switch states, and its first cut also ran the 40 ns shifter edge and the 1.2 ms VDDL ramp of the supply guard with every matrix in the circuit.
+It took 786 s of CPU at tt against the 20 s a run of the plan's CPU table.
+A transient from rest in place of the operating point was slower (444 s) and had not settled after 300 ns, with 0.9 uA still charging an idle contact.
+The shifter and the guard now run in a bench of their own with one matrix as the shifter's load (18 s), and the switch bench takes one operating point of the seven matrices (97 s), which stays above its line of the table and within the total.

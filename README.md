@@ -1,6 +1,6 @@
 # FelStimDriver
 
-FelStimDriver is the biphasic current driver of one contact pair of a deep brain stimulator with segmented electrodes, in SKY130 with the 5 V devices (g5v0d10v5).
+FelStimDriver is the biphasic current driver of a group of eight adjacent contacts of a segmented deep brain stimulation lead and the case, in SKY130 with the 5 V devices (g5v0d10v5).
 It delivers up to 1.5 mA in 5-bit steps of about 48 uA.
 Each polarity is a voltage-to-current converter: an amplifier forces a held DAC voltage across a sense resistor of about 207 ohm in the source of the output device.
 The loop keeps the current regulated while the output device enters triode near the rail, so the current holds within a fraction of a percent from 0.7 V to VDD-0.7 V, where a cascode mirror would lose its output impedance.
@@ -11,16 +11,19 @@ The converter and the shared R-2R DAC with held inputs follow the high-complianc
  320 mV    ▲      │                       │ amp_sink ──► MN ── RSN ── VSSS/VSS   ├─► SNK ─┐
            │      └─► sh_flying ── VHP ─► │ amp_source ► MP ── RSP ── VDDS/VDD   ├─► SRC ─┤
            │            ▲ PHI1/PHI2       └──────────────▲───────────────────────┘        │
- CODE SAMPLE PHASE      │                                │ loop enables          hbridge ├─► E_STIM
- ENABLE CLK RST_N ─► stim_ctrl ─► level_shift x11 ───────┴──────────────────────►        ├─► E_RET
- 1.8 V   READY ◄──   (RTL)        ▲ reset      IBIAS ─► bias ─► amplifier tails           │ dumps
+ CODE SAMPLE PHASE      │                                │ loop enables   contact_matrix ├─► E0..E7
+ ENABLE STIM RET ──► stim_ctrl ─► level_shift x29 ───────┴──────────────────────►        ├─► CASE
+ BUSY_IN CLK RST_N   (RTL)        ▲ reset      IBIAS ─► bias ─► amplifier tails           │ dumps
+ READY ERROR BUSY_OUT ◄┘
                        ▲ SUPPLY_OK│
                        └─ supply_guard (VDDL good)
 ```
 
 A 5-bit R-2R ladder in res_high_po gives 10 mV steps from the 320 mV reference.
 The sink hold keeps this voltage on a MIM capacitor referred to VSS, and the flying-capacitor hold carries it up to VDD in 16 counted cycles.
-Each loop first regulates into a dump switch for 5 us and is then steered onto E_STIM on one clock edge, so no loop ever runs without a current path.
+Each loop first regulates into a dump switch for 5 us and is then steered on one clock edge onto the contacts in STIM, while the contacts in RET take the opposite rail, so no loop ever runs without a current path.
+The contact matrix holds the timing and interlock chains once and nine contact cells, each a switch leaf (contact_switch) and a gate leaf of 36 transistors (contact_gate) that gates the shared controls with the cell's mask bits and repeats the interlocks.
+After each pulse the sequencer releases the returns and ties the contacts of that pulse to VSS for 500 us (DIS), unless BUSY_IN says that another driver on the lead is running a phase.
 The sequencer `stim_ctrl` turns the 1.8 V pins into the sample and phase sequences.
 After every pulse, and whenever the last sample or refresh is 0.8 ms old, it refreshes both holds from the latched code with 4 flying-capacitor cycles, so a train of pulses on one sample keeps its amplitude although each loop cycle moves its held voltage by a few mV.
 READY tells the host when an opening phase would start at once, and the supply guard holds the sequencer in reset until VDDL is good.
