@@ -74,22 +74,23 @@ The choice rests on CPU times at tt, three benches side by side with two other j
      - Blocks covered
      - Rows
    * - hold
-     - dac_r2r, sh_sink, sh_flying (core and bridge as the idle load)
+     - dac_r2r, sh_sink, sh_flying (core and contact matrix as the idle load)
      - hold_from_reset
    * - zout
      - driver_core, bias
      - zout_sink, zout_source
    * - long_phase
-     - hbridge (with the core and bias at a 100 us phase)
+     - contact_gate, contact_switch (the contact matrix with the core and bias at a 100 us phase)
      - long_phase_low, long_phase_high, long_phase_end
    * - powerup
-     - supply_guard, level_shift (with the bridge, every switch open)
+     - supply_guard, level_shift (with the contact matrix, every switch open)
      - powerup_contact, powerup_supply
 
 The hold bench is the shortest that runs the DAC and both holds.
 The droop bench runs the same sample sequence and then holds for 1 ms, and the pulse, linearity and mismatch benches are longer still.
-The powerup bench also contains the bridge, but with every switch open, so long_phase is the shortest bench that carries current through the bridge and judges its rows.
-The bridge bench holds the switch on-resistance and the guard threshold, and it is not run at the crossings because long_phase and powerup are shorter for the same blocks.
+The powerup bench also contains the contact matrix, but with every switch open, so long_phase is the shortest bench that carries current through the matrix and judges its rows.
+The bridge bench holds the switch on-resistance and the guard bench the guard threshold, and they are not run at the crossings because long_phase and powerup are shorter for the same blocks.
+The figures of this record come from the single bridge that the contact matrix has since replaced, and the crossings were not run again on the matrix.
 The rows are copied with the limits of the sign-off configuration and the locked limits file.
 The rows function_typical and quiescent name the typical corner only, so they do not apply at a crossing and are left out.
 

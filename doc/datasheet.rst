@@ -106,7 +106,7 @@ The sequencer applies these rules to keep each pulse balanced and its contacts w
 Electrical characteristics
 --------------------------
 
-All figures come from one whole ``signoff run signoff/felstim.toml`` of 2026-12-23, run by .ci/run on a fresh clone of commit 2e4d496, over tt (5 V, 27 C), ss_cold (4.5 V, -20 C, high R and C) and ff_hot (5.5 V, 85 C, low R and C).
+All figures come from one whole ``signoff run signoff/felstim.toml`` of 2026-12-23, run by .ci/run on a fresh clone of commit 6ffef67, over tt (5 V, 27 C), ss_cold (4.5 V, -20 C, high R and C) and ff_hot (5.5 V, 85 C, low R and C).
 In every run the driver core is its extracted layout (capacitance only), and the other blocks are transistors on their schematics with estimated wire loads.
 Min and max are over the three corners unless the Run column names one corner, and the typical value is the worst at tt.
 Model figures come from the Python model fitted at that corner, and noise figures are an estimate from .noise.
@@ -116,14 +116,14 @@ Model figures come from the Python model fitted at that corner, and noise figure
 
    "Full-scale current, code 31, contact at mid-swing", "1.348", "1.494", "1.623", "mA", "model bench, whole chain on transistors"
    "Full-scale error of each phase against 1.5 mA", "0.31", "", "0.41", "%", "pulse, tt, both pulses"
-   "Charge imbalance of a biphasic pulse", "0.012", "0.089", "0.12", "%", "pulse"
+   "Charge imbalance of a biphasic pulse", "0.024", "0.086", "0.12", "%", "pulse"
    "Current at the end of a 90 us phase, 4.5 V", "", "", "0.008", "%", "pulse, worst ff_hot"
-   "Compliance, 0.7 V to VDD-0.7 V, sink", "0.0002", "0.0002", "0.0005", "%", "compliance"
-   "Compliance, 0.7 V to VDD-0.7 V, source", "0.0006", "0.0009", "0.0024", "%", "compliance"
+   "Compliance, 0.7 V to VDD-0.7 V, sink", "0.0002", "0.0002", "0.0007", "%", "compliance"
+   "Compliance, 0.7 V to VDD-0.7 V, source", "", "0.0009", "0.0025", "%", "compliance"
    "Headroom at the knee, sink", "0.350", "0.358", "0.369", "V", "model, triode fit of the converter sweep"
    "Headroom at the knee, source", "0.386", "0.398", "0.411", "V", "model, triode fit of the converter sweep"
-   "Output impedance, sink", "477", "2766", "", "Mohm", "zout"
-   "Output impedance, source", "241", "536", "", "Mohm", "zout"
+   "Output impedance, sink", "321", "2536", "", "Mohm", "zout"
+   "Output impedance, source", "194", "526", "", "Mohm", "zout"
    "Loop phase margin, sink", "58.5", "61.0", "81.5", "deg", "loop, codes 1, 8, 31, three contact voltages"
    "Loop phase margin, source", "63.2", "64.3", "82.4", "deg", "loop, codes 1, 8, 31, three contact voltages"
    "Settling to 1%, sink", "0.52", "1.42", "1.69", "us", "settle"
@@ -134,33 +134,38 @@ Model figures come from the Python model fitted at that corner, and noise figure
    "Anodic-to-cathodic mismatch, 3 sigma", "-1.47", "", "+1.28", "%", "mismatch, tt, 30 samples"
    "Gain error against 310 mV / 206.7 ohm", "-9.9", "-0.15", "+8.6", "%", "model, set by the sense resistor corner"
    "Quiescent VDD current, one loop at full scale", "106", "", "112", "uA", "iq, tt, each loop"
-   "Phase width on the contact against ENABLE", "-17.8", "", "+2.3", "ns", "pulse"
-   "Contact below VSS, both phase orders", "", "", "0.0001", "V", "pulse and long_phase"
-   "Contact above VDD, both phase orders", "", "", "0.0038", "V", "pulse and long_phase"
-   "Largest gate-source voltage of a bridge switch", "", "5.004", "5.504", "V", "pulse and long_phase, worst ff_hot, against 5.5 V"
-   "Contact charge at a steering edge", "-9.1", "", "7.7", "pC", "pulse"
-   "Bridge switch on-resistance, SA, SC, SRH, SRL", "", "", "35.1", "ohm", "bridge, worst SRH at ff_hot"
-   "Supply guard release, VDDL", "1.19", "1.20", "1.20", "V", "bridge"
-   "Contact current at power-up, VDDL 100 us late", "", "", "0.24", "uA", "powerup, with RST_N low and with RST_N high"
-   "VDD current at power-up, averaged over 100 ns", "", "0.13", "0.25", "mA", "powerup, with RST_N low and with RST_N high"
+   "Phase width on the contact against ENABLE", "-17.6", "", "", "ns", "pulse"
+   "Contact below VSS, both phase orders", "", "0.078", "0.081", "V", "pulse and long_phase"
+   "Contact above VDD, both phase orders", "", "0.030", "0.030", "V", "pulse and long_phase"
+   "Largest gate-source voltage of a matrix switch", "", "5.078", "5.581", "V", "pulse and long_phase, worst ff_hot, against 5.5 V"
+   "Contact charge at a steering edge", "", "6.9", "6.9", "pC", "pulse, largest magnitude"
+   "Switch on-resistance, every switch of the matrix", "", "33.5", "35.1", "ohm", "bridge, worst RH at ff_hot"
+   "Current into an unselected contact at 2.5 V", "", "", "7.0", "nA", "bridge, ff_hot"
+   "Return current of a contact in both STIM and RET", "", "0.0003", "0.018", "uA", "bridge"
+   "Electrode voltage 500 us after a pulse", "", "0.72", "0.82", "mV", "discharge, both orders, 20 us and 6 us between the phases"
+   "Net charge through each unselected electrode over a pulse", "", "0.79", "6.8", "pC", "discharge"
+   "Charge through each contact while a neighbour runs a phase", "", "3.9", "6.0", "pC", "neighbour, magnitude"
+   "Supply guard release, VDDL", "1.19", "1.20", "1.20", "V", "guard"
+   "Contact current at power-up, VDDL 100 us late", "", "0.16", "0.27", "uA", "powerup, every contact, with RST_N low and with RST_N high"
+   "VDD current at power-up, averaged over 100 ns", "", "0.17", "0.33", "mA", "powerup, with RST_N low and with RST_N high"
    "Held-voltage droop over 1 ms at 85 C, sink", "", "", "1.19", "mV", "droop (stretch row)"
    "Train of three pulses, end of each phase against 1.5 mA", "0.32", "", "0.42", "%", "train, tt"
-   "Train, later phases against the first of their polarity", "-0.012", "", "+0.002", "%", "train"
-   "Train, charge imbalance of each pulse", "0.087", "", "0.12", "%", "train"
-   "Train, VDD current less the contact current", "", "162", "", "uA", "train, tt"
+   "Train, later phases against the first of their polarity", "-0.037", "", "+0.18", "%", "train"
+   "Train, charge imbalance of each pulse", "", "0.12", "0.12", "%", "train"
+   "Train, VDD current less the contact current", "", "142", "", "uA", "train, tt"
    "Output current noise, 10 Hz to 10 MHz, sink", "479", "609", "755", "nA rms", "model, estimate from .noise"
    "Output current noise, 10 Hz to 10 MHz, source", "451", "553", "668", "nA rms", "model, estimate from .noise"
    "Output current noise density at 1 kHz, sink", "292", "345", "403", "pA/rtHz", "model, estimate from .noise"
    "Output current noise density at 1 kHz, source", "226", "284", "352", "pA/rtHz", "model, estimate from .noise"
    "Sampled hold noise, sink", "81", "98", "116", "nA rms", "model, kT/C by hand"
    "Sampled hold noise, source", "105", "127", "151", "nA rms", "model, kT/C by hand"
-   "Model against transistors, full scale", "0.13", "", "0.39", "%", "model bench"
+   "Model against transistors, full scale", "0.13", "", "0.40", "%", "model bench"
 
 Four project rows are not met.
-After a whole enable and disable of a loop, the held voltage has moved by -1.84 mV on the sink side (ss_cold) and -7.2 mV on the source side (ff_hot), against 1.55 mV.
+After a whole enable and disable of a loop, the held voltage has moved by -1.86 mV on the sink side (ss_cold) and -7.2 mV on the source side (ff_hot), against 1.55 mV.
 The refresh after every pulse restores both holds before the next pulse, so the train and the second pulse of the pulse bench meet their rows.
-The largest gate-source voltage of a bridge switch is 5.503 V at ff_hot in the pulse bench and 5.504 V in the long-phase bench, against 5.5 V, from a few mV of gate-edge coupling onto nodes that sit on a rail.
-The design failures notes on the held voltage after the loop is disabled and on the contact beyond VDD give the attempts.
+The largest gate-source voltage of a matrix switch is 5.557 V at ff_hot in the pulse bench and 5.581 V in the long-phase bench, against 5.5 V, because the contacts float between pulses and the switches that open onto them leave their channel charge there.
+The design failures notes on the held voltage after the loop is disabled and on the contacts left floating between pulses give the attempts.
 
 Curves
 ------
@@ -173,7 +178,8 @@ The current stays flat until the headroom to the rail falls below about 0.4 V, w
 .. image:: images/biphasic_pulse.png
 
 One full-scale biphasic pulse into the electrode model at tt, cathodic then anodic with a 20 us gap (pulse bench).
-The first phase charges the electrode capacitance to about 1.3 V, and the anodic edge lands E_STIM near +0.2 V while the return falls to VSS.
+The first phase charges the electrode capacitance to about 1.3 V, and the anodic edge lands E0 near +0.2 V while the case falls to VSS (E_STIM and E_RET are the bench's names for E0 and the case).
+After the pulse the returns open and DIS discharges the electrode through E0 and the case.
 
 .. image:: images/inl_dnl.png
 
@@ -198,7 +204,7 @@ It never reads the figure that it is compared with, which is the full-scale curr
 The model leaves out the charge that moves onto each hold when its loop is enabled (0.4 to 0.8 mV, rows held_step_sink and held_step_source), so it reads 0.13% to 0.41% above the transistors.
 
 The noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in a transient.
-It covers the amplifiers, the bias, the output devices, the sense resistors and the bridge of each side with the hold open.
+It covers the amplifiers, the bias, the output devices, the sense resistors and the contact matrix of each side with the hold open.
 The kit's res_high_po is silent in .noise, so the ladder's thermal noise is added by hand as the kT/C noise that each hold samples from it, with CH of 10.1 pF on the sink side and 6.0 pF on the source side as the bound.
 That term is frozen at each sample and acts as an offset of each pulse rather than as noise within it.
 The fully-on enable switches get a negative noise from the kit, so the estimate reads up to about 3% low at ss_cold.
@@ -209,8 +215,8 @@ Sequencer
 ---------
 
 stim_ctrl is taken through the stock OpenROAD flow on sky130hd by flow/run.sh, at a 100 ns clock with the slow and fast libraries and a 5% derate (bench flow).
-In the run above it routed with no violation, with a worst setup slack of 9.39 ns (slow) and a worst hold slack of 0.15 ns (fast), in 793 cells on a die of 131 by 131 um.
-Its self-checking testbench passes 1482 checks on the RTL and 1469 on the synthesised gates that the whole-circuit benches run (the RTL run adds the cases that force its counters beyond their limits), with no unknown output after reset.
+In the run above it routed with no violation, with a worst setup slack of 8.93 ns (slow) and a worst hold slack of 0.13 ns (fast). A run of flow/run.sh on its own placed 1478 cells (313 of them taps) on a die of about 156 by 156 um.
+Its self-checking testbench passes 3225 checks on the RTL and 3200 on the synthesised gates that the whole-circuit benches run (the RTL run adds the cases that force its counters beyond their limits), with no unknown output after reset.
 
 Drawn core
 ----------

@@ -7,7 +7,7 @@ The second gave six cases on the operation of the sequencer and the loops.
 A review of the first landing of the whole circuit gave five more, on the benches themselves.
 A review of the built design gave findings 10 to 14, and a review of the plan's extension to pulse trains and eight contacts gave findings 15 to 19.
 Each row names the test or run that covers it today, or says plainly that nothing covers it yet.
-The figures come from the whole `signoff run signoff/felstim.toml` of 2026-12-23 recorded in the README (commit 2e4d496), with the drawn driver core extracted and every other block on its schematic, and rows are those of signoff/felstim.toml.
+The figures come from the whole `signoff run signoff/felstim.toml` of 2026-12-23 recorded in the README (commit 6ffef67), with the drawn driver core extracted and every other block on its schematic, and rows are those of signoff/felstim.toml.
 The sequencer testbench runs the RTL in Icarus (row logic_bench) and again on the synthesised gates that the whole-circuit benches use (row logic_gates).
 
 First review
@@ -168,12 +168,12 @@ A review of the landed netlists, benches, RTL, layout script and model reran the
      - The long-phase bench runs only cathodic first. Anodic first, the contact reaches 0.136 V above VDD at tt and 0.144 V at ff_hot.
      - medium
      - The bench runs both orders and prints each.
-     - long_phase bench at every corner, rows long_phase_low, long_phase_high and long_phase_end on both orders. In the whole run of commit 2e4d496 both orders stay within 3.8 mV of the rails (tt), and the current at the end of a 100 us phase at 4.5 V is within 0.037% (ff_hot).
+     - long_phase bench at every corner, rows long_phase_low, long_phase_high and long_phase_end on both orders. In the whole run of commit 6ffef67 the closing edges stay within a few mV of the rails, the contacts go up to 81 mV beyond a rail (ff_hot) only while they float between pulses (design failures, contacts left floating between pulses), and the current at the end of a 100 us phase at 4.5 V is within 0.037% (ff_hot).
    * - 11
      - At VDD 5.5 V the overshoot puts 5.64 V between gate and source of the on PMOS of SC, beyond the 5.5 V taken for the 5 V oxide, and the 0.3 V contact rows would accept 5.8 V.
      - high
      - The pulse and long-phase benches print the largest gate-source voltage of the bridge switches, held to 5.5 V at every corner, and the closing edge is mended.
-     - pulse and long_phase benches, rows switch_gate_source and long_phase_gate_source at every corner. The closing edge now approaches the rail from inside (design failures, contact beyond VDD at the closing cathodic edge). The figure is 5.004 V at tt and 5.503 V at ff_hot against 5.5 V, so both rows stand in signoff/pending with their three attempts.
+     - pulse and long_phase benches, rows switch_gate_source and long_phase_gate_source at every corner. The closing edge now approaches the rail from inside (design failures, contact beyond VDD at the closing cathodic edge). With the contact matrix the figure is set by the contacts that float between pulses, 5.058 V at tt and 5.557 V at ff_hot (pulse) against 5.5 V, so both rows stand in signoff/pending with the attempts of both notes.
    * - 12
      - CODE and SAMPLE pass two flops each, and CODE is taken on the clock that first sees SAMPLE, so a CODE written with SAMPLE (15 to 16) can latch 31 or 0.
      - high
@@ -213,19 +213,19 @@ A review of the plan's extension to pulse trains and eight contacts, with the bu
      - DIS on all nine contacts of an idle driver while a neighbouring driver pulses shorts the case between the rails or takes the neighbour's current.
      - high
      - DIS on the last pulse's contacts only, for 5,000 clocks, dropped while BUSY_IN is high, and BUSY_OUT exported.
-     - Not built yet. It comes with the eight-contact work (row neighbour_pc), listed in signoff/pending.
+     - Sequencer testbench, cases "discharge after a cathodic-first pulse, the case in RET", "discharge after an anodic-first pulse, the case not in RET", "BUSY_IN inside the discharge window" and "BUSY_OUT with the loop enables". neighbour bench, row neighbour_pc: at most 6.0 pC through a contact of this group (ff_hot) against 67.5 pC.
    * - 17
      - DIS judged from the open pulse gives one clock of DIS between the phases of an anodic-first pulse, and the age refresh could start inside a closing phase the same way.
      - medium to high
      - One pulse-in-progress flag, cleared on the clock after the closing loop is disabled. Refresh and DIS need it low, and SRH and SRL are released then, with DIS a clock later.
-     - The flag and the refresh are built. The testbench expects every refresh two clocks after the closing loop is disabled and never inside a pulse, and the clocked monitor flags any sequence with a loop enabled. DIS and the release of the return come with the eight-contact work (row discharge_mv), listed in signoff/pending.
+     - The testbench expects every refresh two clocks after the closing loop is disabled and never inside a pulse, and DIS one clock after SRH and SRL are released, never with a loop enabled, for 5,000 clocks. discharge bench, row discharge_mv in both orders with 20 us and 6 us between the phases at the contact (an interphase of 2 us at ENABLE): at most 0.82 mV (ff_hot) against 2 mV, with at most 6.8 pC through an unselected electrode (row crosstalk_pc).
    * - 18
-     - Nine contact cells that repeat the chains of hbridge in every locked bench put linearity and mismatch past 30 minutes on 8 cores, and the train past its own budget.
+     - Nine contact cells that repeat the chains of the single bridge in every locked bench put linearity and mismatch past 30 minutes on 8 cores, and the train past its own budget.
      - high
      - Shared chains, cells of at most 40 gate transistors, idle cells as bare switches in the block benches, and a CPU table for the whole of CI.
-     - The CPU table holds for the present circuit: the whole of .ci/run on a fresh clone of commit 2e4d496 took 3,660 s of CPU (549 s of wall time on 8 cores), and each bench stays within its line of the table at tt (design failures, CPU against the table of the whole of CI). The cells come with the eight-contact work.
+     - The contact matrix holds the chains once with a replica cell for the interlocks, and each contact_gate has 36 transistors. The block benches hold the E0 and case cells whole and the seven other contacts as their switches. The whole of .ci/run on a fresh clone of commit 6ffef67 took 6,277 s of CPU (1,160 s of wall time on 8 cores) against the 10,000 s of the table. The bridge, discharge, powerup and iq benches stay above their own lines and are listed in signoff/pending.
    * - 19
      - The mask-refusal row asked for ERROR on an early ENABLE and no closed switch while DIS was high from reset.
      - medium
      - The row asks for ERROR only for the mask cases, and every switch control and DIS low.
-     - Not built yet. It comes with the masks of the eight-contact work, listed in signoff/pending.
+     - Sequencer testbench, cases "SAMPLE with an empty STIM", "SAMPLE with an empty RET", "SAMPLE with E2 in both STIM and RET" and "ENABLE before the first accepted SAMPLE", each with every switch control, DIS and both loop enables low and ERROR as the row asks. Rows logic_bench and logic_gates, 0 failures of 3225 checks on the RTL and of 3200 on the gates.

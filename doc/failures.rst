@@ -329,6 +329,7 @@ The plan now budgets the whole of CI at 10,000 CPU seconds, with 250 s a run for
 Timed with `/usr/bin/time` around `signoff sim signoff/felstim.toml BENCH --corner tt` on 2026-12-23, with up to four such runs side by side, the benches took 147 s for the two pulse runs at tt (5 V and 4.5 V), 108 s for the train, 26 s for iq, 22 s for powerup, 49 s for the two long-phase runs, 156 s for two linearity samples and 35 s for two mismatch samples (`--samples 2`).
 The linearity and mismatch samples take less than half of their earlier figures. The cause was not studied, and their INL and DNL figures match those of the whole run of commit 9d60ebf to the second decimal, with an_cat_mismatch 0.01 %-points apart. The older budget rows of signoff/pending are met and were removed.
 The whole of .ci/run on a fresh clone of commit 2e4d496 took 3,660 s of CPU and 549 s of wall time on 8 cores.
+With the contact matrix, the whole of .ci/run on a fresh clone of commit 6ffef67 took 6,277 s of CPU and 1,160 s of wall time on 8 cores, within the 10,000 s of the table. Timed at tt in the same way, the pulse bench took 385 s for its two runs, the train 275 s, iq 66 s, powerup 88 s, the two long-phase runs 135 s, discharge 187 s, neighbour 12 s, guard 18 s and bridge 97 s (221 s at ff_hot). Bridge, discharge, powerup and iq stay above their own lines and stand in signoff/pending.
 
 Gate order of the contact cells
 -------------------------------
@@ -353,3 +354,19 @@ The switch bench holds seven whole contact matrices, one for each set of switch 
 It took 786 s of CPU at tt against the 20 s a run of the plan's CPU table.
 A transient from rest in place of the operating point was slower (444 s) and had not settled after 300 ns, with 0.9 uA still charging an idle contact.
 The shifter and the guard now run in a bench of their own with one matrix as the shifter's load (18 s), and the switch bench takes one operating point of the seven matrices (97 s), which stays above its line of the table and within the total.
+
+Contacts left floating between pulses
+-------------------------------------
+
+The single bridge kept its last return closed between pulses, so the contacts were never left floating.
+The returns are now released after every pulse and the contacts float for one clock before DIS, from the end of DIS to the next steer, and whenever BUSY_IN holds DIS off.
+Each switch that opens onto a floating contact leaves its channel charge there, and the contacts of the group share it through their electrodes (about 14 pF in all, from the step it gives).
+At tt the main RH switch lifted the case and E0 by 28 mV above VDD at the release, the RL switches closing for DIS kicked a case at VDD by a further 20 mV, and the RL switches opening at the end of DIS left the contacts 55 mV below VSS until the next steer (long_phase, tt).
+Three attempts were made:
+
+* The soft return of a released return is held for about 80 ns after the main one opens, so the channel charge of the main switch drains through 1.6 kohm to its rail. This took the level left after the release from 22 to 7 mV, but not the 28 mV peak, which comes within 3 ns. It is kept.
+* DIS closed the soft returns first and the main ones two delays later. The discharge current of the electrode then split across the two soft paths and put the case 54 mV below VSS for those delays, worse than the kick it removed. It was taken out.
+* DIS closed the soft return of the case alone first, to bring the whole group down together before the main switches close. A cathodic-closing pulse leaves E0 about 60 mV below the case, and E0 then went 61 mV below VSS. It was taken out.
+
+The largest switch gate-source voltage is now set by these floating contacts, 5.058 V at tt and 5.557 V at ff_hot (pulse), and switch_gate_source and long_phase_gate_source stay in signoff/pending with these figures.
+The contact rows (0.3 V) hold with a wide margin.

@@ -32,8 +32,8 @@ In the whole-circuit benches it runs as its synthesised gates in the XSPICE even
 ## Results
 
 The driver core is drawn, and every figure below from a bench that holds the core comes from runs in which its extracted netlist (capacitance only) replaces its schematic, while the other blocks are transistors on their schematics with estimated wire loads.
-The figures come from one whole `signoff run signoff/felstim.toml` on 2026-12-23 in .ci/run on a fresh clone of commit 2e4d496, over tt (5 V, 27 C), ss_cold (4.5 V, -20 C) and ff_hot (5.5 V, 85 C).
-The commits after it change only the documents.
+The figures come from one whole `signoff run signoff/felstim.toml` on 2026-12-23 in .ci/run on a fresh clone of commit 6ffef67, over tt (5 V, 27 C), ss_cold (4.5 V, -20 C) and ff_hot (5.5 V, 85 C).
+The commits after it change only the documents and the reasons in signoff/pending.
 The tt column gives the worst value at tt, and the worst column the worst over the three corners with its corner.
 The linearity and mismatch rows come from their mismatch samples at tt in the same run.
 Rows that are not met yet are listed in signoff/pending.
@@ -42,45 +42,52 @@ The datasheet, doc/datasheet.rst, gives minimum, typical and maximum of these fi
 | Figure | Limit | tt | Worst of three corners | Bench |
 |---|---|---|---|---|
 | Full-scale error of each phase, both pulses | 2% | 0.41% | tt only | pulse |
-| Phase width at the contact against ENABLE | 100 ns | 14.6 ns | 17.8 ns, ss_cold | pulse |
+| Phase width at the contact against ENABLE | 100 ns | 14.5 ns | 17.6 ns, ss_cold | pulse |
 | PHI1 pulses in a sample sequence | 16 | 16 | 16 at every corner | pulse |
 | PHI1 pulses in the refresh between the two pulses | 4 | 4 | 4 at every corner | pulse |
-| Charge imbalance of a biphasic pulse | 2.5% | 0.089% | 0.12%, ff_hot | pulse |
+| Charge imbalance of a biphasic pulse | 2.5% | 0.086% | 0.12%, ff_hot | pulse |
 | Current at the end of a 90 us phase, 4.5 V | 2% | 0.004% | 0.008%, ff_hot | pulse |
-| Contact voltage beyond the rails, both phase orders | 0.3 V | 3.6 mV | 3.6 mV, tt | pulse |
-| Largest gate-source voltage of a bridge switch | 5.5 V | 5.004 V | 5.503 V, ff_hot (not met) | pulse |
-| Contact charge at a steering edge | 67.5 pC | 8.5 pC | 9.1 pC, ff_hot | pulse |
-| Contact voltage beyond the rails, 100 us phases, both orders | 0.3 V | 3.8 mV | 3.8 mV, tt | long_phase |
-| Largest gate-source voltage of a bridge switch, 100 us phases | 5.5 V | 5.004 V | 5.504 V, ff_hot (not met) | long_phase |
+| Contact voltage beyond the rails, both phase orders | 0.3 V | 58 mV | 58 mV, tt | pulse |
+| Largest gate-source voltage of a matrix switch | 5.5 V | 5.058 V | 5.557 V, ff_hot (not met) | pulse |
+| Contact charge at a steering edge | 67.5 pC | 6.9 pC | 6.9 pC, ss_cold | pulse |
+| Contact voltage beyond the rails, 100 us phases, both orders | 0.3 V | 78 mV | 81 mV, ff_hot | long_phase |
+| Largest gate-source voltage of a matrix switch, 100 us phases | 5.5 V | 5.078 V | 5.581 V, ff_hot (not met) | long_phase |
 | Train of three pulses, each phase at its end against 1.5 mA | 2% | 0.42% | tt only | train |
-| Train, each later phase against the first of its polarity | 0.2% | 0.003% | 0.012%, ss_cold | train |
-| Train, charge imbalance of each pulse | 2.5% | 0.089% | 0.12%, ss_cold | train |
-| Train, VDD current less the contact current | 300 uA | 162 uA | tt only | train |
-| Compliance, sink and source | 2% | 0.0002%, 0.0009% | 0.0005%, 0.0024%, ff_hot | compliance |
-| Output impedance, sink and source | 5 Mohm | 2766, 536 Mohm | 477, 241 Mohm, ff_hot | zout |
+| Train, each later phase against the first of its polarity | 0.2% | 0.029% | 0.18%, ff_hot | train |
+| Train, charge imbalance of each pulse | 2.5% | 0.12% | 0.12%, tt | train |
+| Train, VDD current less the contact current | 300 uA | 142 uA | tt only | train |
+| Compliance, sink and source | 2% | 0.0002%, 0.0009% | 0.0007%, 0.0025%, ff_hot | compliance |
+| Output impedance, sink and source | 5 Mohm | 2536, 526 Mohm | 321, 194 Mohm, ff_hot | zout |
 | Phase margin, sink and source | 50 deg | 61, 64 deg | 58, 63 deg, ff_hot | loop |
 | Settling to 1%, sink and source, codes 1, 8 and 31 | 5 us | 1.4, 2.9 us | 1.7, 3.7 us, ff_hot | settle |
 | Held-voltage step at loop enable, sink and source | 1.55 mV | 0.59, 1.13 mV | 0.84, 1.41 mV, ff_hot | settle |
-| Held voltage after a whole enable and disable, sink | 1.55 mV | 0.97 mV | 1.84 mV, ss_cold (not met) | settle |
+| Held voltage after a whole enable and disable, sink | 1.55 mV | 0.98 mV | 1.86 mV, ss_cold (not met) | settle |
 | Held voltage after a whole enable and disable, source | 1.55 mV | 5.2 mV | 7.2 mV, ff_hot (not met) | settle |
 | Flying hold against sink hold from reset, code 31 | 0.3 mV | 0.18 mV | 0.23 mV, ff_hot | hold |
 | VDD current less the output current | 300 uA | 112 uA | tt only | iq |
 | Droop over 1 ms at 85 C, sink and source (stretch) | 5 mV | 0.64, 0.010 mV | 1.19, 0.022 mV, ff_hot | droop |
-| Contact current at power-up, VDDL 100 us late, both cases | 1 uA | 0.22 uA | 0.24 uA, ss_cold | powerup |
-| VDD current at power-up over 100 ns, both cases | 1 mA | 0.13 mA | 0.25 mA, ff_hot | powerup |
-| Bridge switch on-resistance, worst of SA, SC, SRH, SRL | 60 ohm | 33 ohm | 35 ohm, ff_hot | bridge |
-| Supply guard release | 1.0 to 1.5 V | 1.20 V | 1.19 V, ss_cold | bridge |
-| Sequencer testbench with a reference model, failed checks | 0 | 0 of 1482 on the RTL, 0 of 1469 on the gates | no corner | logic, gates |
+| Contact current at power-up, VDDL 100 us late, both cases, every contact | 1 uA | 0.16 uA | 0.27 uA, ss_cold | powerup |
+| VDD current at power-up over 100 ns, both cases | 1 mA | 0.17 mA | 0.33 mA, ff_hot | powerup |
+| Switch on-resistance, every switch of the matrix | 60 ohm | 33 ohm | 35 ohm, ff_hot | bridge |
+| Current into an unselected contact at 2.5 V | 10 nA | | 7.0 nA, ff_hot only | bridge |
+| Return current of a contact in both STIM and RET | 1 uA | 0.0003 uA | 0.018 uA, ff_hot | bridge |
+| Electrode voltage 500 us after a pulse, both orders, two interphases | 2 mV | 0.72 mV | 0.82 mV, ff_hot | discharge |
+| Net charge through each unselected electrode over a pulse | 67.5 pC | 0.79 pC | 6.8 pC, ff_hot | discharge |
+| Charge through each contact while a neighbour runs a phase | 67.5 pC | 3.9 pC | 6.0 pC, ff_hot | neighbour |
+| Supply guard release | 1.0 to 1.5 V | 1.20 V | 1.19 V, ss_cold | guard |
+| Sequencer testbench with a reference model, failed checks | 0 | 0 of 3225 on the RTL, 0 of 3200 on the gates | no corner | logic, gates |
 | Unknown outputs after reset, Icarus | 0 | 0 | no corner | logic |
-| Sequencer setup and hold slack, slow and fast, 5% derate | 0 ns | 9.39, 0.15 ns | the flow's own corners | flow |
+| Sequencer setup and hold slack, slow and fast, 5% derate | 0 ns | 8.93, 0.13 ns | the flow's own corners | flow |
 | Sequencer routing violations | 0 | 0 | no corner | flow |
-| Model against transistors, full scale, both sides | 1% | 0.29% | 0.39%, ff_hot | model |
+| Model against transistors, full scale, both sides | 1% | 0.29% | 0.40%, ff_hot | model |
 | Current INL, sink and source, 10 mismatch samples | 0.5 LSB | 0.13, 0.14 LSB | tt only | linearity |
 | Current DNL, sink and source, 10 mismatch samples | 0.5 LSB | 0.11, 0.11 LSB | tt only | linearity |
 | Anodic-to-cathodic mismatch, 30 samples, 3 sigma | 2.5% | -1.47%, +1.28% | tt only | mismatch |
 
 The holds are refreshed after every pulse, so the second pulse of the pulse bench and every pulse of the train find the held voltages of a fresh sample, although each loop cycle still moves its hold by the amounts of the two held-voltage rows above.
-The whole of .ci/run took 549 s of wall time and 3,660 s of CPU on 8 cores in that run.
+The whole of .ci/run took 1,160 s of wall time and 6,277 s of CPU on 8 cores in that run, against the 10,000 s of the plan's CPU table.
+Four benches stay above their own lines of that table and are listed in signoff/pending.
+The contact rows now come from contacts left floating between pulses, which the design failures note of that name describes.
 
 ## Drawn core
 
@@ -91,7 +98,7 @@ The input pairs are common-centroid in the order ABBAABBA, and the mirror loads 
 MN sits in an isolated p-well in deep n-well, tied to its source.
 RSN and RSP are four segments each, interleaved as n1 n2 p1 p2 p3 p4 n3 n4 between two dummies, with the Kelvin taps at the centre of each head strap and the output current on separate wide straps.
 The script prints the metal that each sense path shares with the output current: 0.037 ohm on each side, against 0.2 ohm in the plan.
-Every bench of signoff/felstim.toml that holds the core simulates its extracted netlist (capacitance only) in place of its schematic. The bridge and powerup benches hold no core.
+Every bench of signoff/felstim.toml that holds the core simulates its extracted netlist (capacitance only) in place of its schematic. The bridge, guard and powerup benches hold no core.
 The plot is made by `python3 scripts/plot_layout.py build/layout/driver_core.gds doc/images/driver_core_layout.png`.
 
 | Check, `signoff run signoff/driver_core.toml` | Result |
@@ -109,11 +116,12 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| guard_detector_width | the supply guard's detector drawn 8 um wide in place of 0.8 um | row guard_threshold (bridge bench), release at 0.90 V against 1.0 V |
+| guard_detector_width | the supply guard's detector drawn 8 um wide in place of 0.8 um | row guard_threshold (guard bench), release at 0.90 V against 1.0 V |
 | sense_bar_short | the bottom bar of RSP drawn from segment n2, which joins the middle nodes of RSN and RSP | LVS of the drawn core |
 | flying_caps_swapped | CF and CH of the flying hold drawn with each other's sizes, so each cycle closes a fifth of the gap and the source side starts about 3% low (the model's source hold error moves with it) | row function_typical (pulse bench) |
 | phase_end_ignores_wait | the end of a phase on the contact no longer adds the clocks that the phase waited for the other loop | row logic_bench (sequencer testbench) |
 | refresh_after_pulse_left_out | the holds are refreshed on their age only, not when a pulse is over | row logic_bench (sequencer testbench) |
+| stim_takes_return | the return select of the contact cell reads the RET bit alone, so a contact in STIM takes the return controls | row stim_return (bridge bench) |
 
 ## Pins and timing
 
