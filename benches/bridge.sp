@@ -119,198 +119,50 @@ v_case_idle case_idle 0 2.5
 .control
 set num_threads=1
 op
+
 * E0 and the case at their worst voltages
-let rsa = (v(src_sah) - v(e0_sah)) / i(v0_sah)
-let rsc = (v(e0_scl) - v(snk_scl)) / -i(v0_scl)
-let rsrh = (v(vdd) - v(case_scl)) / 1.5m
-let rsrl = v(case_sah) / 1.5m
-let rda = v(src_scl) / 1.5m
-let rdc = (v(vdd) - v(snk_sah)) / 1.5m
-let value = rsa
+let value = (v(src_sah) - v(e0_sah)) / i(v0_sah)
 echo "sa_ohm = $&value"
-let value = rsc
+let value = (v(e0_scl) - v(snk_scl)) / -i(v0_scl)
 echo "sc_ohm = $&value"
-let value = rsrh
+let value = (v(vdd) - v(case_scl)) / 1.5m
 echo "srh_ohm = $&value"
-let value = rsrl
+let value = v(case_sah) / 1.5m
 echo "srl_ohm = $&value"
-let value = rda
+let value = v(src_scl) / 1.5m
 echo "da_ohm = $&value"
-let value = rdc
+let value = (v(vdd) - v(snk_sah)) / 1.5m
 echo "dc_ohm = $&value"
+
 * every switch
-let ron = (v(src_sah) - v(e0_sah)) / i(v0_sah)
-let value = ron
-echo "matrix_ron_ohm = $&value"
-let ron = (v(src_sah) - v(e1_sah)) / i(v1_sah)
-let value = ron
-echo "matrix_ron_ohm = $&value"
-let ron = (v(src_sah) - v(e2_sah)) / i(v2_sah)
-let value = ron
-echo "matrix_ron_ohm = $&value"
-let ron = (v(src_sah) - v(e3_sah)) / i(v3_sah)
-let value = ron
-echo "matrix_ron_ohm = $&value"
-let ron = (v(src_sah) - v(e4_sah)) / i(v4_sah)
-let value = ron
-echo "matrix_ron_ohm = $&value"
-let ron = (v(src_sah) - v(e5_sah)) / i(v5_sah)
-let value = ron
-echo "matrix_ron_ohm = $&value"
-let ron = (v(src_sah) - v(e6_sah)) / i(v6_sah)
-let value = ron
-echo "matrix_ron_ohm = $&value"
-let ron = (v(src_sah) - v(e7_sah)) / i(v7_sah)
-let value = ron
-echo "matrix_ron_ohm = $&value"
-let ron = (v(src_sal) - v(e0_sal)) / i(v0_sal)
-let value = ron
-echo "matrix_ron_ohm = $&value"
-let ron = (v(src_sal) - v(e1_sal)) / i(v1_sal)
-let value = ron
-echo "matrix_ron_ohm = $&value"
-let ron = (v(src_sal) - v(e2_sal)) / i(v2_sal)
-let value = ron
-echo "matrix_ron_ohm = $&value"
-let ron = (v(src_sal) - v(e3_sal)) / i(v3_sal)
-let value = ron
-echo "matrix_ron_ohm = $&value"
-let ron = (v(src_sal) - v(e4_sal)) / i(v4_sal)
-let value = ron
-echo "matrix_ron_ohm = $&value"
-let ron = (v(src_sal) - v(e5_sal)) / i(v5_sal)
-let value = ron
-echo "matrix_ron_ohm = $&value"
-let ron = (v(src_sal) - v(e6_sal)) / i(v6_sal)
-let value = ron
-echo "matrix_ron_ohm = $&value"
-let ron = (v(src_sal) - v(e7_sal)) / i(v7_sal)
-let value = ron
-echo "matrix_ron_ohm = $&value"
-let ron = (v(e0_scl) - v(snk_scl)) / -i(v0_scl)
-let value = ron
-echo "matrix_ron_ohm = $&value"
-let ron = (v(e1_scl) - v(snk_scl)) / -i(v1_scl)
-let value = ron
-echo "matrix_ron_ohm = $&value"
-let ron = (v(e2_scl) - v(snk_scl)) / -i(v2_scl)
-let value = ron
-echo "matrix_ron_ohm = $&value"
-let ron = (v(e3_scl) - v(snk_scl)) / -i(v3_scl)
-let value = ron
-echo "matrix_ron_ohm = $&value"
-let ron = (v(e4_scl) - v(snk_scl)) / -i(v4_scl)
-let value = ron
-echo "matrix_ron_ohm = $&value"
-let ron = (v(e5_scl) - v(snk_scl)) / -i(v5_scl)
-let value = ron
-echo "matrix_ron_ohm = $&value"
-let ron = (v(e6_scl) - v(snk_scl)) / -i(v6_scl)
-let value = ron
-echo "matrix_ron_ohm = $&value"
-let ron = (v(e7_scl) - v(snk_scl)) / -i(v7_scl)
-let value = ron
-echo "matrix_ron_ohm = $&value"
-let ron = (v(e0_sch) - v(snk_sch)) / -i(v0_sch)
-let value = ron
-echo "matrix_ron_ohm = $&value"
-let ron = (v(e1_sch) - v(snk_sch)) / -i(v1_sch)
-let value = ron
-echo "matrix_ron_ohm = $&value"
-let ron = (v(e2_sch) - v(snk_sch)) / -i(v2_sch)
-let value = ron
-echo "matrix_ron_ohm = $&value"
-let ron = (v(e3_sch) - v(snk_sch)) / -i(v3_sch)
-let value = ron
-echo "matrix_ron_ohm = $&value"
-let ron = (v(e4_sch) - v(snk_sch)) / -i(v4_sch)
-let value = ron
-echo "matrix_ron_ohm = $&value"
-let ron = (v(e5_sch) - v(snk_sch)) / -i(v5_sch)
-let value = ron
-echo "matrix_ron_ohm = $&value"
-let ron = (v(e6_sch) - v(snk_sch)) / -i(v6_sch)
-let value = ron
-echo "matrix_ron_ohm = $&value"
-let ron = (v(e7_sch) - v(snk_sch)) / -i(v7_sch)
-let value = ron
-echo "matrix_ron_ohm = $&value"
-let ron = v(e1_rl) / 1.5m
-let value = ron
-echo "matrix_ron_ohm = $&value"
-let ron = v(e2_rl) / 1.5m
-let value = ron
-echo "matrix_ron_ohm = $&value"
-let ron = v(e3_rl) / 1.5m
-let value = ron
-echo "matrix_ron_ohm = $&value"
-let ron = v(e4_rl) / 1.5m
-let value = ron
-echo "matrix_ron_ohm = $&value"
-let ron = v(e5_rl) / 1.5m
-let value = ron
-echo "matrix_ron_ohm = $&value"
-let ron = v(e6_rl) / 1.5m
-let value = ron
-echo "matrix_ron_ohm = $&value"
-let ron = v(e7_rl) / 1.5m
-let value = ron
-echo "matrix_ron_ohm = $&value"
-let ron = v(case_rl) / 1.5m
-let value = ron
-echo "matrix_ron_ohm = $&value"
-let ron = (v(vdd) - v(e1_rh)) / 1.5m
-let value = ron
-echo "matrix_ron_ohm = $&value"
-let ron = (v(vdd) - v(e2_rh)) / 1.5m
-let value = ron
-echo "matrix_ron_ohm = $&value"
-let ron = (v(vdd) - v(e3_rh)) / 1.5m
-let value = ron
-echo "matrix_ron_ohm = $&value"
-let ron = (v(vdd) - v(e4_rh)) / 1.5m
-let value = ron
-echo "matrix_ron_ohm = $&value"
-let ron = (v(vdd) - v(e5_rh)) / 1.5m
-let value = ron
-echo "matrix_ron_ohm = $&value"
-let ron = (v(vdd) - v(e6_rh)) / 1.5m
-let value = ron
-echo "matrix_ron_ohm = $&value"
-let ron = (v(vdd) - v(e7_rh)) / 1.5m
-let value = ron
-echo "matrix_ron_ohm = $&value"
-let ron = (v(vdd) - v(case_rh)) / 1.5m
-let value = ron
-echo "matrix_ron_ohm = $&value"
+foreach contact 0 1 2 3 4 5 6 7
+  let value = (v(src_sah) - v(e{$contact}_sah)) / i(v{$contact}_sah)
+  echo "matrix_ron_ohm = $&value"
+  let value = (v(src_sal) - v(e{$contact}_sal)) / i(v{$contact}_sal)
+  echo "matrix_ron_ohm = $&value"
+  let value = (v(e{$contact}_scl) - v(snk_scl)) / -i(v{$contact}_scl)
+  echo "matrix_ron_ohm = $&value"
+  let value = (v(e{$contact}_sch) - v(snk_sch)) / -i(v{$contact}_sch)
+  echo "matrix_ron_ohm = $&value"
+end
+foreach contact e1 e2 e3 e4 e5 e6 e7 case
+  let value = v({$contact}_rl) / 1.5m
+  echo "matrix_ron_ohm = $&value"
+  let value = (v(vdd) - v({$contact}_rh)) / 1.5m
+  echo "matrix_ron_ohm = $&value"
+end
+
 * return current of a contact in STIM and RET
 let value = 1e6 * abs(i(v0_bothl))
 echo "stim_return_ua = $&value"
 let value = 1e6 * abs(i(v0_bothh))
 echo "stim_return_ua = $&value"
-* leakage of each unselected contact
-let leak = 1e9 * abs(i(v_e1_idle))
-let value = leak
-echo "unselected_leak_na = $&value"
-let leak = 1e9 * abs(i(v_e2_idle))
-let value = leak
-echo "unselected_leak_na = $&value"
-let leak = 1e9 * abs(i(v_e3_idle))
-let value = leak
-echo "unselected_leak_na = $&value"
-let leak = 1e9 * abs(i(v_e4_idle))
-let value = leak
-echo "unselected_leak_na = $&value"
-let leak = 1e9 * abs(i(v_e5_idle))
-let value = leak
-echo "unselected_leak_na = $&value"
-let leak = 1e9 * abs(i(v_e6_idle))
-let value = leak
-echo "unselected_leak_na = $&value"
-let leak = 1e9 * abs(i(v_e7_idle))
-let value = leak
-echo "unselected_leak_na = $&value"
 
+* leakage of each unselected contact
+foreach contact e1 e2 e3 e4 e5 e6 e7
+  let value = 1e9 * abs(i(v_{$contact}_idle))
+  echo "unselected_leak_na = $&value"
+end
 .endc
 
 .end
