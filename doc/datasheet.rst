@@ -106,7 +106,7 @@ The sequencer applies these rules to keep each pulse balanced and its contacts w
 Electrical characteristics
 --------------------------
 
-All figures come from one whole ``signoff run signoff/felstim.toml`` of 2026-12-23, run by .ci/run on a fresh clone of commit 6ffef67, over tt (5 V, 27 C), ss_cold (4.5 V, -20 C, high R and C) and ff_hot (5.5 V, 85 C, low R and C).
+All figures come from one whole ``signoff run signoff/felstim.toml`` of 2026-12-23, run by .ci/run on a fresh clone of commit 6a35ae2, over tt (5 V, 27 C), ss_cold (4.5 V, -20 C, high R and C) and ff_hot (5.5 V, 85 C, low R and C).
 In every run the driver core is its extracted layout (capacitance only), and the other blocks are transistors on their schematics with estimated wire loads.
 Min and max are over the three corners unless the Run column names one corner, and the typical value is the worst at tt.
 Model figures come from the Python model fitted at that corner, and noise figures are an estimate from .noise.
@@ -136,7 +136,7 @@ Model figures come from the Python model fitted at that corner, and noise figure
    "Quiescent VDD current, one loop at full scale", "106", "", "112", "uA", "iq, tt, each loop"
    "Phase width on the contact against ENABLE", "-17.6", "", "", "ns", "pulse"
    "Contact below VSS, both phase orders", "", "0.078", "0.081", "V", "pulse and long_phase"
-   "Contact above VDD, both phase orders", "", "0.030", "0.030", "V", "pulse and long_phase"
+   "Contact above VDD, both phase orders", "", "0.029", "0.032", "V", "pulse and long_phase"
    "Largest gate-source voltage of a matrix switch", "", "5.078", "5.581", "V", "pulse and long_phase, worst ff_hot, against 5.5 V"
    "Contact charge at a steering edge", "", "6.9", "6.9", "pC", "pulse, largest magnitude"
    "Switch on-resistance, every switch of the matrix", "", "33.5", "35.1", "ohm", "bridge, worst RH at ff_hot"

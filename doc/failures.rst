@@ -329,7 +329,7 @@ The plan now budgets the whole of CI at 10,000 CPU seconds, with 250 s a run for
 Timed with `/usr/bin/time` around `signoff sim signoff/felstim.toml BENCH --corner tt` on 2026-12-23, with up to four such runs side by side, the benches took 147 s for the two pulse runs at tt (5 V and 4.5 V), 108 s for the train, 26 s for iq, 22 s for powerup, 49 s for the two long-phase runs, 156 s for two linearity samples and 35 s for two mismatch samples (`--samples 2`).
 The linearity and mismatch samples take less than half of their earlier figures. The cause was not studied, and their INL and DNL figures match those of the whole run of commit 9d60ebf to the second decimal, with an_cat_mismatch 0.01 %-points apart. The older budget rows of signoff/pending are met and were removed.
 The whole of .ci/run on a fresh clone of commit 2e4d496 took 3,660 s of CPU and 549 s of wall time on 8 cores.
-With the contact matrix, the whole of .ci/run on a fresh clone of commit 6ffef67 took 6,277 s of CPU and 1,160 s of wall time on 8 cores, within the 10,000 s of the table. Timed at tt in the same way, the pulse bench took 385 s for its two runs, the train 275 s, iq 66 s, powerup 88 s, the two long-phase runs 135 s, discharge 187 s, neighbour 12 s, guard 18 s and bridge 97 s (221 s at ff_hot). Bridge, discharge, powerup and iq stay above their own lines and stand in signoff/pending.
+With the contact matrix, the whole of .ci/run on a fresh clone of commit 6a35ae2 took 6,217 s of CPU and 1,203 s of wall time on 8 cores, within the 10,000 s of the table. Timed at tt in the same way, the pulse bench took 385 s for its two runs, the train 275 s, iq 66 s, powerup 88 s, the two long-phase runs 135 s, discharge 187 s, neighbour 12 s, guard 18 s and bridge 97 s (221 s at ff_hot, and 110 s at tt once its measurements became loops over the contacts). Bridge, discharge, powerup and iq stay above their own lines and stand in signoff/pending.
 
 Gate order of the contact cells
 -------------------------------

@@ -32,7 +32,7 @@ In the whole-circuit benches it runs as its synthesised gates in the XSPICE even
 ## Results
 
 The driver core is drawn, and every figure below from a bench that holds the core comes from runs in which its extracted netlist (capacitance only) replaces its schematic, while the other blocks are transistors on their schematics with estimated wire loads.
-The figures come from one whole `signoff run signoff/felstim.toml` on 2026-12-23 in .ci/run on a fresh clone of commit 6ffef67, over tt (5 V, 27 C), ss_cold (4.5 V, -20 C) and ff_hot (5.5 V, 85 C).
+The figures come from one whole `signoff run signoff/felstim.toml` on 2026-12-23 in .ci/run on a fresh clone of commit 6a35ae2, over tt (5 V, 27 C), ss_cold (4.5 V, -20 C) and ff_hot (5.5 V, 85 C).
 The commits after it change only the documents and the reasons in signoff/pending.
 The tt column gives the worst value at tt, and the worst column the worst over the three corners with its corner.
 The linearity and mismatch rows come from their mismatch samples at tt in the same run.
@@ -85,7 +85,7 @@ The datasheet, doc/datasheet.rst, gives minimum, typical and maximum of these fi
 | Anodic-to-cathodic mismatch, 30 samples, 3 sigma | 2.5% | -1.47%, +1.28% | tt only | mismatch |
 
 The holds are refreshed after every pulse, so the second pulse of the pulse bench and every pulse of the train find the held voltages of a fresh sample, although each loop cycle still moves its hold by the amounts of the two held-voltage rows above.
-The whole of .ci/run took 1,160 s of wall time and 6,277 s of CPU on 8 cores in that run, against the 10,000 s of the plan's CPU table.
+The whole of .ci/run took 1,203 s of wall time and 6,217 s of CPU (user time, with 90 s of system time) on 8 cores in that run, against the 10,000 s of the plan's CPU table.
 Four benches stay above their own lines of that table and are listed in signoff/pending.
 The contact rows now come from contacts left floating between pulses, which the design failures note of that name describes.
 
