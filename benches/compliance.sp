@@ -24,7 +24,7 @@ Ren2 0 en_snkb1 1k
 Ren3 0 en_src1 1k
 Ren4 high en_srcb1 1k
 xcoren vhn vhp snkn srcn en_snk1 en_snkb1 en_src1 en_srcb1 ibnn ibpn vdd 0 vdd 0
-+ snsn snsn snsp1 snsp1 driver_core
++ vdd 0 snsn snsn snsp1 snsp1 coren_gn coren_gp driver_core
 xmatrixn srcn snkn estimn e1n e2n e3n e4n e5n e6n e7n casen
 + high 0 0 0 high 0 high high high high high 0 high 0 vdd 0 matrix_block
 xothersn e1n e2n e3n e4n e5n e6n e7n casen other_contacts
@@ -36,7 +36,7 @@ Ren6 high en_snkb2 1k
 Ren7 high en_src2 1k
 Ren8 0 en_srcb2 1k
 xcorep vhn vhp snkp srcp en_snk2 en_snkb2 en_src2 en_srcb2 ibnp ibpp vdd 0 vdd 0
-+ snsn2 snsn2 snsp snsp driver_core
++ vdd 0 snsn2 snsn2 snsp snsp corep_gn corep_gp driver_core
 xmatrixp srcp snkp estimp e1p e2p e3p e4p e5p e6p e7p casep
 + 0 high 0 0 high 0 0 0 0 0 high 0 high 0 vdd 0 matrix_block
 xothersp e1p e2p e3p e4p e5p e6p e7p casep other_contacts

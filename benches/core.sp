@@ -15,13 +15,13 @@ Vhp vhp 0 {vdd-0.31}
 * SINK ENABLED
 * The sense taps are joined to the current nodes here, as at the level above.
 xsink vhn vhp snk1 src1 vdd 0 0 vdd ibn1 ibp1 vdd 0 vdd 0
-+ snsn1 snsn1 snsp1 snsp1 driver_core
++ vdd 0 snsn1 snsn1 snsp1 snsp1 sink_gn sink_gp driver_core
 Vsnk mid snk1 0
 Vsrc1 mid src1 0
 
 * SOURCE ENABLED
 xsource vhn vhp snk2 src2 0 vdd vdd 0 ibn2 ibp2 vdd 0 vdd 0
-+ snsn2 snsn2 snsp2 snsp2 driver_core
++ vdd 0 snsn2 snsn2 snsp2 snsp2 source_gn source_gp driver_core
 Vsrc src2 mid 0
 Vsnk2 mid snk2 0
 

@@ -13,7 +13,8 @@ Xbias ibias ibn ibp vdd 0 bias
 Vhigh high 0 {vdd}
 Roff 0 off 1k
 Ron high offb 1k
-Xcore vhn vhp snk src off offb off offb ibn ibp vdd 0 vdd 0 snsn snsn snsp snsp driver_core
+Xcore vhn vhp snk src off offb off offb ibn ibp vdd 0 vdd 0
++ vdd 0 snsn snsn snsp snsp core_gn core_gp driver_core
 Xmatrix src snk e_stim e1 e2 e3 e4 e5 e6 e7 e_ret
 + offb offb off off offb off offb off offb off offb off offb off vdd 0 matrix_block
 Xothers e1 e2 e3 e4 e5 e6 e7 e_ret other_contacts

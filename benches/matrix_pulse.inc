@@ -23,7 +23,7 @@ xchp vhp vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
 * CORE, CONTACT MATRIX AND ELECTRODES
 xcore vhn vhp snk src en_snk en_snkb en_src en_srcb ibn ibp vdd 0 vdd 0
-+ snsn snsn snsp snsp driver_core
++ vdd 0 snsn snsn snsp snsp core_gn core_gp driver_core
 xmatrix src snk e_stim e1 e2 e3 e4 e5 e6 e7 e_ret sa sab sc scb srh srhb srl srlb
 + da dab dc dcb dis disb stim0 0 0 0 0 0 0 0 stimb0 high high high high high high high
 + retb0 high high high high high high high 0 vdd 0 contact_matrix

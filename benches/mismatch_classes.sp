@@ -54,7 +54,7 @@ Xhold_sink vdac vhn trk trkb vddl 0 sh_sink
 Xhold_source vdac vhp phi1 phi1b phi2 phi2b pre preb vdd 0 vdd 0 sh_flying
 Xbias ibias ibn ibp vdd 0 bias
 Xcore vhn vhp snk src sink sinkb src_on src_onb ibn ibp vdd 0 vdd 0
-+ snsn snsn snsp snsp driver_core
++ vdd 0 snsn snsn snsp snsp core_gn core_gp driver_core
 * Each loop sits in its dump while its contact switch is open.
 Xmatrix src snk e_stim e1 e2 e3 e4 e5 e6 e7 e_ret
 + src_onb sinkb off off offb off src_onb sink src_onb sink offb off offb off vdd 0 matrix_block

@@ -28,7 +28,7 @@ Rdisb disb_source disb 1k
 Roff 0 off 1k
 Roffb high offb 1k
 xcore vhn vhp snk src off offb off offb ibn ibp vdd 0 vdd 0
-+ snsn snsn snsp snsp driver_core
++ vdd 0 snsn snsn snsp snsp core_gn core_gp driver_core
 xmatrix src snk e0 e1 e2 e3 e4 e5 e6 e7 case off offb off offb off offb off offb
 + off offb off offb dis disb 0 0 0 0 0 0 0 0 high high high high high high high high
 + 0 high high high high high high high 0 vdd 0 contact_matrix

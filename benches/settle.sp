@@ -54,7 +54,7 @@ Ren2 enb en_snkb1 1k
 Ren3 0 en_src1 1k
 Ren4 high en_srcb1 1k
 xcoren vhn_sink vhp_sink snkn srcn en_snk1 en_snkb1 en_src1 en_srcb1 ibnn ibpn vdd 0 vdd 0
-+ snsn snsn snsp1 snsp1 driver_core
++ vdd 0 snsn snsn snsp1 snsp1 coren_gn coren_gp driver_core
 Vprobe snkn snkn_bridge 0
 xmatrixn srcn snkn_bridge estimn e1n e2n e3n e4n e5n e6n e7n eretn
 + high steerb high 0 0 0 high dumpb high softb high 0 high 0 vdd 0 matrix_block
@@ -69,7 +69,7 @@ Ren6 high en_snkb2 1k
 Ren7 en en_src2 1k
 Ren8 enb en_srcb2 1k
 xcorep vhn_source vhp_source snkp srcp en_snk2 en_snkb2 en_src2 en_srcb2 ibnp ibpp vdd 0 vdd 0
-+ snsn2 snsn2 snsp snsp driver_core
++ vdd 0 snsn2 snsn2 snsp snsp corep_gn corep_gp driver_core
 Vprobep srcp_bridge srcp 0
 xmatrixp srcp_bridge snkp estimp e1p e2p e3p e4p e5p e6p e7p eretp
 + steerb high 0 high high high dump 0 soft 0 high 0 high 0 vdd 0 matrix_block

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import glob
 import math
 import os
 import re
@@ -12,7 +13,7 @@ LAYER = {
     "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
     "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
-    "hvi": (75, 20), "hvntm": (125, 20), "rpm": (86, 20),
+    "hvi": (75, 20), "hvntm": (125, 20), "rpm": (86, 20), "met1res": (68, 13),
 }
 LABEL = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 PIN = {"met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
@@ -23,6 +24,9 @@ CUT = {
     "via2": (0.2, 0.2), "via3": (0.2, 0.2),
 }
 TRACK_PITCH = 0.7
+ISLAND = 2.5          # met1 over the head contacts at a Kelvin end
+NECK = 1.0            # met1 resistor between the Kelvin tap and the current strap
+SHARED_LIMIT = 0.2    # ohm of metal that a sense path may share with the output current
 HELD_NETS = ("VHN", "VHP", "n_gfb", "p_gfb")
 TRACK_WIDTH = 0.3
 RISER_PITCH = 1.0
@@ -33,19 +37,27 @@ def snap(value):
     return round(round(value / 0.005) * 0.005, 3)
 
 
-def sheet_resistance(path=None):
-    """Metal sheet resistance in ohm/sq, from the extraction section of the kit's Magic tech file."""
-    if path is None:
-        path = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/magic/sky130A.tech")
+def highest_sheet_resistance(folder=None):
+    """Highest metal sheet resistance in ohm/sq over the kit's resistor corners."""
+    if folder is None:
+        folder = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/ngspice/r+c")
+    # the __lin files hold only the linear capacitor terms
+    paths = sorted(path for path in glob.glob(os.path.join(folder, "res_*.spice")) if not path.endswith("__lin.spice"))
+    if not paths:
+        raise SystemExit(f"{folder}: no resistor corner files")
     sheet = {}
-    with open(path) as tech:
-        for line in tech:
-            match = re.match(r"\s*resist \(allm(\d)\)/metal\d\s+(\d+)", line)
-            if match:
-                sheet["met" + match.group(1)] = int(match.group(2)) / 1000.0
-    missing = [layer for layer in ("met1", "met2", "met3", "met4") if layer not in sheet]
-    if missing:
-        raise SystemExit(f"{path}: no sheet resistance for {' '.join(missing)}")
+    for path in paths:
+        found = {}
+        with open(path) as corner:
+            for line in corner:
+                match = re.match(r"\+\s*rm([1-4])\s*=\s*([0-9.]+)\s*$", line)
+                if match:
+                    found["met" + match.group(1)] = float(match.group(2))
+        missing = [layer for layer in ("met1", "met2", "met3", "met4") if layer not in found]
+        if missing:
+            raise SystemExit(f"{path}: no sheet resistance for {' '.join(missing)}")
+        for layer, value in found.items():
+            sheet[layer] = max(sheet.get(layer, 0.0), value)
     return sheet
 
 
@@ -549,7 +561,7 @@ def strap_resistance(sheet, layers, length, width):
 
 def build(path):
     layout = Layout("driver_core")
-    sheet = sheet_resistance()
+    sheet = highest_sheet_resistance()
     ports = []
 
     # sense resistors: dummy, RSN top pair, RSP pairs, RSN far pair, dummy
@@ -564,12 +576,28 @@ def build(path):
     strap_top = array_y + SEGMENT_L + 0.085
     strap_height = 6.0
     top_straps = {}
-    for pair, net in ((("n1", "n2"), "SNSN"), (("p1", "p2"), "VDDS"), (("p3", "p4"), "SNSP"), (("n3", "n4"), "VSSS")):
+    for pair, net in ((("n1", "n2"), "SNSN"), (("p3", "p4"), "SNSP")):
         x0 = heads[pair[0]][0][0]
         x1 = heads[pair[1]][0][2]
         box = (x0 + 0.05, strap_top, x1 - 0.05, strap_top + strap_height)
         layout.stack(*box, 1, 2, inset=0.15)
         top_straps[net] = box
+
+    # Kelvin ends: the tap stays on the island over the head contacts, and a
+    # met1 resistor joins the island to the strap that carries the current out
+    for pair, tap, port in ((("p1", "p2"), "VDDS", "VDDP"), (("n3", "n4"), "VSSS", "VSSP")):
+        x0 = heads[pair[0]][0][0] + 0.05
+        x1 = heads[pair[1]][0][2] - 0.05
+        neck = strap_top + ISLAND
+        layout.rect("met1", x0, strap_top, x1, neck + NECK)
+        layout.rect("met1res", x0, neck, x1, neck + NECK)
+        current = (x0, neck + NECK, x1, strap_top + strap_height)
+        layout.stack(*current, 1, 2, inset=0.15)
+        gap = (heads[pair[0]][0][2] + heads[pair[1]][0][0]) / 2
+        layout.via(gap, strap_top + ISLAND / 2, 1, 2)
+        ports += [("met2", tap, (gap, strap_top + ISLAND / 2)), ("met2", port, current)]
+        island_width = x1 - x0
+
     bottom = array_y - 0.085
     bar = 8.0
     for pair in (("n1", "n2"), ("n3", "n4")):
@@ -578,9 +606,12 @@ def build(path):
     layout.stack(heads["n2"][1][0], bottom - bar, heads["n3"][1][2], bottom - bar + 5.0, 2, 3, inset=0.15)
     layout.rect("met1", heads["p1"][1][0] + 0.05, bottom - bar, heads["p4"][1][2] - 0.05, bottom)
 
-    # sense metal: the pair strap from the tap at its centre to each head centre, two halves in parallel
+    # sense metal at the kit's highest sheet resistance: at the device end the
+    # strap from the source stack at its centre to each head, two halves in
+    # parallel, and at the Kelvin end the island under the tap
     half = pitch / 2
-    shared = strap_resistance(sheet, ["met1", "met2"], half, strap_height) / 2
+    device_end = strap_resistance(sheet, ["met1", "met2"], half, strap_height) / 2
+    kelvin_end = strap_resistance(sheet, ["met1"], ISLAND, island_width)
     series_n = strap_resistance(sheet, ["met2", "met3"], 6 * pitch, 5.0)
     series_p = strap_resistance(sheet, ["met1"], 2 * pitch, bar)
 
@@ -599,8 +630,7 @@ def build(path):
         layout.stack(tap[0] - 3.0, tap[1], tap[0] + 3.0, source[3], 1, 2, inset=0.15)
         layout.rect("hvi", well[0] - 0.6, well[1] - 0.6, well[2] + 0.6, well[3] + 0.6)
     ports += [("met2", "SNK", mn["drain"]), ("met2", "SRC", mp["drain"]),
-              ("met2", "SNSN", tap_n), ("met2", "SNSP", tap_p),
-              ("met2", "VSSS", top_straps["VSSS"]), ("met2", "VDDS", top_straps["VDDS"])]
+              ("met2", "SNSN", tap_n), ("met2", "SNSP", tap_p)]
 
     # amplifier rows: PMOS below, NMOS above, channels between
     amp_y = max(mn["drain"][3], mp["drain"][3]) + 12.0
@@ -692,9 +722,9 @@ def build(path):
 
     # ports that leave at the top edge
     top_edge = amp_top + 3.0
-    for net in ["VHN", "VHP", "EN_SNK", "EN_SNKB", "EN_SRC", "EN_SRCB", "IBN", "IBP", "VDD", "VSS"]:
+    for net in ["VHN", "VHP", "EN_SNK", "EN_SNKB", "EN_SRC", "EN_SRCB", "IBN", "IBP", "VDD", "VSS", "gn", "gp"]:
         attach[net].append(top_edge)
-        ports.append(("met3", net, (riser_x[net], top_edge - 0.5)))
+        ports.append(("met3", net.upper(), (riser_x[net], top_edge - 0.5)))
 
     # passives below the risers, clear of the met4 runs, joined by met2 runs and met1 jogs
     column = riser_right - 45.0
@@ -768,10 +798,13 @@ def build(path):
     library = gdstk.Library("driver_core", unit=1e-6, precision=1e-9)
     library.add(layout.cell)
     library.write_gds(path)
-    print("sense path sink: %.3f ohm shared" % shared)
-    print("sense path source: %.3f ohm shared" % shared)
+    for side in ("sink", "source"):
+        total = device_end + kelvin_end
+        print("sense path %s: %.3f ohm at the device end, %.3f ohm at the Kelvin end, %.3f ohm shared (limit %.1f)"
+              % (side, device_end, kelvin_end, total, SHARED_LIMIT))
+        if total > SHARED_LIMIT:
+            raise SystemExit(f"sense path {side}: {total:.3f} ohm shared with the output current")
     print("series metal between resistor halves: sink %.3f ohm, source %.3f ohm" % (series_n, series_p))
-
 
 if __name__ == "__main__":
     build(sys.argv[1] if len(sys.argv) > 1 else "build/layout/driver_core.gds")

@@ -13,16 +13,17 @@
 + ST0 ST1 ST2 ST3 ST4 ST5 ST6 ST7 RT0 RT1 RT2 RT3 RT4 RT5 RT6 RT7 RT8 SUPPLY_OK
 
 * REFERENCE AND HOLDS
-* The Kelvin taps VSSS and VDDS are the sense resistor ends. In the schematic
-* they are the rails themselves, and the drawn core adds its own strap.
-Xdac VREF VDAC B0 B1 B2 B3 B4 VDDL VSS dac_r2r
-Xhold_sink VDAC VHN TRK TRKB VDDL VSS sh_sink
-Xhold_source VDAC VHP PHI1_H PHI1B_H PHI2_H PHI2B_H PRE_H PREB_H VDD VSS VDD VSS sh_flying
+* The DAC ground and both hold references sit on the core's Kelvin taps at
+* the sense resistor ends, and the output current returns to the rails
+* through VSSP and VDDP alone.
+Xdac VREF VDAC B0 B1 B2 B3 B4 VDDL VSSS dac_r2r
+Xhold_sink VDAC VHN TRK TRKB VDDL VSSS sh_sink
+Xhold_source VDAC VHP PHI1_H PHI1B_H PHI2_H PHI2B_H PRE_H PREB_H VDDS VSSS VDD VSS sh_flying
 
 * CORE AND CONTACTS
 Xbias IBIAS IBN IBP VDD VSS bias
-Xcore VHN VHP SNK SRC EN_SNK_H EN_SNKB_H EN_SRC_H EN_SRCB_H IBN IBP VDD VSS VDD VSS
-+ SNSN SNSN SNSP SNSP driver_core
+Xcore VHN VHP SNK SRC EN_SNK_H EN_SNKB_H EN_SRC_H EN_SRCB_H IBN IBP VDD VSS VDD VSS VDDS VSSS
++ SNSN SNSN SNSP SNSP GN GP driver_core
 Xmatrix SRC SNK E0 E1 E2 E3 E4 E5 E6 E7 CASE SA_H SAB_H SC_H SCB_H SRH_H SRHB_H SRL_H SRLB_H
 + DA_H DAB_H DC_H DCB_H DIS_H DISB_H
 + ST0_H ST1_H ST2_H ST3_H ST4_H ST5_H ST6_H ST7_H STB0_H STB1_H STB2_H STB3_H STB4_H STB5_H STB6_H STB7_H

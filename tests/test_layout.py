@@ -20,19 +20,24 @@ plot = load("plot_layout", "scripts/plot_layout.py")
 
 
 # SHEET RESISTANCE
-def test_sheet_resistance_known_values():
-    sheet = core.sheet_resistance(CASES / "tech_resist.txt")
-    assert sheet == {"met1": 0.125, "met2": 0.125, "met3": 0.047, "met4": 0.047}
+def test_highest_sheet_resistance_of_each_layer():
+    sheet = core.highest_sheet_resistance(CASES / "rc_corners")
+    assert sheet == pytest.approx({"met1": 0.145, "met2": 0.140, "met3": 0.056, "met4": 0.056})
 
 
-def test_sheet_resistance_without_metal_fails():
+def test_corner_without_a_metal_fails():
     with pytest.raises(SystemExit):
-        core.sheet_resistance(CASES / "tech_no_metal.txt")
+        core.highest_sheet_resistance(CASES / "rc_corners_short")
 
 
-def test_sheet_resistance_missing_file_fails():
-    with pytest.raises(OSError):
-        core.sheet_resistance(CASES / "no_such_tech.txt")
+def test_garbled_sheet_resistance_fails():
+    with pytest.raises(SystemExit):
+        core.highest_sheet_resistance(CASES / "rc_corners_garbled")
+
+
+def test_missing_corner_folder_fails(tmp_path):
+    with pytest.raises(SystemExit):
+        core.highest_sheet_resistance(tmp_path / "none")
 
 
 # STRAP RESISTANCE

@@ -11,7 +11,8 @@ Xbias ibias ibn ibp vdd 0 bias
 Vhigh high 0 {vdd}
 Roff 0 off 1k
 Ron high offb 1k
-Xcore vhn vhp snk src off offb off offb ibn ibp vdd 0 vdd 0 snsn snsn snsp snsp driver_core
+Xcore vhn vhp snk src off offb off offb ibn ibp vdd 0 vdd 0
++ vdd 0 snsn snsn snsp snsp core_gn core_gp driver_core
 Rsink snk 0 1g
 Rsource src vdd 1g
 

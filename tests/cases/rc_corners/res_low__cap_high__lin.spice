@@ -1,0 +1,2 @@
+.param
++ cm1=1.0
