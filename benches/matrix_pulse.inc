@@ -1,7 +1,8 @@
 * core and contact matrix of the block pulse benches, with E0 in STIM and the case in RET
 * A bench that includes this drives the loop enables, the switch controls and
 * DIS as shifter outputs (en_snk, sa, dis and their complements), and the mask
-* nodes stim0, stimb0 and retb0 of E0.
+* nodes stim0, stimb0 and retb0 of E0. E1 and E2 stay out of STIM unless the
+* bench alters their mask sources.
 .include ../spice/contact_matrix.spice
 .include contacts.inc
 
@@ -24,8 +25,12 @@ xchp vhp vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 * CORE, CONTACT MATRIX AND ELECTRODES
 xcore vhn vhp snk src en_snk en_snkb en_src en_srcb ibn ibp vdd 0 vdd 0
 + vdd 0 snsn snsn snsp snsp core_gn core_gp driver_core
+Vstim1 stim1 0 0
+Vstimb1 stimb1 0 {vdd}
+Vstim2 stim2 0 0
+Vstimb2 stimb2 0 {vdd}
 xmatrix src snk e_stim e1 e2 e3 e4 e5 e6 e7 e_ret sa sab sc scb srh srhb srl srlb
-+ da dab dc dcb dis disb stim0 0 0 0 0 0 0 0 stimb0 high high high high high high high
++ da dab dc dcb dis disb stim0 stim1 stim2 0 0 0 0 0 stimb0 stimb1 stimb2 high high high high high
 + retb0 high high high high high high high 0 vdd 0 contact_matrix
 Xothers e1 e2 e3 e4 e5 e6 e7 e_ret other_contacts
 Cw_estim e_stim 0 200f
