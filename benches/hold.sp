@@ -9,7 +9,7 @@
 * between pulses, and the core sees the contact matrix with every contact
 * and return switch open and both loop nodes parked in their dumps.
 Ibias vdd ibias 10u
-Xbias ibias ibn ibp vdd 0 bias
+Xbias ibias ibn ibp vdd 0 vdd 0 bias
 Vhigh high 0 {vdd}
 Roff 0 off 1k
 Ron high offb 1k

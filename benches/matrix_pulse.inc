@@ -10,7 +10,7 @@
 VDD vdd 0 {vdd}
 Vhigh high 0 {vdd}
 Ibias vdd ibias 10u
-xbias ibias ibn ibp vdd 0 bias
+xbias ibias ibn ibp vdd 0 vdd 0 bias
 
 * HELD VOLTAGES, CODE 31
 * The hold capacitors charge through 100 Mohm, so they keep the charge that

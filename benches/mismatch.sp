@@ -54,7 +54,7 @@ Ron high offb 1k
 Xdac vref vdac bits bits bits bits bits vddl 0 dac_r2r
 Xhold_sink vdac vhn trk trkb vddl 0 sh_sink
 Xhold_source vdac vhp phi1 phi1b phi2 phi2b pre preb vdd 0 vdd 0 sh_flying
-Xbias ibias ibn ibp vdd 0 bias
+Xbias ibias ibn ibp vdd 0 vdd 0 bias
 Xcore vhn vhp snk src sink sinkb src_on src_onb ibn ibp vdd 0 vdd 0
 + vdd 0 snsn snsn snsp snsp core_gn core_gp driver_core
 * Each loop sits in its dump while its contact switch is open.

@@ -6,7 +6,7 @@
 VDD vdd 0 {vdd}
 Vhigh high 0 {vdd}
 Ibias vdd ibias 10u
-xbias ibias ibn ibp vdd 0 bias
+xbias ibias ibn ibp vdd 0 vdd 0 bias
 
 * HELD VOLTAGES, CODE 31
 Vheldn heldn 0 0.31

@@ -7,8 +7,8 @@ VDD vdd 0 {vdd}
 Vhigh high 0 {vdd}
 Ibiasn vdd ibiasn 10u
 Ibiasp vdd ibiasp 10u
-xbiasn ibiasn ibnn ibpn vdd 0 bias
-xbiasp ibiasp ibnp ibpp vdd 0 bias
+xbiasn ibiasn ibnn ibpn vdd 0 vdd 0 bias
+xbiasp ibiasp ibnp ibpp vdd 0 vdd 0 bias
 
 * HELD VOLTAGES, FULL SCALE
 Vheldn heldn 0 0.31

@@ -16,7 +16,7 @@ xchp vhp vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 * Both loops off and their outputs open, so a forced full-scale current
 * flows through the sense resistor alone.
 Ibiasr vdd ibiasr 10u
-xbiasr ibiasr ibnr ibpr vdd 0 bias
+xbiasr ibiasr ibnr ibpr vdd 0 vdd 0 bias
 xcorer vhn vhp snkr srcr off offb off offb ibnr ibpr vdd 0 vdd 0
 + vdd 0 snsr snsr snspr snspr corer_gn corer_gp driver_core
 Isinkr 0 snsr 1.5m

@@ -7,7 +7,7 @@
 * out, since its open switches do not reach the held nodes and it is most of
 * the run time.
 Ibias vdd ibias 10u
-Xbias ibias ibn ibp vdd 0 bias
+Xbias ibias ibn ibp vdd 0 vdd 0 bias
 Vhigh high 0 {vdd}
 Roff 0 off 1k
 Ron high offb 1k
