@@ -80,7 +80,7 @@ mismatch-split: layout
 mismatch-classes: layout
 	$(SIGNOFF) sim analysis/felstim_analysis.toml mismatch_classes --corner tt --samples 3 --schematic
 
-# The 32 codes of each side through the model at every corner, outside CI
+# The model at every corner (32 codes, compliance with the switches, gangs, held voltage), outside CI
 record: layout
 	$(SIGNOFF) sim $(CONFIG) model --out build/record
 	$(PYTHON) -m model.record build/record/spec/model doc/model_record.rst

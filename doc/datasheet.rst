@@ -197,9 +197,9 @@ Model
 
 The model in model/felstim_model.py gives each side's current as the held voltage, less the amplifier offset, over the sense resistor, with the closed-loop factor of the loop gain.
 The held voltage is the ladder output of the code plus the hold error.
-The model also gives INL and DNL from the ladder, compliance from the output impedance and the triode knee, the charge imbalance of a 90 us pulse with each phase up to one clock off, and the output noise.
+The model also gives INL and DNL from the ladder, compliance from the output impedance and the triode knee with the stimulating and return switches in series, the total of a gang of contacts in STIM, the held voltage against sample age with the refresh, the charge imbalance of a 90 us pulse with each phase up to one clock off, and the output noise.
 
-The model bench (``python3 -m model.bench``, bench model in signoff/felstim.toml) fits it at each corner from block runs that it makes itself: the ladder at all 32 codes, both holds after one sample sequence into the idle core, the converters with ideal held voltages at 310 and 160 mV with a forced current through each sense resistor, and .noise of each converter.
+The model bench (``python3 -m model.bench``, bench model in signoff/felstim.toml) fits it at each corner from block runs that it makes itself: the ladder at all 32 codes, both holds after one sample sequence into the idle core and their droop over the next 800 us, each switch of one contact_switch closed at 1.5 mA, the converters with ideal held voltages at 310 and 160 mV with a forced current through each sense resistor, and .noise of each converter.
 It never reads the figure that it is compared with, which is the full-scale current of the whole chain at code 31 from a separate run of the mismatch bench's circuit without mismatch.
 The model leaves out the charge that moves onto each hold when its loop is enabled (0.4 to 0.8 mV, rows held_step_sink and held_step_source), so it reads 0.13% to 0.41% above the transistors.
 
@@ -209,7 +209,7 @@ The kit's res_high_po is silent in .noise, so the ladder's thermal noise is adde
 That term is frozen at each sample and acts as an offset of each pulse rather than as noise within it.
 The fully-on enable switches get a negative noise from the kit, so the estimate reads up to about 3% low at ss_cold.
 
-``make record`` runs the model bench at every corner and the 32 codes of each side through the fitted model, into doc/model_record.rst.
+``make record`` runs the model bench at every corner and writes the Model record, with the 32 codes of each side, the compliance limit with the switches, gangs of 1 to 8 contacts and the held voltage against age.
 
 Sequencer
 ---------

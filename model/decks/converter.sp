@@ -58,12 +58,14 @@ let sense_source_low_mv = (v(vdd) - v(snsp)) * 1000
 print held_sink_low_mv held_source_low_mv sense_sink_low_mv sense_source_low_mv
 
 * CURRENT AGAINST CONTACT VOLTAGE, FULL SCALE
+* The loop nodes are written too, so that the output devices are fitted
+* without the contact switch, which the model takes from its own run.
 alterparam held = 0.31
 reset
-save v(contact) i(vsensen) i(vsensep)
+save v(contact) i(vsensen) i(vsensep) v(snkn) v(srcp)
 tran 1m 110.4m 0 1m
-linearize v(contact) i(vsensen) i(vsensep)
-wrdata converter_curve.txt v(contact) i(vsensen) i(vsensep)
+linearize v(contact) i(vsensen) i(vsensep) v(snkn) v(srcp)
+wrdata converter_curve.txt v(contact) i(vsensen) i(vsensep) v(snkn) v(srcp)
 .endc
 
 .end

@@ -154,7 +154,7 @@ Runs outside CI:
 | `make crossings` | each block's shortest bench at the four crossings of the operating ranges | doc/crossings.rst |
 | `make mismatch-split` | the split of the anodic-to-cathodic spread over 30 samples | doc/mismatch.rst |
 | `make mismatch-classes` | one draw of each device class at three samples | doc/mismatch.rst |
-| `make record` | the 32 codes of each side through the model, fitted at every corner | doc/model_record.rst |
+| `make record` | the model fitted at every corner: the 32 codes, the compliance limit with the switches, gangs and held voltage against age | doc/model_record.rst |
 | `make flow` | the OpenROAD flow of the sequencer alone, the same script as the bench flow | build/flow |
 | `make datasheet-figures` | the datasheet curves from the last whole sign-off run | doc/images/ |
 
