@@ -17,6 +17,9 @@ from scripts.linearity import endpoint_fit, read_record  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 PULSE_WINDOW_S = (55e-6, 290e-6)   # first pulse of the pulse bench, cathodic then anodic
+TIMING_WINDOW_S = (0.0, 320e-6)    # sample, first pulse, refresh and discharge up to the second pulse
+TIMING_SIGNALS = ["TRK", "PHI1", "PHI2", "EN_SNK", "EN_SRC", "DC", "DA", "SC", "SA", "SRH", "SRL",
+                  "DIS", "READY", "BUSY_OUT", "COMPLIANCE"]
 SIZE = (6.4, 3.6)
 DPI = 90
 
@@ -28,6 +31,16 @@ def window(time, values, start, end):
     if len(rows) < 2:
         raise ValueError(f"fewer than two points between {start} and {end} s")
     return [row[0] for row in rows], [row[1] for row in rows]
+
+
+def logic_levels(values, supply):
+    """0 or 1 for each sample of a 1.8 V logic output, against half the supply."""
+    if supply <= 0:
+        raise ValueError(f"logic supply of {supply} V")
+    outside = [value for value in values if not -0.2 * supply <= value <= 1.2 * supply]
+    if outside:
+        raise ValueError(f"logic level {outside[0]} V outside a {supply} V supply")
+    return [1 if value > 0.5 * supply else 0 for value in values]
 
 
 def compliance_curve(fit):
@@ -79,6 +92,28 @@ def plot_pulse(spec, output):
     voltage_axis.set_ylabel("Contact voltage (V)")
     current_axis.grid(True, alpha=0.3)
     figure.legend(loc="upper right", fontsize="small")
+    save(figure, output)
+
+
+def plot_timing(spec, output):
+    folder = run_folders(spec / "pulse", ["tt"])["tt"]
+    columns = read_columns(folder / "pulse_timing.txt", len(TIMING_SIGNALS) + 2)
+    time, supply, current, signals = columns[0], columns[1], columns[2], columns[3:]
+    start, end = TIMING_WINDOW_S
+    figure, (current_axis, logic_axis) = plt.subplots(
+        2, 1, figsize=(SIZE[0], SIZE[1] * 2.0), sharex=True, gridspec_kw={"height_ratios": [1, 4]})
+    current_axis.plot(*window(time, [i * 1e3 for i in current], start, end), color="C0")
+    current_axis.set_ylabel("Contact (mA)")
+    for index, (name, values) in enumerate(zip(TIMING_SIGNALS, signals)):
+        offset = len(TIMING_SIGNALS) - 1 - index
+        levels = logic_levels(values, max(supply))
+        logic_axis.plot(*window(time, [offset + 0.7 * level for level in levels], start, end),
+                        color="C1", linewidth=0.9, drawstyle="steps-post")
+    logic_axis.set_yticks([len(TIMING_SIGNALS) - 1 - index + 0.35 for index in range(len(TIMING_SIGNALS))])
+    logic_axis.set_yticklabels(TIMING_SIGNALS, fontsize="small")
+    logic_axis.set_xlabel("Time (us)")
+    for axis in (current_axis, logic_axis):
+        axis.grid(True, axis="x", alpha=0.3)
     save(figure, output)
 
 
@@ -136,6 +171,7 @@ def main(argv=None):
     arguments.images.mkdir(parents=True, exist_ok=True)
     plot_compliance(arguments.spec, arguments.images / "current_vs_contact.png")
     plot_pulse(arguments.spec, arguments.images / "biphasic_pulse.png")
+    plot_timing(arguments.spec, arguments.images / "pulse_timing.png")
     plot_linearity(arguments.spec, arguments.images / "inl_dnl.png")
     plot_loop(arguments.spec, arguments.images / "loop_gain.png")
 

@@ -25,6 +25,41 @@ def test_window_without_points_fails():
         plot_datasheet.window([0.0, 1e-3], [0.0, 1.0], 55e-6, 290e-6)
 
 
+def timing_rows(supply=1.8):
+    """A wrdata text of the pulse bench's timing columns: each signal high from its own row on."""
+    count = len(plot_datasheet.TIMING_SIGNALS)
+    lines = []
+    for row in range(count + 2):
+        time = row * 20e-6
+        values = [supply, 1.5e-3 if row % 2 else -1.5e-3] + [supply if row > index else 0.0 for index in range(count)]
+        lines.append(" ".join(f"{time:g} {value:g}" for value in values))
+    return "\n".join(lines) + "\n"
+
+
+def test_logic_levels_at_half_the_supply():
+    assert plot_datasheet.logic_levels([0.0, 0.85, 0.95, 1.8], 1.8) == [0, 0, 1, 1]
+    assert plot_datasheet.logic_levels([1.8, 0.95, 0.85, 0.0], 1.8) == [1, 1, 0, 0]
+
+
+def test_logic_level_beyond_the_supply_fails():
+    with pytest.raises(ValueError):
+        plot_datasheet.logic_levels([0.0, 3.6], 1.8)
+
+
+def test_logic_levels_without_supply_fail():
+    with pytest.raises(ValueError):
+        plot_datasheet.logic_levels([0.0, 0.9], 0.0)
+
+
+def test_timing_with_a_missing_column_fails(tmp_path):
+    folder = tmp_path / "spec" / "pulse" / "tt"
+    folder.mkdir(parents=True)
+    text = "\n".join(" ".join(line.split()[:-2]) for line in timing_rows().splitlines())
+    (folder / "pulse_timing.txt").write_text(text)
+    with pytest.raises(ValueError):
+        plot_datasheet.plot_timing(tmp_path / "spec", tmp_path / "timing.png")
+
+
 def test_compliance_curve_in_milliamps():
     fit = {"curve": {"contact_v": [0.1, 2.5], "sink_a": [0.5e-3, 1.5e-3], "source_a": [1.5e-3, 1.49e-3]}}
     contact, sink, source = plot_datasheet.compliance_curve(fit)
@@ -56,10 +91,11 @@ def test_curves_from_a_small_run(tmp_path):
         (spec / "loop" / corner / "loop_gain.txt").write_text((CASES / "loop_gain.txt").read_text())
     (spec / "pulse" / "tt").mkdir(parents=True)
     (spec / "pulse" / "tt" / "pulse_contact.txt").write_text((CASES / "pulse_contact.txt").read_text())
+    (spec / "pulse" / "tt" / "pulse_timing.txt").write_text(timing_rows())
     (spec / "linearity" / "tt_sample_1").mkdir(parents=True)
     (spec / "linearity" / "tt_sample_1" / "linearity.txt").write_text((CASES / "linearity_bump.txt").read_text())
     plot_datasheet.main([str(spec), str(tmp_path / "images")])
-    for name in ("current_vs_contact", "biphasic_pulse", "inl_dnl", "loop_gain"):
+    for name in ("current_vs_contact", "biphasic_pulse", "pulse_timing", "inl_dnl", "loop_gain"):
         assert (tmp_path / "images" / f"{name}.png").stat().st_size > 1000
 
 
@@ -68,3 +104,10 @@ def test_run_without_pulse_waveform_fails(tmp_path):
     (spec / "pulse" / "tt").mkdir(parents=True)
     with pytest.raises(FileNotFoundError):
         plot_datasheet.plot_pulse(spec, tmp_path / "pulse.png")
+
+
+def test_run_without_timing_waveform_fails(tmp_path):
+    spec = tmp_path / "spec"
+    (spec / "pulse" / "tt").mkdir(parents=True)
+    with pytest.raises(FileNotFoundError):
+        plot_datasheet.plot_timing(spec, tmp_path / "timing.png")
