@@ -176,12 +176,12 @@ rpin_mask pins_low mask_seq 1k
 rpin_busy pins_low busy_seq 1k
 xctrl_seq rst_n_seq ok_seq code_seq code_seq code_seq code_seq code_seq sample_seq phase_seq enable_seq
 + mask_seq mask_seq mask_seq mask_seq mask_seq mask_seq mask_seq mask_seq
-+ mask_seq mask_seq mask_seq mask_seq mask_seq mask_seq mask_seq mask_seq mask_seq busy_seq
++ mask_seq mask_seq mask_seq mask_seq mask_seq mask_seq mask_seq mask_seq mask_seq busy_seq 0 0
 + b4_seq b3_seq b2_seq b1_seq b0_seq trk_seq trkb_seq phi1_seq phi2_seq pre_n_seq en_snk_seq en_src_seq
 + sa_seq sc_seq srh_seq srl_seq da_seq dc_seq dis_seq
 + st7_seq st6_seq st5_seq st4_seq st3_seq st2_seq st1_seq st0_seq
 + rt8_seq rt7_seq rt6_seq rt5_seq rt4_seq rt3_seq rt2_seq rt1_seq rt0_seq
-+ ready_seq busy_out_seq error_seq vddl_seq sequencer flop_start=1
++ ready_seq busy_out_seq error_seq compliance_seq vddl_seq sequencer flop_start=1
 xpath_seq sa_seq sc_seq srh_seq srl_seq da_seq dc_seq dis_seq
 + st0_seq st1_seq st2_seq st3_seq st4_seq st5_seq st6_seq st7_seq
 + rt0_seq rt1_seq rt2_seq rt3_seq rt4_seq rt5_seq rt6_seq rt7_seq rt8_seq

@@ -26,6 +26,7 @@ module stim_ctrl_tb;
   localparam realtime DISCHARGE_LENGTH = DISCHARGE_CLOCKS * CLOCK;
   localparam logic [7:0] STIM_DEFAULT = 8'h01;  // E0
   localparam logic [8:0] RET_DEFAULT = 9'h100;  // the case
+  localparam realtime BLANK_TIME = 2.0 * US;  // detector flags ignored after the steer
 
   // An asynchronous edge passes two flip-flops and an edge detector before it acts, so the
   // model allows two to six clocks for it. Stimulus within GUARD of a decision fails unjudged.
@@ -51,11 +52,13 @@ module stim_ctrl_tb;
   logic [7:0] stim = STIM_DEFAULT;
   logic [8:0] ret = RET_DEFAULT;
   logic busy_in = 1'b0;
+  logic comp_snk = 1'b0;
+  logic comp_src = 1'b0;
   wire [4:0] dac_code;
   wire trk, phi1, phi2, pre_n, en_snk, en_src, sa, sc, srh, srl, da, dc, ready;
   wire [7:0] stim_on;
   wire [8:0] ret_on;
-  wire dis, busy_out, error;
+  wire dis, busy_out, error, compliance;
 
   stim_ctrl dut (.*);
 
@@ -148,6 +151,10 @@ module stim_ctrl_tb;
   int ed_cut[$];  // 0 runs out, 1 ended by an opening phase, 2 by reset
   bit m_dis_running;
   realtime m_dis_low, m_dis_high;
+
+  // COMPLIANCE at the start of the case, and the accepted opening phases and resets that clear it
+  bit m_compliance = 1'b0;
+  realtime mc_clear[$], mc_reset[$];
 
   // Stimulus the rules leave undefined fails, so that no case passes unjudged.
   task automatic model_fault(input string what);
@@ -395,6 +402,7 @@ module stim_ctrl_tb;
         m_pulse_open = 1'b1;
         m_open_polarity = polarity;
         m_in_pulse = 1'b1;
+        mc_clear.push_back(now);
         m_pulse_stim = m_stim;
         m_pulse_ret = m_ret;
         cut_discharge(1, now + SYNC_MIN, now + SYNC_MIN + CLOCK, "opening ENABLE");
@@ -506,6 +514,7 @@ module stim_ctrl_tb;
         model_fault("reset inside a sample or refresh sequence");
     end
     cut_discharge(2, now, now, "reset");
+    mc_reset.push_back(now);
     m_stim = '0;
     m_ret = '0;
     m_stim_before = '0;
@@ -825,7 +834,7 @@ module stim_ctrl_tb;
     dac_last = dac_code;
 
     if (reset_request_n === 1'b0 && {trk, phi1, phi2, pre_n, en_snk, en_src, sa, sc, srh, srl, da, dc, ready,
-                                     stim_on, ret_on, dis, busy_out, error} !== 33'b0)
+                                     stim_on, ret_on, dis, busy_out, error, compliance} !== 34'b0)
       flag(13);
     if (ready && (trk || en_snk || en_src)) flag(14);
     if (model_on && reset_request_n === 1'b1 && !m_started && ready) flag(15);
@@ -914,20 +923,51 @@ module stim_ctrl_tb;
     end
   end
 
+  // OBSERVED DETECTOR FLAGS AND COMPLIANCE
+  // Every interval in which a detector flag was high, kept with the phases against which it is judged
+  wire [1:0] detector = {comp_src, comp_snk};
+  realtime flag_rise_time[2], flag_fall_time[2];
+  bit cf_side[$];
+  realtime cf_rise[$], cf_fall[$];
+  realtime oc_time[$];
+  bit oc_value[$];
+  logic oc_last = 1'bx;
+
+  for (genvar side = 0; side < 2; side++) begin : flag_monitor
+    always @(posedge detector[side]) if (detector[side] === 1'b1) flag_rise_time[side] = $realtime;
+
+    always @(negedge detector[side]) begin
+      if (detector[side] === 1'b0) begin
+        flag_fall_time[side] = $realtime;
+        cf_side.push_back(side);
+        cf_rise.push_back(flag_rise_time[side]);
+        cf_fall.push_back($realtime);
+      end
+    end
+  end
+
+  always @(compliance) begin
+    if (!$isunknown(compliance) && !$isunknown(oc_last) && compliance !== oc_last) begin
+      oc_time.push_back($realtime);
+      oc_value.push_back(compliance);
+    end
+    oc_last = compliance;
+  end
+
   // RESET STATE
   // Unknown outputs are counted per output at every clock edge once reset has first been applied.
   bit reset_applied = 1'b0;
 
   task automatic count_unknown();
     if (^{dac_code, trk, phi1, phi2, pre_n, en_snk, en_src, sa, sc, srh, srl, da, dc, ready,
-          stim_on, ret_on, dis, busy_out, error} === 1'bx)
+          stim_on, ret_on, dis, busy_out, error, compliance} === 1'bx)
       unknown_outputs += int'($isunknown(dac_code)) + int'($isunknown(trk)) + int'($isunknown(phi1))
                          + int'($isunknown(phi2)) + int'($isunknown(pre_n)) + int'($isunknown(en_snk))
                          + int'($isunknown(en_src)) + int'($isunknown(sa)) + int'($isunknown(sc))
                          + int'($isunknown(srh)) + int'($isunknown(srl)) + int'($isunknown(da))
                          + int'($isunknown(dc)) + int'($isunknown(ready)) + int'($isunknown(stim_on))
                          + int'($isunknown(ret_on)) + int'($isunknown(dis)) + int'($isunknown(busy_out))
-                         + int'($isunknown(error));
+                         + int'($isunknown(error)) + int'($isunknown(compliance));
   endtask
 
   always @(negedge reset_request_n) begin
@@ -985,6 +1025,13 @@ module stim_ctrl_tb;
     od_set.delete();
     od_reset.delete();
     od_hidden.delete();
+    cf_side.delete();
+    cf_rise.delete();
+    cf_fall.delete();
+    oc_time.delete();
+    oc_value.delete();
+    mc_clear.delete();
+    mc_reset.delete();
 
     // A window still running is compared again at the end of the next case.
     if (ed_set.size() > 0 && discharge_running(ed_set.size() - 1)) begin
@@ -1093,6 +1140,147 @@ module stim_ctrl_tb;
     endcase
   endtask
 
+  // A flag counts while its own loop is steered, from BLANK_TIME after the steer to its end,
+  // and sets COMPLIANCE two to six clocks later. An accepted opening phase clears it as late,
+  // unless a flag is counting then, and reset clears it at once. A flag within GUARD of the
+  // end of the blanking or of the steer, or a clear within GUARD of a flag's count, fails
+  // unjudged. A flag that rises after the steer has ended never counts.
+  // Icarus cannot size a queue that is local to an automatic task, so these are static.
+  bit flag_side[$];
+  realtime flag_rise[$], flag_fall[$];
+  realtime hold_start[$], hold_end[$];
+  realtime event_time[$];
+  int event_kind[$];  // 0 start of a hold, 1 accepted opening phase, 2 reset
+  realtime expect_time_low[$], expect_time_high[$];
+  bit expect_value[$];
+
+  task automatic compare_compliance();
+    bit value;
+    bit pinned;
+    realtime first, last, blank_end, low, high, swap_time;
+    int swap_kind, count;
+
+    value = m_compliance;
+    flag_side.delete();
+    flag_rise.delete();
+    flag_fall.delete();
+    hold_start.delete();
+    hold_end.delete();
+    event_time.delete();
+    event_kind.delete();
+    expect_time_low.delete();
+    expect_time_high.delete();
+    expect_value.delete();
+    foreach (cf_side[index]) begin
+      flag_side.push_back(cf_side[index]);
+      flag_rise.push_back(cf_rise[index]);
+      flag_fall.push_back(cf_fall[index]);
+    end
+    for (int side = 0; side < 2; side++)
+      if (detector[side] === 1'b1) begin
+        flag_side.push_back(side);
+        flag_rise.push_back(flag_rise_time[side]);
+        flag_fall.push_back(1.0e9 * MS);
+      end
+
+    // holds of each steered phase
+    foreach (op_polarity[phase_index]) begin
+      if (op_steers[phase_index] > 0) begin
+        blank_end = op_steer_rise[phase_index] + BLANK_TIME;
+        foreach (flag_side[index]) begin
+          if (flag_side[index] == op_polarity[phase_index]) begin
+            first = later(flag_rise[index], blank_end);
+            last = flag_fall[index] < op_steer_fall[phase_index] ? flag_fall[index] : op_steer_fall[phase_index];
+            if (last - first >= GUARD) begin
+              hold_start.push_back(first);
+              hold_end.push_back(last);
+              event_time.push_back(first);
+              event_kind.push_back(0);
+            end else if (last - first > -GUARD && flag_rise[index] < op_steer_fall[phase_index]) begin
+              model_fault($sformatf("%s flag from %0.3f to %0.3f us at the end of the blanking or of the steer from %0.3f to %0.3f us",
+                                    polarity_name(op_polarity[phase_index]), flag_rise[index] / US, flag_fall[index] / US,
+                                    op_steer_rise[phase_index] / US, op_steer_fall[phase_index] / US));
+            end
+          end
+        end
+      end
+    end
+
+    foreach (mc_clear[index]) begin
+      event_time.push_back(mc_clear[index]);
+      event_kind.push_back(1);
+    end
+    foreach (mc_reset[index]) begin
+      event_time.push_back(mc_reset[index]);
+      event_kind.push_back(2);
+    end
+    for (int index = 1; index < event_time.size(); index++)
+      for (int slot = index; slot > 0 && event_time[slot] < event_time[slot - 1]; slot--) begin
+        swap_time = event_time[slot];
+        swap_kind = event_kind[slot];
+        event_time[slot] = event_time[slot - 1];
+        event_kind[slot] = event_kind[slot - 1];
+        event_time[slot - 1] = swap_time;
+        event_kind[slot - 1] = swap_kind;
+      end
+
+    // expected edges
+    foreach (event_time[index]) begin
+      case (event_kind[index])
+        0: begin
+          if (!value) begin
+            expect_value.push_back(1'b1);
+            expect_time_low.push_back(event_time[index] + SYNC_MIN - EDGE);
+            expect_time_high.push_back(event_time[index] + SYNC_MAX + EDGE);
+          end
+          value = 1'b1;
+        end
+        1: begin
+          low = event_time[index] + SYNC_MIN - EDGE;
+          high = event_time[index] + SYNC_MAX + EDGE;
+          pinned = 1'b0;
+          foreach (hold_start[hold]) begin
+            if (low >= hold_start[hold] + SYNC_MAX + EDGE && high <= hold_end[hold] + SYNC_MIN - EDGE)
+              pinned = 1'b1;
+            else if (overlaps(low, high, hold_start[hold] + SYNC_MIN - EDGE, hold_end[hold] + SYNC_MAX + EDGE))
+              model_fault($sformatf("opening phase accepted at %0.3f us, at the start or end of a flag counted from %0.3f to %0.3f us",
+                                    event_time[index] / US, hold_start[hold] / US, hold_end[hold] / US));
+          end
+          if (value && !pinned) begin
+            expect_value.push_back(1'b0);
+            expect_time_low.push_back(low);
+            expect_time_high.push_back(high);
+            value = 1'b0;
+          end
+        end
+        default: begin
+          foreach (hold_start[hold])
+            if (hold_start[hold] <= event_time[index] && hold_start[hold] + SYNC_MAX + EDGE > event_time[index])
+              model_fault($sformatf("reset at %0.3f us as a flag starts to count", event_time[index] / US));
+          if (value) begin
+            expect_value.push_back(1'b0);
+            expect_time_low.push_back(event_time[index] - EDGE);
+            expect_time_high.push_back(event_time[index] + EDGE);
+          end
+          value = 1'b0;
+        end
+      endcase
+    end
+
+    check(oc_time.size() == expect_value.size(),
+          $sformatf("%s: COMPLIANCE changed %0d times, the model expects %0d", case_name, oc_time.size(), expect_value.size()));
+    count = oc_time.size() < expect_value.size() ? oc_time.size() : expect_value.size();
+    for (int index = 0; index < count; index++)
+      check(oc_value[index] == expect_value[index] && oc_time[index] >= expect_time_low[index]
+            && oc_time[index] <= expect_time_high[index],
+            $sformatf("%s: COMPLIANCE to %b at %0.3f us, the model expects %b from %0.3f to %0.3f us",
+                      case_name, oc_value[index], oc_time[index] / US, expect_value[index],
+                      expect_time_low[index] / US, expect_time_high[index] / US));
+    check(compliance === value,
+          $sformatf("%s: COMPLIANCE %b at the end of the case, the model expects %b", case_name, compliance, value));
+    m_compliance = value;
+  endtask
+
   task automatic expect_case();
     int phases = op_polarity.size() < ep_polarity.size() ? op_polarity.size() : ep_polarity.size();
     int samples = os_rise.size() < es_start_low.size() ? os_rise.size() : es_start_low.size();
@@ -1135,6 +1323,7 @@ module stim_ctrl_tb;
                     case_name, od_rise.size(), od_open, ended, running));
     for (int index = 0; index < od_rise.size() && index < ended; index++) compare_discharge(index, 1'b1);
     if (running && od_open) compare_discharge(ed_set.size() - 1, 1'b0);
+    if (model_on) compare_compliance();
     if (model_on && !m_pulse_open)
       check({srh, srl} === 2'b0, $sformatf("%s: returns still set when the case ends", case_name));
 
@@ -1264,6 +1453,7 @@ module stim_ctrl_tb;
     #(1.0 * US) rst_n = 1'b1;
     model_on = 1'b1;
     clear_records();
+    m_compliance = 1'b0;
     #(1.0 * US);
   endtask
 
@@ -1301,6 +1491,79 @@ module stim_ctrl_tb;
     end
   endtask
 
+  // RANDOM DETECTOR FLAGS
+  // In the mixed sequences each detector raises flags of its own draw: short ones while its
+  // loop is off or in its dump and in the blanking, and long ones after the blanking or across
+  // its end. A flag is raised only where the model can judge it, and none from the wait before
+  // an opening ENABLE until 2 us after that ENABLE, so that no clear meets a flag's count.
+  bit flag_mix_on = 1'b0;
+  bit flag_hold_off = 1'b0;
+  realtime flag_quiet_until = 0.0;
+
+  // earliest end of the phase on the contact of one side, -1 ms if none is known to be there
+  function automatic realtime steer_end_low(input int side, input realtime now);
+    if (!(model_on && m_active && m_active_polarity == side && now > m_active_high + GUARD)) return -1.0 * MS;
+    return m_active_low + (now - m_active_rise < WIDTH_LIMIT ? now - m_active_rise : WIDTH_LIMIT) - CLOCK;
+  endfunction
+
+  task automatic drive_flag(input int side, input bit value);
+    if (side == 0) comp_snk = value;
+    else comp_src = value;
+  endtask
+
+  for (genvar side = 0; side < 2; side++) begin : flag_source
+    int seed = 20263 + side;
+
+    initial forever begin : draw
+      realtime now, blank_end, end_low, length, rise, left, step;
+      wait (flag_mix_on);
+      #(300.0 + {$random(seed)} % 7700);
+      now = $realtime;
+      blank_end = steer_rise_time[side] + BLANK_TIME;
+      end_low = steer_end_low(side, now);
+      length = 0.0;
+      if (flag_mix_on && !flag_hold_off && now >= flag_quiet_until) begin
+        if (steer[side] === 1'b1 && loop_open[side]) begin
+          if (now < blank_end - GUARD - CLOCK) begin
+            if ({$random(seed)} % 3 == 0 && end_low > blank_end + 3 * GUARD)
+              length = blank_end - now + GUARD + CLOCK * (1 + {$random(seed)} % 100);
+            else
+              length = 20.0 + (blank_end - GUARD - CLOCK - now - 20.0) * ({$random(seed)} % 1000) / 1000.0;
+          end else if (now > blank_end + GUARD && end_low > now + 2 * GUARD) begin
+            length = GUARD + CLOCK * (1 + {$random(seed)} % 200);
+          end
+        end else begin
+          length = 20.0 + {$random(seed)} % 1980;
+          if (loop_open[side] && steer_count[side] == 0
+              && now + length > loop_rise_time[side] + LATENCY + BLANK_TIME - 2 * GUARD)
+            length = 0.0;
+        end
+      end
+
+      // A flag that meets a new loop of its side falls within 1 us of it, long before its blanking ends.
+      if (length > 0.0) begin
+        rise = now;
+        drive_flag(side, 1'b1);
+        left = length;
+        while (left > 0.0) begin
+          if (loop_rise_time[side] > rise && $realtime + left > loop_rise_time[side] + 1.0 * US)
+            left = later(loop_rise_time[side] + 1.0 * US - $realtime, 1.0);
+          step = left < 250.0 ? left : 250.0;
+          #(step);
+          left = left - step;
+        end
+        drive_flag(side, 1'b0);
+      end
+    end
+  end
+
+  // Holds off new flags until both have been low for 2 us.
+  task automatic quiet_flags();
+    flag_hold_off = 1'b1;
+    while (comp_snk || comp_src || $realtime - flag_fall_time[0] < 2.0 * US || $realtime - flag_fall_time[1] < 2.0 * US)
+      #(1.0 * US);
+  endtask
+
   task automatic mixed_pulse(input logic first, input int action, input bit sample_inside);
     realtime width, second, gap;
     width = pick(2, 130) * US + pick(0, 99);
@@ -1310,6 +1573,8 @@ module stim_ctrl_tb;
     // first phase, with PHASE toggled or a SAMPLE in its middle
     phase = first;
     #(1.0 * US) enable = 1'b1;
+    flag_quiet_until = $realtime + 2.0 * US;
+    flag_hold_off = 1'b0;
     if (action < 2) begin
       #(width / 2) phase = !first;
       #(width / 2) enable = 1'b0;
@@ -1333,6 +1598,7 @@ module stim_ctrl_tb;
     logic [8:0] ret_mask;
     string title = random_masks ? "mixed sequence with random masks" : "mixed sequence";
 
+    flag_mix_on = 1'b1;
     for (int index = 0; index < pulses; index++) begin
       begin_case($sformatf("%s, pulse %0d", title, index + 1));
       kind = pick(0, 9);
@@ -1350,6 +1616,7 @@ module stim_ctrl_tb;
         if (kind < 2) #(pick(3, 40) * US + pick(0, 99));
         else #(pick(55, 300) * US + pick(0, 99));
       end
+      quiet_flags();
       stay_clear(1.0 * US, SYNC_MIN, SYNC_MAX);
       mixed_pulse(pick(0, 1), pick(0, 5), kind >= 2 && kind < 7);
 
@@ -1357,6 +1624,7 @@ module stim_ctrl_tb;
       // its refresh or neither.
       if (kind >= 8) begin
         #(pick(0, 29) * US + pick(0, 99));
+        quiet_flags();
         stay_clear(1.0 * US, SYNC_MIN, SYNC_MAX);
         mixed_pulse(pick(0, 1), 5, 1'b0);
       end
@@ -1365,6 +1633,8 @@ module stim_ctrl_tb;
       #(pick(15, 60) * US + pick(0, 99));
       expect_case();
     end
+    flag_mix_on = 1'b0;
+    wait (!comp_snk && !comp_src);
   endtask
 
   // DIRECTED CASES
@@ -1374,8 +1644,8 @@ module stim_ctrl_tb;
     // power-up with RST_N high, the supply guard holding the reset
     #(EDGE) supply_ok = 1'b0;
     #(EDGE) check({trk, phi1, phi2, pre_n, en_snk, en_src, sa, sc, srh, srl, da, dc, ready,
-                   stim_on, ret_on, dis, busy_out, error} === 33'b0,
-                  "power-up with RST_N high: every switch open, both loops off, CH preset, READY, masks, DIS, BUSY_OUT and ERROR low 1 ns after the supply guard resets");
+                   stim_on, ret_on, dis, busy_out, error, compliance} === 34'b0,
+                  "power-up with RST_N high: every switch open, both loops off, CH preset, READY, masks, DIS, BUSY_OUT, ERROR and COMPLIANCE low 1 ns after the supply guard resets");
     #(1.0 * US) supply_ok = 1'b1;
     #(1.0 * US);
     begin_case("pulse after power-up with RST_N high");
@@ -1384,8 +1654,8 @@ module stim_ctrl_tb;
 
     #10 rst_n = 1'b0;
     #(EDGE) check({trk, phi1, phi2, pre_n, en_snk, en_src, sa, sc, srh, srl, da, dc, ready,
-                   stim_on, ret_on, dis, busy_out, error} === 33'b0,
-                  "reset: every switch open, both loops off, CH preset, READY, masks, DIS, BUSY_OUT and ERROR low 1 ns after RST_N falls");
+                   stim_on, ret_on, dis, busy_out, error, compliance} === 34'b0,
+                  "reset: every switch open, both loops off, CH preset, READY, masks, DIS, BUSY_OUT, ERROR and COMPLIANCE low 1 ns after RST_N falls");
     #(1.0 * US - 11.0) rst_n = 1'b1;
     #(1.0 * US);
 
@@ -1577,8 +1847,8 @@ module stim_ctrl_tb;
     #(1.0 * US) enable = 1'b1;
     #(30.0 * US) rst_n = 1'b0;
     #(EDGE) check({trk, phi1, phi2, pre_n, en_snk, en_src, sa, sc, srh, srl, da, dc, ready,
-                   stim_on, ret_on, dis, busy_out, error} === 33'b0,
-                  "reset inside a phase: every switch open, both loops off, READY, masks, DIS, BUSY_OUT and ERROR low 1 ns after RST_N falls");
+                   stim_on, ret_on, dis, busy_out, error, compliance} === 34'b0,
+                  "reset inside a phase: every switch open, both loops off, READY, masks, DIS, BUSY_OUT, ERROR and COMPLIANCE low 1 ns after RST_N falls");
     #(0.5 * US) enable = 1'b0;
     #(0.5 * US) rst_n = 1'b1;
     #(1.0 * US);
@@ -1803,7 +2073,7 @@ module stim_ctrl_tb;
     begin_case("reset inside the discharge window");
     #10 rst_n = 1'b0;
     #(EDGE) check({trk, phi1, phi2, pre_n, en_snk, en_src, sa, sc, srh, srl, da, dc, ready,
-                   stim_on, ret_on, dis, busy_out, error} === 33'b0,
+                   stim_on, ret_on, dis, busy_out, error, compliance} === 34'b0,
                   "reset inside the discharge window: every output low 1 ns after RST_N falls");
     #(1.0 * US - 11.0) rst_n = 1'b1;
     #(1.0 * US);
@@ -1820,6 +2090,146 @@ module stim_ctrl_tb;
     begin_case("pulse after the sample with the default masks");
     pulse(1'b0, 60.0 * US, 20.0 * US);
     expect_case();
+
+    // COMPLIANCE
+    // Flags are placed against the observed steer. Those in the dump, in the blanking, from the
+    // other detector or after the steer leave COMPLIANCE low.
+    begin_case("sink flags in the dump, the blanking and the refresh, source flag in a cathodic phase");
+    fork
+      pulse(1'b0, 60.0 * US, 20.0 * US);
+      begin
+        @(posedge dc) #(1.0 * US) comp_snk = 1'b1;
+        #(3.0 * US) comp_snk = 1'b0;
+        @(posedge sc) #(30.0) comp_snk = 1'b1;
+        #(40.0) comp_snk = 1'b0;
+        #(0.4 * US) comp_snk = 1'b1;
+        #(1.0 * US) comp_snk = 1'b0;
+        #(8.0 * US) comp_src = 1'b1;
+        #(30.0 * US) comp_src = 1'b0;
+        @(negedge sc) #(20.0) comp_snk = 1'b1;
+        #(60.0) comp_snk = 1'b0;
+        @(posedge trk) #(1.0 * US) {comp_src, comp_snk} = 2'b11;
+        #(5.0 * US) {comp_src, comp_snk} = 2'b00;
+      end
+    join
+    check(compliance === 1'b0, $sformatf("%s: COMPLIANCE high after the pulse", case_name));
+    expect_case();
+
+    begin_case("sink flag in an anodic phase");
+    fork
+      pulse(1'b1, 60.0 * US, 20.0 * US);
+      begin
+        @(posedge sa) #(5.0 * US) comp_snk = 1'b1;
+        #(40.0 * US) comp_snk = 1'b0;
+      end
+    join
+    check(compliance === 1'b0, $sformatf("%s: COMPLIANCE high after the pulse", case_name));
+    expect_case();
+
+    begin_case("sink flag 10 us into a cathodic phase");
+    fork
+      pulse(1'b0, 60.0 * US, 20.0 * US);
+      begin
+        @(posedge sc) #(10.0 * US) comp_snk = 1'b1;
+        #(1.0 * US) check(compliance === 1'b1, $sformatf("%s: COMPLIANCE low 1 us after the flag", case_name));
+        #(2.0 * US) comp_snk = 1'b0;
+        @(posedge sa) check(compliance === 1'b1, $sformatf("%s: COMPLIANCE low as the closing phase starts", case_name));
+      end
+    join
+    check(compliance === 1'b1, $sformatf("%s: COMPLIANCE low after the closing phase", case_name));
+    expect_case();
+    begin_case("COMPLIANCE through the refresh, the discharge and idle");
+    wait_discharge();
+    #(100.0 * US);
+    check(compliance === 1'b1, $sformatf("%s: COMPLIANCE low after the discharge", case_name));
+    expect_case();
+
+    // refused opening phases leave it set
+    begin_case("opening ENABLE 10 us into a sample sequence with COMPLIANCE set");
+    request_sample(5'd25);
+    #(10.0 * US);
+    pulse(1'b0, PHASE_WIDTH, 20.0 * US);
+    check(compliance === 1'b1 && op_polarity.size() == 0,
+          $sformatf("%s: COMPLIANCE %b and %0d phases on the contact, 1 and none expected", case_name, compliance,
+                    op_polarity.size()));
+    expect_case();
+    refusal_case("SAMPLE with an empty RET and COMPLIANCE set", 5'd25, 8'h01, 9'h000);
+    check(compliance === 1'b1, "SAMPLE with an empty RET and COMPLIANCE set: COMPLIANCE cleared by a refused phase");
+    sample_case("sample after the refusal with COMPLIANCE set", 5'd31);
+    check(compliance === 1'b1, "sample after the refusal with COMPLIANCE set: COMPLIANCE cleared by the sample");
+
+    begin_case("accepted opening phase with COMPLIANCE set");
+    phase = 1'b1;
+    #(1.0 * US) enable = 1'b1;
+    #(1.0 * US) check(compliance === 1'b0, $sformatf("%s: COMPLIANCE high 1 us after the opening ENABLE", case_name));
+    #(59.0 * US) enable = 1'b0;
+    #(10.0 * US) phase = 1'b0;
+    #(10.0 * US) enable = 1'b1;
+    #(60.0 * US) enable = 1'b0;
+    #(20.0 * US);
+    expect_case();
+
+    // A flag raised in the blanking counts from the end of the blanking.
+    begin_case("source flag from the blanking into an anodic phase");
+    fork
+      pulse(1'b1, 60.0 * US, 20.0 * US);
+      begin
+        @(posedge sa) #(1.0 * US) comp_src = 1'b1;
+        #(0.9 * US) check(compliance === 1'b0, $sformatf("%s: COMPLIANCE high inside the blanking", case_name));
+        #(0.8 * US) check(compliance === 1'b1, $sformatf("%s: COMPLIANCE low 0.7 us after the blanking", case_name));
+        #(2.3 * US) comp_src = 1'b0;
+      end
+    join
+    expect_case();
+
+    // The flag of a closing phase that is still on the contact wins over the opening phase
+    // accepted behind it, so COMPLIANCE stays set through the next pulse.
+    begin_case("source flag over the opening ENABLE of the next pulse");
+    fork
+      begin
+        phase_burst(1'b0, 60.0 * US, 20.0 * US, 2);
+        #(0.5 * US) phase = 1'b0;
+        #(0.5 * US) enable = 1'b1;
+        #(60.0 * US) enable = 1'b0;
+        #(10.0 * US) phase = 1'b1;
+        #(10.0 * US) enable = 1'b1;
+        #(60.0 * US) enable = 1'b0;
+        #(20.0 * US);
+      end
+      begin
+        @(posedge sc);
+        @(posedge sa) #(10.0 * US) comp_src = 1'b1;
+        @(negedge sa) #(1.0 * US) comp_src = 1'b0;
+      end
+    join
+    check(compliance === 1'b1, $sformatf("%s: COMPLIANCE low after the second pulse", case_name));
+    expect_case();
+
+    // reset clears it
+    begin_case("RST_N with COMPLIANCE set");
+    #10 rst_n = 1'b0;
+    #(EDGE) check(compliance === 1'b0, $sformatf("%s: COMPLIANCE high 1 ns after RST_N falls", case_name));
+    #(1.0 * US - 11.0) rst_n = 1'b1;
+    #(1.0 * US);
+    expect_case();
+    sample_case("sample after RST_N", 5'd31);
+    begin_case("sink flag 5 us into a cathodic phase after RST_N");
+    fork
+      pulse(1'b0, 60.0 * US, 20.0 * US);
+      begin
+        @(posedge sc) #(5.0 * US) comp_snk = 1'b1;
+        #(1.0 * US) comp_snk = 1'b0;
+      end
+    join
+    expect_case();
+    begin_case("SUPPLY_OK with COMPLIANCE set");
+    check(compliance === 1'b1, $sformatf("%s: COMPLIANCE low before the supply guard resets", case_name));
+    #10 supply_ok = 1'b0;
+    #(EDGE) check(compliance === 1'b0, $sformatf("%s: COMPLIANCE high 1 ns after SUPPLY_OK falls", case_name));
+    #(1.0 * US - 11.0) supply_ok = 1'b1;
+    #(1.0 * US);
+    expect_case();
+    sample_case("sample after SUPPLY_OK", 5'd31);
 
     mixed_sequence(24, 1'b1);
 

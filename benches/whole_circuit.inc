@@ -25,10 +25,11 @@ Xd_enable enable_source enable pin_drive
 
 * SEQUENCER
 Xctrl rst_n supply_ok code code code code code sample phase enable
-+ 0 0 0 0 0 0 0 stim0 ret8 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 stim0 ret8 0 0 0 0 0 0 0 0 0 0 0
 + b4 b3 b2 b1 b0 trk trkb phi1 phi2 pre_n en_snk en_src sa sc srh srl da dc dis
 + ston7 ston6 ston5 ston4 ston3 ston2 ston1 ston0
-+ reton8 reton7 reton6 reton5 reton4 reton3 reton2 reton1 reton0 ready busy_out error vddl sequencer
++ reton8 reton7 reton6 reton5 reton4 reton3 reton2 reton1 reton0 ready busy_out error compliance
++ vddl sequencer
 
 * DRIVER AND ELECTRODE
 Xdut vdd 0 vddl vref ibias e_stim e1 e2 e3 e4 e5 e6 e7 e_ret b0 b1 b2 b3 b4 trk trkb

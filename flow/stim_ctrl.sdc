@@ -17,10 +17,11 @@ set_load 0.02 [all_outputs]  ;# level shifter input and its wire
 # INPUTS
 set_input_delay 0 -clock clk $inputs
 
-# code, sample, phase, enable, stim and ret enter two-flop synchronisers and
-# have no phase relation to clk. Their paths keep a 10 ns bound, which holds
-# the wire to the first stage short, and get no hold check.
-set async_inputs [get_ports {code[*] sample phase enable stim[*] ret[*]}]
+# code, sample, phase, enable, stim, ret and the compliance flags enter
+# two-flop synchronisers and have no phase relation to clk. Their paths keep a
+# 10 ns bound, which holds the wire to the first stage short, and get no hold
+# check.
+set async_inputs [get_ports {code[*] sample phase enable stim[*] ret[*] comp_snk comp_src}]
 set_max_delay 10 -ignore_clock_latency -from $async_inputs
 set_false_path -hold -from $async_inputs
 

@@ -12,7 +12,8 @@ module stim_ctrl #(
     parameter int MAX_CONTACT_CLOCKS = 1000,   // 100 us at most on the contact
     parameter int MAX_AGE_CLOCKS = 10000,      // 1 ms from the end of a sample to an opening phase
     parameter int REFRESH_AGE_CLOCKS = 8000,   // refresh of an idle driver's holds
-    parameter int DISCHARGE_CLOCKS = 5000      // 500 us of contacts to VSS after a pulse
+    parameter int DISCHARGE_CLOCKS = 5000,     // 500 us of contacts to VSS after a pulse
+    parameter int COMPLIANCE_BLANK_CLOCKS = 20 // 2 us of loop settling on the contact
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -42,7 +43,10 @@ module stim_ctrl #(
     output logic [8:0] ret_on,
     output logic       dis,        // RL switches of the contacts in ret_on closed
     output logic       busy_out,
-    output logic       error       // the last SAMPLE was refused
+    output logic       error,      // the last SAMPLE was refused
+    input  logic       comp_snk,   // sink detector, asynchronous
+    input  logic       comp_src,   // source detector, asynchronous
+    output logic       compliance  // the last phase lost compliance
 );
 
   localparam int CYCLE_CLOCKS = PHI1_CLOCKS + PHI2_CLOCKS + 2;
@@ -78,6 +82,7 @@ module stim_ctrl #(
   logic [7:0] stim_meta, stim_sync;
   logic [8:0] ret_meta, ret_sync;
   logic sample_prev, enable_prev;
+  logic [1:0] comp_snk_sync, comp_src_sync;
 
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
@@ -92,6 +97,8 @@ module stim_ctrl #(
       ret_sync    <= '0;
       sample_prev <= 1'b0;
       enable_prev <= 1'b0;
+      comp_snk_sync <= '0;
+      comp_src_sync <= '0;
     end else begin
       sample_sync <= {sample_sync[2:0], sample};
       phase_sync  <= {phase_sync[0], phase};
@@ -104,6 +111,8 @@ module stim_ctrl #(
       ret_sync    <= ret_meta;
       sample_prev <= sample_sync[3];
       enable_prev <= enable_sync[1];
+      comp_snk_sync <= {comp_snk_sync[0], comp_snk};
+      comp_src_sync <= {comp_src_sync[0], comp_src};
     end
   end
 
@@ -433,6 +442,16 @@ module stim_ctrl #(
   wire ready_next = sample_valid && sample_age_ok && !sampling && !sample_rise && !sample_pending
                     && !in_pulse && !drop_pending && !phase_busy && rested && !error;
 
+  // COMPLIANCE
+  // A detector counts only while its own loop is steered onto the contacts,
+  // and not in the first 2 us, while the loop settles from the dump. The steer
+  // timer runs one clock ahead of SC and SA, and a flag is judged against the
+  // state one clock after the edge that sampled it, so the limit is two clocks
+  // higher.
+  wire compliance_settled = active_timer >= 11'(COMPLIANCE_BLANK_CLOCKS + 2);
+  wire compliance_lost = compliance_settled
+                         && ((sc && en_snk && comp_snk_sync[1]) || (sa && en_src && comp_src_sync[1]));
+
   // BUSY_IN opens the RL switches without a clock, because the other driver's
   // phase may already be on the lead.
   assign dis = discharge_window & ~busy_in;
@@ -455,6 +474,7 @@ module stim_ctrl #(
       stim_on <= '0;
       ret_on <= '0;
       busy_out <= 1'b0;
+      compliance <= 1'b0;
     end else begin
       trk <= sampling;
       phi1 <= phi1_next && !phi2_next;
@@ -476,6 +496,11 @@ module stim_ctrl #(
       end
       ready <= ready_next;
       busy_out <= loop_on;
+
+      // A flag of the phase still on the contact wins over the opening phase
+      // accepted behind it.
+      if (compliance_lost) compliance <= 1'b1;
+      else if (opening_taken) compliance <= 1'b0;
 
       // CONTACT MASKS
       if (discharge_start || discharge_window) begin
