@@ -4,6 +4,9 @@
 * PINS
 Vrst rst_source 0 PWL(0 0 2u 0 2.005u {vddl})
 Vcode code_source 0 {vddl}
+Vcode_even code_even_source 0 {vddl}
+Vprogram_a program_a_source 0 {vddl}
+Vprogram_b program_b_source 0 0
 Vsample sample_source 0 PWL(0 0 3.03u 0 3.035u {vddl} 4.03u {vddl} 4.035u 0)
 Vphase phase_source 0 PWL(0 0 90u 0 90.005u {vddl})
 Venable enable_source 0 PWL(0 0

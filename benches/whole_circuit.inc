@@ -14,18 +14,22 @@ Rref vref_source vref 10
 Ibias vdd ibias 10u
 
 * PINS
-* E0 in STIM and the case in RET, no other driver on the lead.
-Vstim0 stim0 0 {vddl}
-Vret8 ret8 0 {vddl}
+* Program A is E0 to the case and program B is E3 to E4, each selected by
+* its mask source. C3 and C1 follow code_source and C4, C2 and C0 follow
+* code_even_source, so code 31 becomes 10 with code_even low. No other
+* driver is on the lead.
 Xd_rst rst_source rst_n pin_drive
 Xd_code code_source code pin_drive
+Xd_code_even code_even_source code_even pin_drive
+Xd_program_a program_a_source program_a pin_drive
+Xd_program_b program_b_source program_b pin_drive
 Xd_sample sample_source sample pin_drive
 Xd_phase phase_source phase pin_drive
 Xd_enable enable_source enable pin_drive
 
 * SEQUENCER
-Xctrl rst_n supply_ok code code code code code sample phase enable
-+ 0 0 0 0 0 0 0 stim0 ret8 0 0 0 0 0 0 0 0 0 0 0
+Xctrl rst_n supply_ok code_even code code_even code code_even sample phase enable
++ 0 0 0 0 program_b 0 0 program_a program_a 0 0 0 program_b 0 0 0 0 0 0 0
 + b4 b3 b2 b1 b0 trk trkb phi1 phi2 pre_n en_snk en_src sa sc srh srl da dc dis
 + ston7 ston6 ston5 ston4 ston3 ston2 ston1 ston0
 + reton8 reton7 reton6 reton5 reton4 reton3 reton2 reton1 reton0 ready busy_out error compliance

@@ -370,3 +370,16 @@ Three attempts were made:
 
 The largest switch gate-source voltage is now set by these floating contacts, 5.058 V at tt and 5.557 V at ff_hot (pulse), and switch_gate_source and long_phase_gate_source stay in signoff/pending with these figures.
 The contact rows (0.3 V) hold with a wide margin.
+
+Held voltage after the loop is disabled, fourth attempt
+-------------------------------------------------------
+
+With the core redrawn for its current straps, we tried once more to keep the charge on the switched input (gfb) out of the holds at disable.
+A half-size dummy on gfb, driven by the complement of the FB switch's gate, takes back the channel and overlap charge that the FB switch leaves there as it opens.
+On the schematic the dummies moved the cycle shift from -0.52 to +0.33 mV on the sink and from -1.54 to +0.46 mV on the source (settle, tt).
+Drawn (source dummy W 0.6 L 1 on a new inverter, sink dummy W 0.5 L 1), the source shift fell from -5.2 mV to within +-1.3 mV at tt, but reached +2.41 mV at ss_cold and -2.18 mV at ff_hot, and the sink shift grew from -1.86 to -2.16 mV at ss_cold.
+The enable step of the source grew from -1.41 to -1.78 mV at ff_hot, past the 1.55 mV of held_step_source, which was met.
+A source dummy on EN, without the inverter, left the shift at -6.0 mV at ff_hot and the enable step at -1.67 mV.
+The residual moves by about 2.5 mV between codes 1 and 31 at each corner, which no fixed charge cancels.
+Neither dummy was kept, so the core is as before and both rows stay in signoff/pending with the figures of the whole run.
+The hold refresh after every pulse still keeps the shift out of the next pulse.
