@@ -34,8 +34,8 @@ meas tran sink_time when v(flag_sink)=$&half rise=1 from=5u
 meas tran source_time when v(flag_source)=$&half rise=1 from=5u
 meas tran sink_gate find v(gn) at=sink_time
 meas tran source_gate find v(gp) at=source_time
-let trip_sink_v = supply - sink_gate
-let trip_source_v = source_gate
+let trip_sink_v = sink_gate
+let trip_source_v = supply - source_gate
 echo "trip_sink_v = $&trip_sink_v"
 echo "trip_source_v = $&trip_source_v"
 .endc

@@ -38,6 +38,7 @@ Vstep_cat2_off step_cat2_off 0 PULSE(0 1 505.55u 0.2n 0.2n 0 0.4n 50)
 .control
 set num_threads=1
 save v(e_stim) v(e_ret) v(xdut.snk) v(xdut.src) v(vdd) v(vddl) i(vsense) v(phi1) v(sa) v(sc)
++ v(trk) v(phi2) v(en_snk) v(en_src) v(dc) v(da) v(srh) v(srl) v(dis) v(ready) v(busy_out) v(compliance)
 tran 20n 510u 0 200n
 
 * ORDER 1, cathodic then anodic
@@ -200,7 +201,14 @@ while index < 2
   let index = index + 1
 end
 
-* WAVEFORM FOR THE DATASHEET
+* COMPLIANCE
+* The flag must never be latched in a pulse that keeps its current.
+meas tran compliance_peak max v(compliance) from=0 to=510u
+echo "compliance_v = $&compliance_peak"
+
+* WAVEFORMS FOR THE DATASHEET
 wrdata pulse_contact.txt i(vsense) v(e_stim) v(e_ret)
+wrdata pulse_timing.txt v(vddl) i(vsense) v(trk) v(phi1) v(phi2) v(en_snk) v(en_src) v(dc) v(da) v(sc) v(sa)
++ v(srh) v(srl) v(dis) v(ready) v(busy_out) v(compliance)
 .endc
 .end

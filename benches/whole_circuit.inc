@@ -29,7 +29,7 @@ Xd_enable enable_source enable pin_drive
 
 * SEQUENCER
 Xctrl rst_n supply_ok code_even code code_even code code_even sample phase enable
-+ 0 0 0 0 program_b 0 0 program_a program_a 0 0 0 program_b 0 0 0 0 0 0 0
++ 0 0 0 0 program_b 0 0 program_a program_a 0 0 0 program_b 0 0 0 0 0 comp_snk comp_src
 + b4 b3 b2 b1 b0 trk trkb phi1 phi2 pre_n en_snk en_src sa sc srh srl da dc dis
 + ston7 ston6 ston5 ston4 ston3 ston2 ston1 ston0
 + reton8 reton7 reton6 reton5 reton4 reton3 reton2 reton1 reton0 ready busy_out error compliance
@@ -39,7 +39,7 @@ Xctrl rst_n supply_ok code_even code code_even code code_even sample phase enabl
 Xdut vdd 0 vddl vref ibias e_stim e1 e2 e3 e4 e5 e6 e7 e_ret b0 b1 b2 b3 b4 trk trkb
 + phi1 phi2 pre_n en_snk en_src sa sc srh srl da dc dis
 + ston0 ston1 ston2 ston3 ston4 ston5 ston6 ston7
-+ reton0 reton1 reton2 reton3 reton4 reton5 reton6 reton7 reton8 supply_ok felstim
++ reton0 reton1 reton2 reton3 reton4 reton5 reton6 reton7 reton8 supply_ok comp_snk comp_src felstim
 Xothers e1 e2 e3 e4 e5 e6 e7 e_ret other_contacts
 Vsense e_stim e_access 0
 Raccess e_access e_double 1k

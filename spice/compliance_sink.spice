@@ -5,17 +5,15 @@
 * at L 4, because the kit's narrow L 2 PMOS gains several times its current
 * with VSD above 2.5 V.
 xbias IB IB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcopy nref IB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 1.2 uA, as the narrow copy runs a little denser than its diode. gm/ID 8,
-* ID/W 1.5 uA/um (gm/ID table, L 2)
-xref nref nref VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.8 l=2 ad=0.232 as=0.232 pd=2.18 ps=2.18
-xload det nref VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.8 l=2 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xload det IB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * GATE SENSE
-* Carries the load current at VSG 1.5 V, gm/ID 3.5, ID/W 1.2 uA/um (gm/ID
-* table, L 4), so det falls once VDD-GN drops below that. In regulation the
-* device is in triode and GN sees its whole gate, about 12 fF.
-xsense det GN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Same type as MN and referred to VSS as its gate is, so the trip follows
+* the output device's threshold over the corners. MN regulates full scale at
+* GN of 1.43 to 1.50 V and loses 2% at 1.85 V on a phase beyond compliance,
+* so the sense carries the load current at VGS of about 1.65 V, deep in
+* strong inversion at W/L 0.05. It adds about 5 fF to GN.
+xsense det GN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * OUTPUT
 * The first inverter is small, since det crosses its threshold slowly.

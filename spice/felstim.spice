@@ -7,10 +7,12 @@
 .include level_shift.spice
 .include supply_guard.spice
 .include bias.spice
+.include compliance_sink.spice
+.include compliance_source.spice
 
 .subckt felstim VDD VSS VDDL VREF IBIAS E0 E1 E2 E3 E4 E5 E6 E7 CASE B0 B1 B2 B3 B4 TRK TRKB
 + PHI1 PHI2 PRE_N EN_SNK EN_SRC SA SC SRH SRL DA DC DIS
-+ ST0 ST1 ST2 ST3 ST4 ST5 ST6 ST7 RT0 RT1 RT2 RT3 RT4 RT5 RT6 RT7 RT8 SUPPLY_OK
++ ST0 ST1 ST2 ST3 ST4 ST5 ST6 ST7 RT0 RT1 RT2 RT3 RT4 RT5 RT6 RT7 RT8 SUPPLY_OK COMP_SNK COMP_SRC
 
 * REFERENCE AND HOLDS
 * The DAC ground and both hold references sit on the core's Kelvin taps at
@@ -21,9 +23,12 @@ Xhold_sink VDAC VHN TRK TRKB VDDL VSSS sh_sink
 Xhold_source VDAC VHP PHI1_H PHI1B_H PHI2_H PHI2B_H PRE_H PREB_H VDDS VSSS VDD VSS sh_flying
 
 * CORE AND CONTACTS
-Xbias IBIAS IBN IBP VDD VSS bias
+Xbias IBIAS IBN IBP IDN IDP VDD VSS bias
 Xcore VHN VHP SNK SRC EN_SNK_H EN_SNKB_H EN_SRC_H EN_SRCB_H IBN IBP VDD VSS VDD VSS VDDS VSSS
 + SNSN SNSN SNSP SNSP GN GP driver_core
+* The detectors sit beside the core on its gate ports.
+Xdetect_sink GN IDN COMP_SNK VDD VDDL VSS compliance_sink
+Xdetect_source GP IDP COMP_SRC VDD VDDL VSS compliance_source
 Xmatrix SRC SNK E0 E1 E2 E3 E4 E5 E6 E7 CASE SA_H SAB_H SC_H SCB_H SRH_H SRHB_H SRL_H SRLB_H
 + DA_H DAB_H DC_H DCB_H DIS_H DISB_H
 + ST0_H ST1_H ST2_H ST3_H ST4_H ST5_H ST6_H ST7_H STB0_H STB1_H STB2_H STB3_H STB4_H STB5_H STB6_H STB7_H
@@ -81,4 +86,8 @@ Cw_e6 E6 VSS 200f
 Cw_e7 E7 VSS 200f
 Cw_case CASE VSS 200f
 Cw_ok SUPPLY_OK VSS 20f
+Cw_comp_snk COMP_SNK VSS 20f
+Cw_comp_src COMP_SRC VSS 20f
+Cw_gn GN VSS 20f
+Cw_gp GP VSS 20f
 .ends felstim
