@@ -29,7 +29,7 @@ foreach order 1 0
   end
   meas tran flag_set when flag=0 rise=1 from=8u to=96u
   let value = 1e6*(current_low - flag_set)
-  echo "compliance_lead_us = $&value"
+  echo "flag_margin_us = $&value"
 end
 .endc
 

@@ -21,13 +21,16 @@ Block diagram
 ::
 
     VREF ─► dac_r2r ─┬─► sh_sink ──── VHN ─► ┌──────────── driver_core ─────────────┐
-    320 mV    ▲      │                       │ amp_sink ──► MN ── RSN ── VSSS/VSS   ├─► SNK ─┐
-              │      └─► sh_flying ── VHP ─► │ amp_source ► MP ── RSP ── VDDS/VDD   ├─► SRC ─┤
-              │            ▲ PHI1/PHI2       └──────────────▲───────────────────────┘        │
-    CODE SAMPLE PHASE      │                                │ loop enables   contact_matrix ├─► E0..E7
-    ENABLE STIM RET ──► stim_ctrl ─► level_shift x29 ───────┴──────────────────────►        ├─► CASE
-    BUSY_IN CLK RST_N   (RTL)        ▲ reset      IBIAS ─► bias ─► amplifier tails           │ dumps
+    320 mV    ▲      │  (on VSSS)            │ amp_sink ──► MN ── RSN ─┬ VSSS ─ VSSP ├─► SNK ─┐
+              │      └─► sh_flying ── VHP ─► │ amp_source ► MP ── RSP ─┴ VDDS ─ VDDP ├─► SRC ─┤
+              │        (on VDDS) PHI1/PHI2   └─── GN, GP ──────▲─────────────────────┘        │
+              │                                  ▼             │ loop enables contact_matrix ├─► E0..E7
+              │                   compliance_sink, _source     │                             ├─► CASE
+    CODE SAMPLE PHASE                  │ COMP_SNK, COMP_SRC    │                             │ dumps
+    ENABLE STIM RET ──► stim_ctrl ◄────┘  ─► level_shift x29 ──┴──────────────────────►
+    BUSY_IN CLK RST_N   (RTL)        ▲ reset      IBIAS ─► bias ─► amplifier tails, detectors
     READY ERROR BUSY_OUT ◄┘          supply_guard (VDDL good)
+    COMPLIANCE
 
 Pins
 ----
@@ -50,6 +53,7 @@ Pins
    "BUSY_IN", "1.8 V", "another driver on the same lead has a phase running"
    "BUSY_OUT", "1.8 V output", "a phase of this driver is in its dump or on its contacts"
    "ERROR", "1.8 V output", "the last SAMPLE was refused for its masks"
+   "COMPLIANCE", "1.8 V output", "a phase since the last accepted opening phase lost compliance"
    "E0 to E7, CASE", "0 to VDD", "the contacts of the group and the case"
 
 CODE, STIM, RET, SAMPLE, PHASE and ENABLE are asynchronous and pass through two-flop synchronisers, and SAMPLE through two more.
@@ -80,6 +84,11 @@ It starts within a fraction of a percent of its target, and each cycle leaves a 
 A pulse is in progress from the clock that accepts its opening phase to the clock after the loop of its closing phase is disabled.
 READY is low while a pulse is in progress, during every sample and refresh sequence, during the rest time after a phase, while a refused phase's partner is expected, and while no fresh sample exists.
 
+Each loop has a compliance detector beside the core on its output device's gate (GN for the sink, GP for the source).
+When the contact runs out of headroom the output device enters deep triode and its loop drives the gate toward the rail that turns it fully on.
+The detector compares the gate against a small device of the same type referred to the same rail, so the trip follows the output device's threshold over the corners, and a thick-oxide inverter on VDDL brings its flag to the sequencer.
+It trips 0.1 to 0.2 V beyond the highest gate voltage in regulation, which comes at least 1.7 us before the 2% loss of a full-scale phase.
+
 A rising ENABLE starts a phase of the polarity that PHASE has at that edge.
 The loop of that polarity regulates into its dump for 5 us, and is then steered onto the contacts in STIM while the contacts in RET are switched to the opposite rail.
 Several contacts in STIM share the programmed current by their impedances.
@@ -101,6 +110,7 @@ The sequencer applies these rules to keep each pulse balanced and its contacts w
 * A contact in STIM never takes a return control, whatever the masks, because each contact cell checks it again in the 5 V domain.
 * The returns hold between the two phases of a pulse and are released on the clock after the closing loop is disabled. One clock later DIS ties the contacts of that pulse (its STIM and RET, the case only when it was in RET) to VSS through their RL switches for 5,000 clocks, and the contacts are shown to the matrix as that discharge set meanwhile.
 * DIS drops at once, without a clock, while BUSY_IN is high, because a neighbouring driver on the same tissue and case would otherwise drive its current into this group or short the case between the rails. It also ends when an opening phase is accepted, before that loop enters its dump.
+* COMPLIANCE rises when a compliance detector's flag, taken through a two-flop synchroniser, is seen on a clock while that loop's phase is on the contacts, from 2 us after the steer to the end of the phase. It stays high through the rest of the pulse, the discharge and idle, and is cleared when the next opening phase is accepted (a refused one leaves it) and by reset. A flag in the dump, in the first 2 us on the contacts or from the other loop is ignored.
 * Reset, or a VDDL below about 1.2 V, opens every contact and return switch, parks both loop nodes in their dumps, disables both loops and presets the flying hold. The supply guard also holds the sequencer itself in reset through a VDDL-domain signal, so a VDDL that rises with RST_N high finds every flip-flop cleared.
 
 Electrical characteristics
@@ -181,6 +191,13 @@ One full-scale biphasic pulse into the electrode model at tt, cathodic then anod
 The first phase charges the electrode capacitance to about 1.3 V, and the anodic edge lands E0 near +0.2 V while the case falls to VSS (E_STIM and E_RET are the bench's names for E0 and the case).
 After the pulse the returns open and DIS discharges the electrode through E0 and the case.
 
+.. image:: images/pulse_timing.png
+
+Sequencer outputs over the sample, the first pulse, its refresh and its discharge, up to the dump of the second pulse (pulse bench, tt).
+The sample runs 16 flying-capacitor cycles with the sink hold tracking, the cathodic loop regulates into DC for 5 us before SC and SRH close, and the anodic phase follows through DA into SA and SRL.
+On the clock after the closing loop is disabled the returns open and the refresh runs its 4 cycles, and DIS holds the pulse's contacts at VSS until the second pulse's opening phase is accepted.
+BUSY_OUT covers each phase from its dump to its end, and READY is high only when an opening ENABLE would start at once.
+
 .. image:: images/inl_dnl.png
 
 INL and DNL of the current of each side at tt, 10 mismatch samples (linearity bench).
@@ -224,4 +241,7 @@ Drawn core
 .. image:: images/driver_core_layout.png
 
 The driver core (both amplifiers, MN, MP, RSN, RSP and the interlock gates) is 108,460 um2, with common-centroid input pairs and the two sense resistors interleaved between dummies.
-Each sense path shares 0.037 ohm of metal with the output current.
+The output current of each side leaves through its own strap to the port VSSP or VDDP, and the DAC ground and both hold references connect only to the thin Kelvin taps VSSS and VDDS at the resistor ends.
+A met1 resistor device (res_generic_m1, 31.9 by 1 um) splits each tap from its strap, so LVS holds the two ports apart.
+At the kit's highest metal sheet resistance each sense path shares 0.051 ohm of metal with the output current at the device end and 0.011 ohm at the Kelvin end, 0.063 ohm in all against the 0.2 ohm that ``make layout`` allows (1 ohm is 0.48% of full scale).
+The gates of MN and MP leave the core on GN and GP for the compliance detectors.

@@ -383,3 +383,13 @@ A source dummy on EN, without the inverter, left the shift at -6.0 mV at ff_hot 
 The residual moves by about 2.5 mV between codes 1 and 31 at each corner, which no fixed charge cancels.
 Neither dummy was kept, so the core is as before and both rows stay in signoff/pending with the figures of the whole run.
 The hold refresh after every pulse still keeps the shift out of the next pulse.
+
+Compliance detectors referred to the wrong rail
+-----------------------------------------------
+
+The first detectors tripped with the sink gate 1.35 to 1.56 V below VDD and the source gate 1.21 to 1.28 V above VSS, midway between the gate in regulation and the amplifier's rail on slow gate ramps (detector).
+On a full-scale phase from E0 to E1 at 4.5 V the current was 2% low 3.8 to 6.8 us before either flag rose (compliance_flag, every corner).
+As the electrodes charge, the loop holds the current only while the gate stays within about 0.4 V of its value in saturation, and the gate reaches the rail only after the current has already fallen.
+At tt the sink gate regulated at 1.46 V, stood at 1.64 V at 1% low and at 1.85 V at 2% low, and these gate voltages moved by under 0.07 V over the corners, while VDD moved by 1 V.
+Each detector now compares its gate with a long device of the output device's own type on the output device's own rail, an NMOS from VSS for GN and a PMOS from VDD for GP, so the trip follows that device's threshold.
+The trips now lie at GN of 1.59 to 1.69 V and VDD-GP of 1.99 to 2.02 V, and the flags precede the 2% loss by 1.8 to 3.4 us (detector and compliance_flag, every corner).
