@@ -116,7 +116,7 @@ The sequencer applies these rules to keep each pulse balanced and its contacts w
 Electrical characteristics
 --------------------------
 
-All figures come from one whole ``signoff run signoff/felstim.toml`` of 2026-12-23, run by .ci/run on a fresh clone of commit 6a35ae2, over tt (5 V, 27 C), ss_cold (4.5 V, -20 C, high R and C) and ff_hot (5.5 V, 85 C, low R and C).
+All figures come from one whole ``signoff run signoff/felstim.toml`` of 2026-12-23, run by .ci/run on a fresh clone of commit cbbbcbc, over tt (5 V, 27 C), ss_cold (4.5 V, -20 C, high R and C) and ff_hot (5.5 V, 85 C, low R and C).
 In every run the driver core is its extracted layout (capacitance only), and the other blocks are transistors on their schematics with estimated wire loads.
 Min and max are over the three corners unless the Run column names one corner, and the typical value is the worst at tt.
 Model figures come from the Python model fitted at that corner, and noise figures are an estimate from .noise.
@@ -126,7 +126,7 @@ Model figures come from the Python model fitted at that corner, and noise figure
 
    "Full-scale current, code 31, contact at mid-swing", "1.348", "1.494", "1.623", "mA", "model bench, whole chain on transistors"
    "Full-scale error of each phase against 1.5 mA", "0.31", "", "0.41", "%", "pulse, tt, both pulses"
-   "Charge imbalance of a biphasic pulse", "0.024", "0.086", "0.12", "%", "pulse"
+   "Charge imbalance of a biphasic pulse", "0.027", "0.085", "0.12", "%", "pulse"
    "Current at the end of a 90 us phase, 4.5 V", "", "", "0.008", "%", "pulse, worst ff_hot"
    "Compliance, 0.7 V to VDD-0.7 V, sink", "0.0002", "0.0002", "0.0007", "%", "compliance"
    "Compliance, 0.7 V to VDD-0.7 V, source", "", "0.0009", "0.0025", "%", "compliance"
@@ -138,12 +138,12 @@ Model figures come from the Python model fitted at that corner, and noise figure
    "Loop phase margin, source", "63.2", "64.3", "82.4", "deg", "loop, codes 1, 8, 31, three contact voltages"
    "Settling to 1%, sink", "0.52", "1.42", "1.69", "us", "settle"
    "Settling to 1%, source", "0.50", "2.95", "3.70", "us", "settle"
-   "INL, sink and source, endpoint fit", "", "", "0.13, 0.14", "LSB", "linearity, tt, 10 mismatch samples"
-   "DNL, sink and source", "", "", "0.11, 0.11", "LSB", "linearity, tt, 10 mismatch samples"
+   "INL, sink and source, endpoint fit", "", "", "0.14, 0.22", "LSB", "linearity, tt, 10 mismatch samples"
+   "DNL, sink and source", "", "", "0.10, 0.16", "LSB", "linearity, tt, 10 mismatch samples"
    "INL of the ladder without mismatch", "", "0.033", "0.036", "LSB", "model"
-   "Anodic-to-cathodic mismatch, 3 sigma", "-1.47", "", "+1.28", "%", "mismatch, tt, 30 samples"
+   "Anodic-to-cathodic mismatch, 3 sigma", "-1.41", "", "+1.27", "%", "mismatch, tt, 30 samples"
    "Gain error against 310 mV / 206.7 ohm", "-9.9", "-0.15", "+8.6", "%", "model, set by the sense resistor corner"
-   "Quiescent VDD current, one loop at full scale", "106", "", "112", "uA", "iq, tt, each loop"
+   "Quiescent VDD current, one loop at full scale", "117", "", "123", "uA", "iq, tt, each loop, detectors included"
    "Phase width on the contact against ENABLE", "-17.6", "", "", "ns", "pulse"
    "Contact below VSS, both phase orders", "", "0.078", "0.081", "V", "pulse and long_phase"
    "Contact above VDD, both phase orders", "", "0.029", "0.032", "V", "pulse and long_phase"
@@ -160,9 +160,9 @@ Model figures come from the Python model fitted at that corner, and noise figure
    "VDD current at power-up, averaged over 100 ns", "", "0.17", "0.33", "mA", "powerup, with RST_N low and with RST_N high"
    "Held-voltage droop over 1 ms at 85 C, sink", "", "", "1.19", "mV", "droop (stretch row)"
    "Train of three pulses, end of each phase against 1.5 mA", "0.32", "", "0.42", "%", "train, tt"
-   "Train, later phases against the first of their polarity", "-0.037", "", "+0.18", "%", "train"
+   "Train, later phases against the first of their polarity", "-0.039", "", "+0.030", "%", "train"
    "Train, charge imbalance of each pulse", "", "0.12", "0.12", "%", "train"
-   "Train, VDD current less the contact current", "", "142", "", "uA", "train, tt"
+   "Train, VDD current less the contact current", "", "153", "", "uA", "train, tt"
    "Output current noise, 10 Hz to 10 MHz, sink", "479", "609", "755", "nA rms", "model, estimate from .noise"
    "Output current noise, 10 Hz to 10 MHz, source", "451", "553", "668", "nA rms", "model, estimate from .noise"
    "Output current noise density at 1 kHz, sink", "292", "345", "403", "pA/rtHz", "model, estimate from .noise"
@@ -170,9 +170,15 @@ Model figures come from the Python model fitted at that corner, and noise figure
    "Sampled hold noise, sink", "81", "98", "116", "nA rms", "model, kT/C by hand"
    "Sampled hold noise, source", "105", "127", "151", "nA rms", "model, kT/C by hand"
    "Model against transistors, full scale", "0.13", "", "0.40", "%", "model bench"
+   "Sink detector trip, GN", "1.594", "1.637", "1.687", "V", "detector, slow gate ramp"
+   "Source detector trip, VDD-GP", "1.986", "2.019", "2.024", "V", "detector, slow gate ramp"
+   "Flag before the 2% loss of a phase beyond compliance", "1.77", "2.51", "", "us", "compliance_flag, E0 to E1 at 4.5 V, each side"
+   "COMPLIANCE over a pulse that keeps its current", "", "0", "0", "V", "pulse, both pulses, every run"
+   "Gang of E0, E1 and E2, total at the end of each phase against 1.5 mA", "", "0.28", "", "%", "gang, tt"
+   "Two programs in turn, each phase at its end against its programmed current", "", "1.07", "", "%", "interleave, tt, E0 to the case at code 31 and E3 to E4 at code 10"
 
 Four project rows are not met.
-After a whole enable and disable of a loop, the held voltage has moved by -1.86 mV on the sink side (ss_cold) and -7.2 mV on the source side (ff_hot), against 1.55 mV.
+After a whole enable and disable of a loop, the held voltage has moved by -1.88 mV on the sink side (ss_cold) and -7.2 mV on the source side (ff_hot), against 1.55 mV.
 The refresh after every pulse restores both holds before the next pulse, so the train and the second pulse of the pulse bench meet their rows.
 The largest gate-source voltage of a matrix switch is 5.557 V at ff_hot in the pulse bench and 5.581 V in the long-phase bench, against 5.5 V, because the contacts float between pulses and the switches that open onto them leave their channel charge there.
 The design failures notes on the held voltage after the loop is disabled and on the contacts left floating between pulses give the attempts.
@@ -232,15 +238,15 @@ Sequencer
 ---------
 
 stim_ctrl is taken through the stock OpenROAD flow on sky130hd by flow/run.sh, at a 100 ns clock with the slow and fast libraries and a 5% derate (bench flow).
-In the run above it routed with no violation, with a worst setup slack of 8.93 ns (slow) and a worst hold slack of 0.13 ns (fast). A run of flow/run.sh on its own placed 1478 cells (313 of them taps) on a die of about 156 by 156 um.
-Its self-checking testbench passes 3225 checks on the RTL and 3200 on the synthesised gates that the whole-circuit benches run (the RTL run adds the cases that force its counters beyond their limits), with no unknown output after reset.
+In the run above it routed with no violation, with a worst setup slack of 8.93 ns (slow) and a worst hold slack of 0.115 ns (fast). A run of flow/run.sh on its own placed 1515 cells (319 of them taps) on a die of about 157.5 by 157.5 um.
+Its self-checking testbench passes 3905 checks on the RTL and 3877 on the synthesised gates that the whole-circuit benches run (the RTL run adds the cases that force its counters beyond their limits), with no unknown output after reset.
 
 Drawn core
 ----------
 
 .. image:: images/driver_core_layout.png
 
-The driver core (both amplifiers, MN, MP, RSN, RSP and the interlock gates) is 108,460 um2, with common-centroid input pairs and the two sense resistors interleaved between dummies.
+The driver core (both amplifiers, MN, MP, RSN, RSP and the interlock gates) is 108,465 um2, with common-centroid input pairs and the two sense resistors interleaved between dummies.
 The output current of each side leaves through its own strap to the port VSSP or VDDP, and the DAC ground and both hold references connect only to the thin Kelvin taps VSSS and VDDS at the resistor ends.
 A met1 resistor device (res_generic_m1, 31.9 by 1 um) splits each tap from its strap, so LVS holds the two ports apart.
 At the kit's highest metal sheet resistance each sense path shares 0.051 ohm of metal with the output current at the device end and 0.011 ohm at the Kelvin end, 0.063 ohm in all against the 0.2 ohm that ``make layout`` allows (1 ohm is 0.48% of full scale).

@@ -7,7 +7,7 @@ The second gave six cases on the operation of the sequencer and the loops.
 A review of the first landing of the whole circuit gave five more, on the benches themselves.
 A review of the built design gave findings 10 to 14, and a review of the plan's extension to pulse trains and eight contacts gave findings 15 to 19.
 Each row names the test or run that covers it today, or says plainly that nothing covers it yet.
-The figures come from the whole `signoff run signoff/felstim.toml` of 2026-12-23 recorded in the README (commit 6a35ae2), with the drawn driver core extracted and every other block on its schematic, and rows are those of signoff/felstim.toml.
+The figures come from the whole `signoff run signoff/felstim.toml` of 2026-12-23 recorded in the README (commit cbbbcbc), with the drawn driver core extracted and every other block on its schematic, and rows are those of signoff/felstim.toml.
 The sequencer testbench runs the RTL in Icarus (row logic_bench) and again on the synthesised gates that the whole-circuit benches use (row logic_gates).
 
 First review
@@ -46,7 +46,7 @@ First review
      - Sense resistors sharing VDD and VSS with the output current: one via in the path is 1.6% of full scale.
      - medium
      - Kelvin ports VDDS and VSSS on driver_core, references tied to them, separate rails for the output current.
-     - layout/driver_core.py prints the shared resistance of each sense path from the drawn metal: 0.037 ohm on each side against the plan's 0.2 ohm (`make layout`). The extraction holds capacitance only, so no simulation sees this resistance.
+     - layout/driver_core.py prints the metal that each sense path shares with the output current at the kit's highest sheet resistance, and stops above 0.2 ohm: 0.051 ohm at the device end and 0.011 ohm at the Kelvin end, 0.063 ohm on each side (`make layout`). Since finding 14 the references sit on taps of their own. The extraction holds capacitance only, so no simulation sees this resistance.
    * - 6
      - A SAMPLE raised during a cathodic phase is served in the interphase gap, so the anodic phase runs at the new code.
      - medium
@@ -168,7 +168,7 @@ A review of the landed netlists, benches, RTL, layout script and model reran the
      - The long-phase bench runs only cathodic first. Anodic first, the contact reaches 0.136 V above VDD at tt and 0.144 V at ff_hot.
      - medium
      - The bench runs both orders and prints each.
-     - long_phase bench at every corner, rows long_phase_low, long_phase_high and long_phase_end on both orders. In the whole run of commit 6a35ae2 the closing edges stay within a few mV of the rails, the contacts go up to 81 mV beyond a rail (ff_hot) only while they float between pulses (design failures, contacts left floating between pulses), and the current at the end of a 100 us phase at 4.5 V is within 0.037% (ff_hot).
+     - long_phase bench at every corner, rows long_phase_low, long_phase_high and long_phase_end on both orders. In the whole run of commit cbbbcbc the closing edges stay within a few mV of the rails, the contacts go up to 81 mV beyond a rail (ff_hot) only while they float between pulses (design failures, contacts left floating between pulses), and the current at the end of a 100 us phase at 4.5 V is within 0.037% (ff_hot).
    * - 11
      - At VDD 5.5 V the overshoot puts 5.64 V between gate and source of the on PMOS of SC, beyond the 5.5 V taken for the 5 V oxide, and the 0.3 V contact rows would accept 5.8 V.
      - high
@@ -188,7 +188,7 @@ A review of the landed netlists, benches, RTL, layout script and model reran the
      - VSSS and VDDS are the current straps, so the DAC ground and the hold references share rail metal with the output current (1 ohm is 0.48% of full scale), and the printed 0.037 ohm counts one strap at the kit's lowest sheet resistance.
      - medium
      - Current ports VSSP and VDDP apart from the Kelvin taps, references on the taps only, both straps printed at the highest sheet resistance.
-     - Not built yet. It comes with the one redraw of the core for the eight-contact work, which also brings out the gate ports, and stands in signoff/pending.
+     - The core has the current ports VSSP and VDDP, split from the taps VSSS and VDDS by a met1 resistor device of 31.9 by 1 um, and the gate ports GN and GP. In felstim the DAC ground and the sink hold sit on VSSS and the flying hold refers to VDDS. `signoff run signoff/driver_core.toml` ends SIGNOFF PASS with LVS matching the 22 ports (run of commit cbbbcbc). `make layout` prints 0.063 ohm of shared metal on each side at the highest sheet resistance (finding 5).
 
 Review of the extension
 -----------------------
@@ -223,7 +223,7 @@ A review of the plan's extension to pulse trains and eight contacts, with the bu
      - Nine contact cells that repeat the chains of the single bridge in every locked bench put linearity and mismatch past 30 minutes on 8 cores, and the train past its own budget.
      - high
      - Shared chains, cells of at most 40 gate transistors, idle cells as bare switches in the block benches, and a CPU table for the whole of CI.
-     - The contact matrix holds the chains once with a replica cell for the interlocks, and each contact_gate has 36 transistors. The block benches hold the E0 and case cells whole and the seven other contacts as their switches. The whole of .ci/run on a fresh clone of commit 6a35ae2 took 6,217 s of CPU (1,203 s of wall time on 8 cores) against the 10,000 s of the table. The bridge, discharge, powerup and iq benches stay above their own lines and are listed in signoff/pending.
+     - The contact matrix holds the chains once with a replica cell for the interlocks, and each contact_gate has 36 transistors. The block benches hold the E0 and case cells whole and the seven other contacts as their switches. The whole of .ci/run on a fresh clone of commit cbbbcbc, with the compliance detectors and the gang, compliance flag and interleave benches, took 7,056 s of CPU (1,350 s of wall time on 8 cores) against the 10,000 s of the table. The bridge, discharge, powerup, iq and interleave benches stay above their own lines and are listed in signoff/pending.
    * - 19
      - The mask-refusal row asked for ERROR on an early ENABLE and no closed switch while DIS was high from reset.
      - medium

@@ -8,14 +8,16 @@ The converter and the shared R-2R DAC with held inputs follow the high-complianc
 
 ```
  VREF ─► dac_r2r ─┬─► sh_sink ──── VHN ─► ┌──────────── driver_core ─────────────┐
- 320 mV    ▲      │                       │ amp_sink ──► MN ── RSN ── VSSS/VSS   ├─► SNK ─┐
-           │      └─► sh_flying ── VHP ─► │ amp_source ► MP ── RSP ── VDDS/VDD   ├─► SRC ─┤
-           │            ▲ PHI1/PHI2       └──────────────▲───────────────────────┘        │
- CODE SAMPLE PHASE      │                                │ loop enables   contact_matrix ├─► E0..E7
- ENABLE STIM RET ──► stim_ctrl ─► level_shift x29 ───────┴──────────────────────►        ├─► CASE
- BUSY_IN CLK RST_N   (RTL)        ▲ reset      IBIAS ─► bias ─► amplifier tails           │ dumps
- READY ERROR BUSY_OUT ◄┘
-                       ▲ SUPPLY_OK│
+ 320 mV    ▲      │  (on VSSS)            │ amp_sink ──► MN ── RSN ─┬ VSSS ─ VSSP ├─► SNK ─┐
+           │      └─► sh_flying ── VHP ─► │ amp_source ► MP ── RSP ─┴ VDDS ─ VDDP ├─► SRC ─┤
+           │        (on VDDS) PHI1/PHI2   └─── GN, GP ──────▲─────────────────────┘        │
+           │                                  ▼             │ loop enables contact_matrix ├─► E0..E7
+           │                   compliance_sink, _source     │                             ├─► CASE
+ CODE SAMPLE PHASE                  │ COMP_SNK, COMP_SRC    │                             │ dumps
+ ENABLE STIM RET ──► stim_ctrl ◄────┘  ─► level_shift x29 ──┴──────────────────────►
+ BUSY_IN CLK RST_N   (RTL)        ▲ reset      IBIAS ─► bias ─► amplifier tails, detectors
+ READY ERROR BUSY_OUT ◄┘          │
+ COMPLIANCE            ▲ SUPPLY_OK│
                        └─ supply_guard (VDDL good)
 ```
 
@@ -27,13 +29,15 @@ After each pulse the sequencer releases the returns and ties the contacts of tha
 The sequencer `stim_ctrl` turns the 1.8 V pins into the sample and phase sequences.
 After every pulse, and whenever the last sample or refresh is 0.8 ms old, it refreshes both holds from the latched code with 4 flying-capacitor cycles, so a train of pulses on one sample keeps its amplitude although each loop cycle moves its held voltage by a few mV.
 READY tells the host when an opening phase would start at once, and the supply guard holds the sequencer in reset until VDDL is good.
+A compliance detector beside the core watches the gate of each output device (GN, GP) and flags the loop as the gate leaves its regulating range toward the rail that turns the device fully on, so COMPLIANCE tells the host that a phase has lost, or is about to lose, its current.
+The output current leaves the core on its own straps (VSSP, VDDP), and the DAC ground and both hold references sit on the Kelvin taps at the sense resistor ends (VSSS, VDDS).
 In the whole-circuit benches it runs as its synthesised gates in the XSPICE event simulator, for the reason given in the design failures note on the sequencer in analog runs.
 
 ## Results
 
 The driver core is drawn, and every figure below from a bench that holds the core comes from runs in which its extracted netlist (capacitance only) replaces its schematic, while the other blocks are transistors on their schematics with estimated wire loads.
-The figures come from one whole `signoff run signoff/felstim.toml` on 2026-12-23 in .ci/run on a fresh clone of commit 6a35ae2, over tt (5 V, 27 C), ss_cold (4.5 V, -20 C) and ff_hot (5.5 V, 85 C).
-The commits after it change only the documents and the reasons in signoff/pending.
+The figures come from one whole `signoff run signoff/felstim.toml` on 2026-12-23 in .ci/run on a fresh clone of commit cbbbcbc, over tt (5 V, 27 C), ss_cold (4.5 V, -20 C) and ff_hot (5.5 V, 85 C).
+The commits after it change only the documents, the datasheet curves and the reasons in signoff/pending.
 The tt column gives the worst value at tt, and the worst column the worst over the three corners with its corner.
 The linearity and mismatch rows come from their mismatch samples at tt in the same run.
 Rows that are not met yet are listed in signoff/pending.
@@ -45,7 +49,7 @@ The datasheet, doc/datasheet.rst, gives minimum, typical and maximum of these fi
 | Phase width at the contact against ENABLE | 100 ns | 14.5 ns | 17.6 ns, ss_cold | pulse |
 | PHI1 pulses in a sample sequence | 16 | 16 | 16 at every corner | pulse |
 | PHI1 pulses in the refresh between the two pulses | 4 | 4 | 4 at every corner | pulse |
-| Charge imbalance of a biphasic pulse | 2.5% | 0.086% | 0.12%, ff_hot | pulse |
+| Charge imbalance of a biphasic pulse | 2.5% | 0.085% | 0.12%, ff_hot | pulse |
 | Current at the end of a 90 us phase, 4.5 V | 2% | 0.004% | 0.008%, ff_hot | pulse |
 | Contact voltage beyond the rails, both phase orders | 0.3 V | 58 mV | 58 mV, tt | pulse |
 | Largest gate-source voltage of a matrix switch | 5.5 V | 5.058 V | 5.557 V, ff_hot (not met) | pulse |
@@ -53,18 +57,20 @@ The datasheet, doc/datasheet.rst, gives minimum, typical and maximum of these fi
 | Contact voltage beyond the rails, 100 us phases, both orders | 0.3 V | 78 mV | 81 mV, ff_hot | long_phase |
 | Largest gate-source voltage of a matrix switch, 100 us phases | 5.5 V | 5.078 V | 5.581 V, ff_hot (not met) | long_phase |
 | Train of three pulses, each phase at its end against 1.5 mA | 2% | 0.42% | tt only | train |
-| Train, each later phase against the first of its polarity | 0.2% | 0.029% | 0.18%, ff_hot | train |
+| Train, each later phase against the first of its polarity | 0.2% | 0.030% | 0.039%, ff_hot | train |
 | Train, charge imbalance of each pulse | 2.5% | 0.12% | 0.12%, tt | train |
-| Train, VDD current less the contact current | 300 uA | 142 uA | tt only | train |
+| Train, VDD current less the contact current | 300 uA | 153 uA | tt only | train |
+| Two programs in turn, each phase at its end against its programmed current | 2% | 1.07% | tt only | interleave |
+| COMPLIANCE over the two pulses, which keep their current | never set | 0 V | 0 V at every corner | pulse |
 | Compliance, sink and source | 2% | 0.0002%, 0.0009% | 0.0007%, 0.0025%, ff_hot | compliance |
 | Output impedance, sink and source | 5 Mohm | 2536, 526 Mohm | 321, 194 Mohm, ff_hot | zout |
 | Phase margin, sink and source | 50 deg | 61, 64 deg | 58, 63 deg, ff_hot | loop |
 | Settling to 1%, sink and source, codes 1, 8 and 31 | 5 us | 1.4, 2.9 us | 1.7, 3.7 us, ff_hot | settle |
 | Held-voltage step at loop enable, sink and source | 1.55 mV | 0.59, 1.13 mV | 0.84, 1.41 mV, ff_hot | settle |
-| Held voltage after a whole enable and disable, sink | 1.55 mV | 0.98 mV | 1.86 mV, ss_cold (not met) | settle |
+| Held voltage after a whole enable and disable, sink | 1.55 mV | 1.02 mV | 1.88 mV, ss_cold (not met) | settle |
 | Held voltage after a whole enable and disable, source | 1.55 mV | 5.2 mV | 7.2 mV, ff_hot (not met) | settle |
 | Flying hold against sink hold from reset, code 31 | 0.3 mV | 0.18 mV | 0.23 mV, ff_hot | hold |
-| VDD current less the output current | 300 uA | 112 uA | tt only | iq |
+| VDD current less the output current | 300 uA | 123 uA | tt only | iq |
 | Droop over 1 ms at 85 C, sink and source (stretch) | 5 mV | 0.64, 0.010 mV | 1.19, 0.022 mV, ff_hot | droop |
 | Contact current at power-up, VDDL 100 us late, both cases, every contact | 1 uA | 0.16 uA | 0.27 uA, ss_cold | powerup |
 | VDD current at power-up over 100 ns, both cases | 1 mA | 0.17 mA | 0.33 mA, ff_hot | powerup |
@@ -74,19 +80,23 @@ The datasheet, doc/datasheet.rst, gives minimum, typical and maximum of these fi
 | Electrode voltage 500 us after a pulse, both orders, two interphases | 2 mV | 0.72 mV | 0.82 mV, ff_hot | discharge |
 | Net charge through each unselected electrode over a pulse | 67.5 pC | 0.79 pC | 6.8 pC, ff_hot | discharge |
 | Charge through each contact while a neighbour runs a phase | 67.5 pC | 3.9 pC | 6.0 pC, ff_hot | neighbour |
+| Gang of E0, E1 and E2, total at each phase end against 1.5 mA | 2% | 0.28% | tt only | gang |
+| Detector flag before the 2% loss of a phase beyond compliance, each side | 0.6 us | 2.51 us | 1.77 us, ff_hot | compliance_flag |
+| Sink detector trip, GN | 1.53 to 1.76 V | 1.637 V | 1.594 V ff_hot, 1.687 V ss_cold | detector |
+| Source detector trip, VDD-GP | 1.93 to 2.20 V | 2.019 V | 1.986 V ss_cold, 2.024 V ff_hot | detector |
 | Supply guard release | 1.0 to 1.5 V | 1.20 V | 1.19 V, ss_cold | guard |
-| Sequencer testbench with a reference model, failed checks | 0 | 0 of 3225 on the RTL, 0 of 3200 on the gates | no corner | logic, gates |
+| Sequencer testbench with a reference model, failed checks | 0 | 0 of 3905 on the RTL, 0 of 3877 on the gates | no corner | logic, gates |
 | Unknown outputs after reset, Icarus | 0 | 0 | no corner | logic |
-| Sequencer setup and hold slack, slow and fast, 5% derate | 0 ns | 8.93, 0.13 ns | the flow's own corners | flow |
+| Sequencer setup and hold slack, slow and fast, 5% derate | 0 ns | 8.93, 0.115 ns | the flow's own corners | flow |
 | Sequencer routing violations | 0 | 0 | no corner | flow |
 | Model against transistors, full scale, both sides | 1% | 0.29% | 0.40%, ff_hot | model |
-| Current INL, sink and source, 10 mismatch samples | 0.5 LSB | 0.13, 0.14 LSB | tt only | linearity |
-| Current DNL, sink and source, 10 mismatch samples | 0.5 LSB | 0.11, 0.11 LSB | tt only | linearity |
-| Anodic-to-cathodic mismatch, 30 samples, 3 sigma | 2.5% | -1.47%, +1.28% | tt only | mismatch |
+| Current INL, sink and source, 10 mismatch samples | 0.5 LSB | 0.14, 0.22 LSB | tt only | linearity |
+| Current DNL, sink and source, 10 mismatch samples | 0.5 LSB | 0.10, 0.16 LSB | tt only | linearity |
+| Anodic-to-cathodic mismatch, 30 samples, 3 sigma | 2.5% | -1.41%, +1.27% | tt only | mismatch |
 
 The holds are refreshed after every pulse, so the second pulse of the pulse bench and every pulse of the train find the held voltages of a fresh sample, although each loop cycle still moves its hold by the amounts of the two held-voltage rows above.
-The whole of .ci/run took 1,203 s of wall time and 6,217 s of CPU (user time, with 90 s of system time) on 8 cores in that run, against the 10,000 s of the plan's CPU table.
-Four benches stay above their own lines of that table and are listed in signoff/pending.
+The whole of .ci/run took 1,350 s of wall time and 7,056 s of CPU (user time, with 90 s of system time) on 8 cores in that run, against the 10,000 s of the plan's CPU table.
+Five benches stay above their own lines of that table and are listed in signoff/pending.
 The contact rows now come from contacts left floating between pulses, which the design failures note of that name describes.
 
 ## Drawn core
@@ -96,17 +106,18 @@ The contact rows now come from contacts left floating between pulses, which the 
 The driver core (both amplifiers, MN, MP, RSN, RSP and the interlock gates) is drawn by layout/driver_core.py, which `make layout` runs into build/layout/driver_core.gds.
 The input pairs are common-centroid in the order ABBAABBA, and the mirror loads sit side by side in the same orientation.
 MN sits in an isolated p-well in deep n-well, tied to its source.
-RSN and RSP are four segments each, interleaved as n1 n2 p1 p2 p3 p4 n3 n4 between two dummies, with the Kelvin taps at the centre of each head strap and the output current on separate wide straps.
-The script prints the metal that each sense path shares with the output current: 0.037 ohm on each side, against 0.2 ohm in the plan.
+RSN and RSP are four segments each, interleaved as n1 n2 p1 p2 p3 p4 n3 n4 between two dummies.
+At the device end the feedback tap FBN or FBP sits at the centre of the head strap, and at the rail end the Kelvin tap VSSS or VDDS sits on a met1 island over the head contacts, joined by a met1 resistor device (res_generic_m1, 31.9 by 1 um) to the strap that carries the output current to VSSP or VDDP.
+The script prints the metal that each sense path shares with the output current at the kit's highest sheet resistance, and stops above 0.2 ohm: 0.051 ohm at the device end and 0.011 ohm at the Kelvin end, 0.063 ohm on each side.
 Every bench of signoff/felstim.toml that holds the core simulates its extracted netlist (capacitance only) in place of its schematic. The bridge, guard and powerup benches hold no core.
 The plot is made by `python3 scripts/plot_layout.py build/layout/driver_core.gds doc/images/driver_core_layout.png`.
 
 | Check, `signoff run signoff/driver_core.toml` | Result |
 |---|---|
 | DRC, KLayout deck and Magic full rules | no violation |
-| LVS, netgen | 88 devices and 18 ports match |
-| Area | 108,460 um2 |
-| Wiring capacitance | 5.45 pF |
+| LVS, netgen | 106 devices and 22 ports match (VSSP, VDDP, GN and GP added) |
+| Area | 108,465 um2 |
+| Wiring capacitance | 5.46 pF |
 | Sink against source at full scale, drains at mid-supply | 0.008% at tt, 0.0002% at ss_cold, 0.007% at ff_hot (0.5%) |
 | Sink full scale against 0.31 V / 206.7 ohm | 0.050% at tt (2%) |
 
@@ -122,6 +133,7 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 | phase_end_ignores_wait | the end of a phase on the contact no longer adds the clocks that the phase waited for the other loop | row logic_bench (sequencer testbench) |
 | refresh_after_pulse_left_out | the holds are refreshed on their age only, not when a pulse is over | row logic_bench (sequencer testbench) |
 | stim_takes_return | the return select of the contact cell reads the RET bit alone, so a contact in STIM takes the return controls | row stim_return (bridge bench) |
+| compliance_bias_swapped | the bias diode and the load of the sink compliance detector drawn with each other's sizes, so the load carries 25 times its current and the flag never rises | row detector_sink_trip (detector bench) |
 
 ## Pins and timing
 
