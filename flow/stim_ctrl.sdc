@@ -25,10 +25,11 @@ set async_inputs [get_ports {code[*] sample phase enable stim[*] ret[*] comp_snk
 set_max_delay 10 -ignore_clock_latency -from $async_inputs
 set_false_path -hold -from $async_inputs
 
-# The release of rst_n is not timed. From reset, the first edge changes only
-# the first synchroniser stages, which sample asynchronous inputs anyway, so a
-# release that reaches the registers on neighbouring edges leaves one state.
-set_false_path -from [get_ports rst_n]
+# The release of rst_n or supply_ok is not timed. Both reach only the reset
+# synchroniser, whose first edge after the release changes its first stage
+# alone, so a release that reaches its two flops on neighbouring edges leaves
+# one state.
+set_false_path -from [get_ports {rst_n supply_ok}]
 
 # OUTPUTS
 set output_delay_max 20
