@@ -16,8 +16,9 @@ foreach order 1 0
   alterparam vdd=4.5
   alterparam cf=$order
   reset
+  let supply = @vdd[dc]
   alter vretb1 dc = 0
-  alter vretb8 dc = 4.5
+  alter vretb8 dc = $&supply
   tran 10n 96.1u 0 200n
   meas tran programmed find i(vsense) at=16u
   let shortfall = abs(i(vsense)) - 0.98*abs(programmed)

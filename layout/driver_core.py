@@ -585,6 +585,7 @@ def build(path):
 
     # Kelvin ends: the tap stays on the island over the head contacts, and a
     # met1 resistor joins the island to the strap that carries the current out
+    islands = {}
     for pair, tap, port in ((("p1", "p2"), "VDDS", "VDDP"), (("n3", "n4"), "VSSS", "VSSP")):
         x0 = heads[pair[0]][0][0] + 0.05
         x1 = heads[pair[1]][0][2] - 0.05
@@ -596,7 +597,7 @@ def build(path):
         gap = (heads[pair[0]][0][2] + heads[pair[1]][0][0]) / 2
         layout.via(gap, strap_top + ISLAND / 2, 1, 2)
         ports += [("met2", tap, (gap, strap_top + ISLAND / 2)), ("met2", port, current)]
-        island_width = x1 - x0
+        islands[tap] = x1 - x0
 
     bottom = array_y - 0.085
     bar = 8.0
@@ -610,8 +611,10 @@ def build(path):
     # strap from the source stack at its centre to each head, two halves in
     # parallel, and at the Kelvin end the island under the tap
     half = pitch / 2
-    device_end = strap_resistance(sheet, ["met1", "met2"], half, strap_height) / 2
-    kelvin_end = strap_resistance(sheet, ["met1"], ISLAND, island_width)
+    shared = {}
+    for side, tap in (("sink", "VSSS"), ("source", "VDDS")):
+        device_end = strap_resistance(sheet, ["met1", "met2"], half, strap_height) / 2
+        shared[side] = (device_end, strap_resistance(sheet, ["met1"], ISLAND, islands[tap]))
     series_n = strap_resistance(sheet, ["met2", "met3"], 6 * pitch, 5.0)
     series_p = strap_resistance(sheet, ["met1"], 2 * pitch, bar)
 
@@ -798,7 +801,7 @@ def build(path):
     library = gdstk.Library("driver_core", unit=1e-6, precision=1e-9)
     library.add(layout.cell)
     library.write_gds(path)
-    for side in ("sink", "source"):
+    for side, (device_end, kelvin_end) in shared.items():
         total = device_end + kelvin_end
         print("sense path %s: %.3f ohm at the device end, %.3f ohm at the Kelvin end, %.3f ohm shared (limit %.1f)"
               % (side, device_end, kelvin_end, total, SHARED_LIMIT))
