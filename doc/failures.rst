@@ -395,3 +395,11 @@ As the electrodes charge, the loop holds the current only while the gate stays w
 At tt the sink gate regulated at 1.46 V, stood at 1.64 V at 1% low and at 1.85 V at 2% low, and these gate voltages moved by under 0.07 V over the corners, while VDD moved by 1 V.
 Each detector now compares its gate with a long device of the output device's own type on the output device's own rail, an NMOS from VSS for GN and a PMOS from VDD for GP, so the trip follows that device's threshold.
 The trips now lie at GN of 1.59 to 1.69 V and VDD-GP of 1.99 to 2.02 V, and the flags precede the 2% loss by 1.8 to 3.4 us (detector and compliance_flag, every corner).
+
+Compliance detector trips at the crossings
+------------------------------------------
+
+At the crossings of the operating ranges the sink trip reached 1.772 V (ss_passives_low) and 1.529 V (ff_passives_high), and the source trip 1.915 V (ff_passives_high), outside the windows of detector_sink_trip and detector_source_trip (make crossings, Operating-range crossings).
+The sense devices run at about 0.9 V of overdrive in strong inversion, so their trip moves with mobility and temperature more than the gate of the output device that they watch, whose overdrive is about 0.45 V.
+At every crossing each trip still lies between the output device's gate in regulation and its gate at 2% low, and the flag comes at least 0.96 us before the 2% loss (compliance_flag).
+No fix has been made yet. A trip that follows the output device's overdrive as well as its threshold would mend it, and the rows stand in signoff/pending.
