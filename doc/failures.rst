@@ -331,7 +331,7 @@ The linearity and mismatch samples take less than half of their earlier figures.
 The whole of .ci/run on a fresh clone of commit 2e4d496 took 3,660 s of CPU and 549 s of wall time on 8 cores.
 With the contact matrix, the whole of .ci/run on a fresh clone of commit 6a35ae2 took 6,217 s of CPU and 1,203 s of wall time on 8 cores, within the 10,000 s of the table. Timed at tt in the same way, the pulse bench took 385 s for its two runs, the train 275 s, iq 66 s, powerup 88 s, the two long-phase runs 135 s, discharge 187 s, neighbour 12 s, guard 18 s and bridge 97 s (221 s at ff_hot, and 110 s at tt once its measurements became loops over the contacts). Bridge, discharge, powerup and iq stay above their own lines and stand in signoff/pending.
 With the compliance detectors and the gang, compliance flag, detector and interleave benches, the whole of .ci/run on a fresh clone of commit cbbbcbc took 7,056 s of CPU and 1,350 s of wall time on 8 cores. Timed at tt in the same way, the gang bench took 30 s, the compliance flag bench 29 s, the detector bench 1.5 s, iq 58 s, powerup 73 s, the pulse bench 398 s for its two runs and the interleave bench 441 s, which is above its 400 s and stands in signoff/pending.
-A second whole run on a fresh clone of commit 54c1188 gave the same figures in 8,080 s of CPU and 1,787 s of wall time, with the fault reruns taking 761 s of wall time against 443 s before. The cause of the spread was not studied.
+A second whole run on a fresh clone of commit 54c1188 gave the same figures in 8,080 s of CPU and 1,787 s of wall time, with the fault reruns taking 761 s of wall time against 443 s before. A third whole run on commit 19094a4, with the same circuits and benches, took 11,564 s of CPU and 2,330 s of wall time, above the 10,000 s of the table. Just after it the gang bench alone took 40 s of CPU at tt against 30 s earlier in the day and the compliance flag bench 32 s against 29 s, so the host itself ran slower. The cause was not studied further, and the total stands in signoff/pending.
 
 Gate order of the contact cells
 -------------------------------
