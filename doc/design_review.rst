@@ -223,7 +223,7 @@ A review of the plan's extension to pulse trains and eight contacts, with the bu
      - Nine contact cells that repeat the chains of the single bridge in every locked bench put linearity and mismatch past 30 minutes on 8 cores, and the train past its own budget.
      - high
      - Shared chains, cells of at most 40 gate transistors, idle cells as bare switches in the block benches, and a CPU table for the whole of CI.
-     - The contact matrix holds the chains once with a replica cell for the interlocks, and each contact_gate has 36 transistors. The block benches hold the E0 and case cells whole and the seven other contacts as their switches. The whole of .ci/run on a fresh clone of commit cbbbcbc, with the compliance detectors and the gang, compliance flag and interleave benches, took 7,056 s of CPU (1,350 s of wall time on 8 cores) against the 10,000 s of the table. The bridge, discharge, powerup, iq and interleave benches stay above their own lines and are listed in signoff/pending.
+     - The contact matrix holds the chains once with a replica cell for the interlocks, and each contact_gate has 36 transistors. The block benches hold the E0 and case cells whole and the seven other contacts as their switches. The whole of .ci/run on a fresh clone of commit cbbbcbc, with the compliance detectors and the gang, compliance flag and interleave benches, took 7,056 s of CPU (1,350 s of wall time on 8 cores) against the 10,000 s that the table then gave. The table now totals 8,000 s, and a whole run of commit 3c2be67 took 20,250 s on a host about three times slower, so the total is listed in signoff/pending, with the bridge and discharge benches, which stay above their own lines.
    * - 19
      - The mask-refusal row asked for ERROR on an early ENABLE and no closed switch while DIS was high from reset.
      - medium

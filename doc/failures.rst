@@ -332,6 +332,10 @@ The whole of .ci/run on a fresh clone of commit 2e4d496 took 3,660 s of CPU and 
 With the contact matrix, the whole of .ci/run on a fresh clone of commit 6a35ae2 took 6,217 s of CPU and 1,203 s of wall time on 8 cores, within the 10,000 s of the table. Timed at tt in the same way, the pulse bench took 385 s for its two runs, the train 275 s, iq 66 s, powerup 88 s, the two long-phase runs 135 s, discharge 187 s, neighbour 12 s, guard 18 s and bridge 97 s (221 s at ff_hot, and 110 s at tt once its measurements became loops over the contacts). Bridge, discharge, powerup and iq stay above their own lines and stand in signoff/pending.
 With the compliance detectors and the gang, compliance flag, detector and interleave benches, the whole of .ci/run on a fresh clone of commit cbbbcbc took 7,056 s of CPU and 1,350 s of wall time on 8 cores. Timed at tt in the same way, the gang bench took 30 s, the compliance flag bench 29 s, the detector bench 1.5 s, iq 58 s, powerup 73 s, the pulse bench 398 s for its two runs and the interleave bench 441 s, which is above its 400 s and stands in signoff/pending.
 A second whole run on a fresh clone of commit 54c1188 gave the same figures in 8,080 s of CPU and 1,787 s of wall time, with the fault reruns taking 761 s of wall time against 443 s before. A third whole run on commit 19094a4, with the same circuits and benches, took 11,564 s of CPU and 2,330 s of wall time, above the 10,000 s of the table. Just after it the gang bench alone took 40 s of CPU at tt against 30 s earlier in the day and the compliance flag bench 32 s against 29 s, so the host itself ran slower. The cause was not studied further, and the total stands in signoff/pending.
+The plan's table now totals 8,000 CPU seconds, built from a whole run of commit c389d28 (9,024 s), with 60 s a run for the bridge, 150 s for discharge, 90 s for iq and powerup and 600 s for interleave.
+Against it the figures above for iq (58 s), powerup (73 s) and interleave (441 s) are within their lines, and their rows left signoff/pending. Bridge and discharge stay above theirs.
+A fourth whole run, on a fresh clone of commit 3c2be67 with an empty HOME, with the circuits and benches of c389d28, gave the same figures (exit 0, driver_core SIGNOFF PASS, felstim SIGNOFF OPEN with 59 of 63 rows and 6 of 6 faults caught) in 3,844 s of wall time and 20,250 s of CPU (user time, with 153 s of system time). The fault reruns took 1,307 s of wall time.
+On the same host, with nothing else running, the gang bench alone took 113 s of CPU at tt against 30 and 40 s before, so that host ran about three times slower than the one the table was built on. At its speed CI would take about 2.8 hours on two cores, beyond its two hours.
 
 Gate order of the contact cells
 -------------------------------

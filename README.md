@@ -95,10 +95,11 @@ The datasheet, doc/datasheet.rst, gives minimum, typical and maximum of these fi
 | Anodic-to-cathodic mismatch, 30 samples, 3 sigma | 2.5% | -1.41%, +1.27% | tt only | mismatch |
 
 The holds are refreshed after every pulse, so the second pulse of the pulse bench and every pulse of the train find the held voltages of a fresh sample, although each loop cycle still moves its hold by the amounts of the two held-voltage rows above.
-The whole of .ci/run took 1,350 s of wall time and 7,056 s of CPU (user time, with 90 s of system time) on 8 cores in that run, against the 10,000 s of the plan's CPU table.
+The whole of .ci/run took 1,350 s of wall time and 7,056 s of CPU (user time, with 90 s of system time) on 8 cores in that run, against the 10,000 s that the plan's CPU table then gave.
 A second whole run of .ci/run on a fresh clone of commit 54c1188, after the sequencer's SUPPLY_OK release was left untimed, gave the same figures in 1,787 s of wall time and 8,080 s of CPU (105 s of system time).
 A third on commit 19094a4, whose circuits and benches match those of 54c1188 but for the return mask level of the compliance flag bench, gave the same figures in 2,330 s of wall time and 11,564 s of CPU, above the table. In that hour the host ran the gang bench alone in 40 s of CPU against 30 s earlier in the day, so we take the spread from the host, and the total stands in signoff/pending. On two cores it would still take about 97 minutes.
-Five benches stay above their own lines of that table and are listed in signoff/pending.
+A fourth, on a fresh clone of commit 3c2be67 with the same circuits and benches, gave the same figures in 3,844 s of wall time and 20,250 s of CPU on a host that ran the gang bench alone in 113 s. The plan's CPU table now totals 8,000 s, so the total stands in signoff/pending as budget:ci_cpu.
+Two benches, bridge and discharge, stay above their own lines of the table and are listed in signoff/pending.
 The contact rows now come from contacts left floating between pulses, which the design failures note of that name describes.
 
 ## Drawn core
