@@ -142,7 +142,7 @@ Model figures come from the Python model fitted at that corner, and noise figure
    "DNL, sink and source", "", "", "0.10, 0.16", "LSB", "linearity, tt, 10 mismatch samples"
    "INL of the ladder without mismatch", "", "0.033", "0.036", "LSB", "model"
    "Anodic-to-cathodic mismatch, 3 sigma", "-1.41", "", "+1.27", "%", "mismatch, tt, 30 samples"
-   "Gain error against 310 mV / 206.7 ohm", "-9.9", "-0.15", "+8.6", "%", "model, set by the sense resistor corner. The range holds at the three sign-off corners, which pair high resistors with -20 C and low resistors with 85 C. With high resistors at 85 C the error is below this minimum, and with low resistors at -20 C above this maximum."
+   "Gain error against 310 mV / 206.7 ohm", "-9.9", "-0.15", "+8.6", "%", "model, set by the sense resistor corner. The range holds at the three sign-off corners only, and is wider outside them in the same way as the full-scale current's."
    "Quiescent VDD current, one loop at full scale", "117", "", "123", "uA", "iq, tt, each loop, detectors included"
    "Phase width on the contact against ENABLE", "-17.6", "", "", "ns", "pulse"
    "Contact below VSS, both phase orders", "", "0.078", "0.081", "V", "pulse and long_phase"
@@ -157,7 +157,7 @@ Model figures come from the Python model fitted at that corner, and noise figure
    "Charge through each contact while a neighbour runs a phase", "", "3.9", "6.0", "pC", "neighbour, magnitude"
    "Supply guard release, VDDL", "1.19", "1.20", "1.20", "V", "guard"
    "Contact current at power-up, VDDL 100 us late", "", "0.16", "0.27", "uA", "powerup, every contact, with RST_N low and with RST_N high"
-   "VDD current at power-up, averaged over 100 ns, VDD ramped in 10 us, supply guard, shifters and contact matrix only", "", "0.17", "0.33", "mA", "powerup, with RST_N low and with RST_N high, without the core, holds or DAC. The whole IP at that ramp draws more, above 1 mA at tt and ss_cold, through the contact matrix and the core, in a single run of the whole felstim at that ramp on commit c389d28 outside the benches."
+   "VDD current at power-up, averaged over 100 ns, VDD ramped in 10 us, supply guard, shifters and contact matrix without the core, holds or DAC", "", "0.17", "0.33", "mA", "powerup, with RST_N low and with RST_N high. The whole IP at that ramp draws more, above 1 mA at tt and ss_cold, through the contact matrix and the core (one run of the whole felstim with the extracted core on commit c389d28, outside the benches)."
    "Held-voltage droop over 1 ms at 85 C, sink", "", "", "1.19", "mV", "droop (stretch row)"
    "Train of three pulses, end of each phase against 1.5 mA", "0.32", "", "0.42", "%", "train, tt"
    "Train, later phases against the first of their polarity", "-0.039", "", "+0.030", "%", "train"

@@ -73,7 +73,7 @@ The datasheet, doc/datasheet.rst, gives minimum, typical and maximum of these fi
 | VDD current less the output current | 300 uA | 123 uA | tt only | iq |
 | Droop over 1 ms at 85 C, sink and source (stretch) | 5 mV | 0.64, 0.010 mV | 1.19, 0.022 mV, ff_hot | droop |
 | Contact current at power-up, VDDL 100 us late, both cases, every contact | 1 uA | 0.16 uA | 0.27 uA, ss_cold | powerup |
-| VDD current at power-up over 100 ns, both cases, VDD ramped in 10 us, supply guard, shifters and contact matrix without the core, holds or DAC (the whole IP at that ramp draws more, above 1 mA at tt and ss_cold, through the contact matrix and the core, in a single run of the whole felstim at that ramp on commit c389d28 outside the benches) | 1 mA | 0.17 mA | 0.33 mA, ff_hot | powerup |
+| VDD current at power-up over 100 ns, both cases, VDD ramped in 10 us, supply guard, shifters and contact matrix without the core, holds or DAC (the whole IP at that ramp draws more, above 1 mA at tt and ss_cold, through the contact matrix and the core: one run of the whole felstim with the extracted core on commit c389d28, outside the benches) | 1 mA | 0.17 mA | 0.33 mA, ff_hot | powerup |
 | Switch on-resistance, every switch of the matrix | 60 ohm | 33 ohm | 35 ohm, ff_hot | bridge |
 | Current into an unselected contact at 2.5 V | 10 nA | | 7.0 nA, ff_hot only | bridge |
 | Return current of a contact in both STIM and RET | 1 uA | 0.0003 uA | 0.018 uA, ff_hot | bridge |
